@@ -1,0 +1,41 @@
+* ============================================================================
+* pwcdc_frontend.spice  charging sources, triggers and reset switches
+* ============================================================================
+
+.subckt pwcdc_frontend VDD VSS PB PC RST S1 S2 VO1 VO2
++ OTRIM0 OTRIM1 OTRIM2 OTRIM3 OTRIM4
+
+* ----------------------------------------------------------------------------
+* Charging sources and offset DAC
+* ----------------------------------------------------------------------------
+XSRC VDD VSS PB PC RST VO1 VO2 OTB0 OTB1 OTB2 OTB3 OTB4 S1 S2 pwcdc_sources
+
+* ----------------------------------------------------------------------------
+* Triggers
+* ----------------------------------------------------------------------------
+XTRIG1 VDD VSS S1 VO1 pwcdc_schmitt
+XTRIG2 VDD VSS S2 VO2 pwcdc_schmitt
+
+* ----------------------------------------------------------------------------
+* Reset switches
+* ----------------------------------------------------------------------------
+* 3.3 kOhm at ss, 105 C, 1.71 V; small gate to keep the release kick low
+XMR1 S1 RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMR2 S2 RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+
+* ----------------------------------------------------------------------------
+* OTRIM input inverters on VDD
+* ----------------------------------------------------------------------------
+* Long PMOS, because the pins may sit 0.18 V under VDD and l=0.15 leaks at 105 C.
+XMN0 OTB0 OTRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP0 OTB0 OTRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMN1 OTB1 OTRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP1 OTB1 OTRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMN2 OTB2 OTRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP2 OTB2 OTRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMN3 OTB3 OTRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP3 OTB3 OTRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMN4 OTB4 OTRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP4 OTB4 OTRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+.ends pwcdc_frontend

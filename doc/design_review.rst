@@ -1,0 +1,82 @@
+=====================
+pwcdc design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed by reading before any circuit was drawn. Each finding
+below was worked into the design, and the table names the row, test or run
+that covers it. Rows of the specification are judged by ``signoff run``; the
+pending list (``signoff/pending``) names every one that is not met or not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The gain reference took IC from the node slope and so needed the
+       unmeasured node capacitance; an exact circuit read -3.8%.
+     - serious
+     - IC from the fit of 1/(mid-ramp slope) against the bench capacitance,
+       UTP from a slow ramp in the same deck, tumble sensitivity in the trim
+       and drift benches.
+     - Rows function_tt and function (sweep bench); tests
+       ``test_parasitic_capacitance_does_not_move_gain`` and
+       ``test_planted_gain_error_is_read``.
+   * - R2
+     - A one-sided offset DAC had an asymmetric reach and a drift of the same
+       sign in every sample.
+     - serious
+     - Differential DAC of 31 units of the sources' own device, 3 fF a code,
+       neutral between codes 15 and 16.
+     - Rows trim_range, offset_trimmed and offset_drift; trim bench figure
+       step_ff.
+   * - R3
+     - A single-unit DAC MSB left a 15/16 step of 3.0 +- 0.95 fF.
+     - moderate
+     - Every bit is built of whole units (merged into R2).
+     - Row offset_trimmed over 30 samples and step_ff (trim bench).
+   * - R4
+     - IC = IBIAS (8 + RTRIM)/16 gave a 6.8 us period at code 0.
+     - serious
+     - IC = IBIAS (32 + RTRIM)/40.
+     - Row conversion_period at RTRIM 0, every corner.
+   * - R5
+     - The start-up figure could pass on a power-up glitch of the latch.
+     - serious
+     - first_conversion_us counts only a conversion with VDD in range and
+       pulse widths within 5% of the settled ones.
+     - Row startup, every corner; tests
+       ``test_startup_skips_unsettled_conversions`` and
+       ``test_startup_needs_supply_in_range``. The forced-state runs (latch
+       set, S1 at 1.0 V) are not run yet.
+   * - R6
+     - Source headroom was checked at the wrong corner.
+     - moderate
+     - Corner ss_hot added; headroom held at both ss corners.
+     - Rows function, nonlinearity and conversion_period at ss_cold and
+       ss_hot.
+   * - R7
+     - The reset switch was sized at the wrong corner.
+     - moderate
+     - Switches sized for 5 kOhm at ss, 105 C, 1.71 V; hold of ten time
+       constants at ss_hot.
+     - Row reset_residue, every corner.
+   * - R8
+     - Counter quantization locks to the clock phase.
+     - moderate
+     - The model carries the phase between conversions.
+     - Not built yet: the model and row noise_reading are pending.
+   * - R9
+     - A change of RTRIM undoes the offset trim.
+     - moderate
+     - The production procedure sets RTRIM first and searches OTRIM again
+       after any change.
+     - Not built yet: the production procedure is pending.

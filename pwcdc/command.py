@@ -1,0 +1,97 @@
+# ============================================================================
+# command.py           trim, drift and noise command benches
+# ============================================================================
+
+import sys
+
+from .ngspice import SimulationError
+from .noisebench import noise as noise_figures
+from .single import Converter
+from .waveform import WaveformError
+
+TRIM_VDD = 1.8
+TRIM_TEMP = 27
+SUPPLIES = {1.71: 1.89, 1.89: 1.71}      # VDD and the host rail opposite to it
+TEMPERATURES = (-40, 105)
+
+
+def largest(values):
+    """The signed value of greatest magnitude."""
+    return max(values, key=abs)
+
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+# ----------------------------------------------------------------------------
+# Trim
+# ----------------------------------------------------------------------------
+
+def trim(converter):
+    sensitivity = converter.sensitivity(16)
+    code, offset, search = converter.trim(sensitivity)
+    middle = (search.offset(15) + search.offset(16)) / 2
+    bottom, top = search.offset(0), search.offset(31)
+    print(f"trim code {code}, sensitivity {sensitivity * 1e-6:.4f} ns/fF, "
+          f"{converter.runs} single conversions")
+    show({
+        "offset_ff": offset,
+        "offset_untrimmed_ff": middle,
+        "range_ff": min(bottom - middle, middle - top),
+        "step_ff": (bottom - top) / 31,
+        "code": code,
+    })
+
+
+# ----------------------------------------------------------------------------
+# Drift
+# ----------------------------------------------------------------------------
+
+def drift(converter):
+    nominal = {"vdd": TRIM_VDD, "vddd": TRIM_VDD, "temp": TRIM_TEMP}
+    sensitivity = converter.sensitivity(16, **nominal)
+    code, trimmed, _ = converter.trim(sensitivity, **nominal)
+    print(f"trimmed to code {code} at {TRIM_TEMP} C and {TRIM_VDD} V: {trimmed:+.2f} fF")
+
+    offsets = []
+    for vdd, vddd in SUPPLIES.items():
+        for temp in TEMPERATURES:
+            conditions = {"vdd": vdd, "vddd": vddd, "temp": temp}
+            local = converter.sensitivity(code, **conditions)
+            offset = converter.offset_ff(code, local, **conditions)
+            print(f"drift {vdd} V {temp:+d} C: {offset:+.2f} fF")
+            offsets.append(offset)
+    show({"offset_ff": largest(offsets), "trimmed_ff": trimmed, "code": code})
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+def noise(converter):
+    show(noise_figures(converter))
+
+
+BENCHES = {"trim": trim, "drift": drift, "noise": noise}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m pwcdc.command {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    converter = Converter()
+    try:
+        BENCHES[argv[0]](converter)
+    except (SimulationError, WaveformError) as error:
+        print(f"pwcdc.command {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    finally:
+        converter.close()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,122 @@
+# ============================================================================
+# noisebench.py        noise per conversion, estimate from .noise
+# ============================================================================
+
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import noise
+from .conversion import ramp_slope
+from .ngspice import Session, SimulationError
+from .single import Converter
+from .waveform import column, first_crossing, read_wrdata
+
+BELOW_TRIP = 5e-3
+SPECTRUM = "dec 20 1 1e9"
+
+DECK = """* pwcdc noise operating points
+.include {header}
+.include {netlist}
+.param vmid=0.6 vtin=0
+VDD VDD 0 {{vdd}}
+
+* sources at rest code, both nodes held mid-ramp
+IBIAS 0 IBIAS 0.75u
+RBIAS IBIAS 0 10meg
+CBIAS IBIAS 0 1p
+VRT3 RT3 0 {{vddd}}
+XBIAS VDD 0 IBIAS 0 0 0 RT3 PB PC pwcdc_bias
+XSRC VDD 0 PB PC 0 0 0 VDD VDD VDD VDD 0 S1 S2 pwcdc_sources
+VM1 S1 SM 0
+VM2 S2 SM 0
+VMID SM 0 {{vmid}}
+HDIFF NDIFF 0 poly(2) VM1 VM2 0 1 -1
+RDIFF NDIFF 0 1k
+
+* trigger just below its static trip point
+XTRIG VDD 0 TIN TOUT pwcdc_schmitt
+VTIN TIN 0 {{vtin}}
+CTOUT TOUT 0 25f
+.nodeset v(tout)=0
+.end
+"""
+
+
+def _value(text, name):
+    found = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
+    if not found:
+        raise SimulationError(f"ngspice printed no {name}")
+    return float(found.group(1))
+
+
+def operating_noise(folder, vdd, utp_guess):
+    """Differential source current noise, IC, static trip point and the
+    trigger's input-referred noise, from one ngspice session."""
+    deck = folder / "noise.sp"
+    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"],
+                                netlist=os.environ["SIGNOFF_NETLIST"]))
+    with Session(deck, folder, "noise_session.log") as session:
+        session.command(f"alterparam vmid={utp_guess / 2}", "reset")
+        text = session.command("op", 'echo "ic1 = $&i(vm1)"', 'echo "ic2 = $&i(vm2)"')
+        ic = (abs(_value(text, "ic1")) + abs(_value(text, "ic2"))) / 2
+        session.command(f"noise v(ndiff) ibias {SPECTRUM}",
+                        "wrdata source_noise.data noise1.onoise_spectrum")
+
+        session.command(f"dc vtin 0 {vdd} 1m", "wrdata trip_dc.data v(tout)")
+        sweep = read_wrdata(folder / "trip_dc.data")
+        rising = first_crossing(sweep["v-sweep"], sweep["v(tout)"], vdd / 2, +1)
+        if rising is None:
+            raise SimulationError("trigger never switched in the dc sweep")
+
+        session.command(f"alterparam vtin={rising - BELOW_TRIP}", "reset")
+        text = session.command("op", 'echo "tout = $&v(tout)"')
+        if _value(text, "tout") > vdd / 2:
+            raise SimulationError("trigger biased on its upper branch")
+        session.command(f"noise v(tout) vtin {SPECTRUM}",
+                        "wrdata trigger_noise.data noise3.inoise_spectrum")
+
+    source = read_wrdata(folder / "source_noise.data")
+    trigger = read_wrdata(folder / "trigger_noise.data")
+    return ic, rising, source, trigger
+
+
+def noise(converter):
+    folder = converter.folder
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+
+    sensitivity = converter.sensitivity(16)
+    rest, wave = converter.convert(16)
+    ic, utp, source, trigger = operating_noise(folder, vdd, 2 * vdd / 3)
+
+    slope = ramp_slope(wave, "v(s1)", rest.start, rest.edge1, 0.3 * utp, 0.7 * utp)
+    crossing = first_crossing(column(wave, "time"), column(wave, "v(s1)"), utp, +1, after=rest.start)
+    if crossing is None or rest.edge1 <= crossing:
+        raise SimulationError("no trigger delay after the static trip point on the ramp")
+    aperture = rest.edge1 - crossing
+    bandwidth = 1 / (2 * aperture)
+
+    def referred(volts):
+        return volts / slope / sensitivity * 1e15
+
+    charge = noise.integrated_rms(source["frequency"], source["onoise_spectrum"], rest.width1)
+    source_ff = charge / ic / sensitivity * 1e15
+    trigger_v = noise.band_rms(trigger["frequency"], trigger["inoise_spectrum"], 1.0, bandwidth)
+    ktc_v = noise.ktc_rms(ic / slope, kelvin)
+    total = math.sqrt(source_ff ** 2 + 2 * referred(trigger_v) ** 2 + 2 * referred(ktc_v) ** 2)
+
+    print("noise_ff is an estimate from .noise at fixed operating points, not a transient noise run")
+    print(f"trigger aperture {aperture * 1e9:.1f} ns, noise band 1 Hz to {bandwidth / 1e6:.2f} MHz")
+    return {
+        "noise_ff": total,
+        "source_pair_ff": source_ff,
+        "trigger_ff": referred(trigger_v),
+        "ktc_ff": referred(ktc_v),
+        "trigger_uv": trigger_v * 1e6,
+        "utp_v": utp,
+        "ic_ua": ic * 1e6,
+    }

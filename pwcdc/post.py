@@ -1,0 +1,138 @@
+# ============================================================================
+# post.py              figures from the transient benches' waveforms
+# ============================================================================
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import sweep
+from .conversion import conversions
+from .waveform import WaveformError, column, crossings, read_wrdata
+
+STRAY = 0.25e-12
+SETTLED_WIDTH = 0.05
+SUPPLY_BAND = 0.01
+RELEASE_LEVEL = 0.9
+
+
+# ----------------------------------------------------------------------------
+# Sweep
+# ----------------------------------------------------------------------------
+
+def sweep_figures(folder, vdd):
+    log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
+    listed = re.findall(r"^sweep_point\s+(\d+)\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)
+    if not listed:
+        raise WaveformError(f"{folder}/run.log lists no sweep point")
+
+    points = []
+    for index, c1, c2 in listed:
+        c1, c2 = float(c1), float(c2)
+        wave = read_wrdata(folder / f"sweep_{index}.data")
+        points.append(sweep.Point(c1 - c2, c1 + STRAY, c2 + STRAY, wave))
+    utp = sweep.static_trip_point(read_wrdata(folder / "trip.data"), vdd)
+    result = sweep.analyse(points, utp, vdd)
+
+    for point, pulse in zip(points, result["pulses"]):
+        print(f"sweep dC {point.delta_c * 1e15:+8.1f} fF  pulse {pulse * 1e9:+9.2f} ns")
+    return {key: result[key] for key in
+            ("gain_error_pct", "inl_pct", "ic_ua", "utp_v", "node_extra_pf", "gain_ns_per_ff")}
+
+
+# ----------------------------------------------------------------------------
+# Period and reset residue
+# ----------------------------------------------------------------------------
+
+def period_figures(folder, vdd):
+    wave = read_wrdata(folder / "period.data")
+    time = column(wave, "time")
+    releases = crossings(time, column(wave, "v(rst)"), vdd / 2, -1)
+    if len(releases) < 2:
+        raise WaveformError("fewer than two RST releases, so no whole period")
+
+    # Nodes are read at the last time point with RST still fully high, because
+    # the ramp current returns while the switches are still turning off.
+    rst = column(wave, "v(rst)")
+    residue = 0.0
+    for when in releases:
+        held = np.nonzero((time < when) & (rst >= RELEASE_LEVEL * vdd))[0]
+        if not len(held):
+            raise WaveformError(f"RST was never fully high before the release at {when:g} s")
+        residue = max([residue] + [abs(column(wave, node)[held[-1]])
+                                   for node in ("v(s1)", "v(s2)", "v(xs1.plate)", "v(xs2.plate)")])
+    return {"period_us": float(np.max(np.diff(releases))) * 1e6, "residue_mv": residue * 1e3}
+
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+def startup_figures(folder, vdd):
+    wave = read_wrdata(folder / "startup.data")
+    time = column(wave, "time")
+    supply = column(wave, "v(vdd)")
+    found = [conversion for conversion in conversions(wave, vdd) if conversion.end is not None]
+    if not found:
+        raise WaveformError("no whole conversion after start-up")
+
+    settled = found[-1]
+    for conversion in found:
+        window = (time >= conversion.start) & (time <= conversion.end)
+        in_range = np.all(np.abs(supply[window] / vdd - 1) <= SUPPLY_BAND)
+        close = all(abs(width / reference - 1) <= SETTLED_WIDTH for width, reference in
+                    ((conversion.width1, settled.width1), (conversion.width2, settled.width2)))
+        if in_range and close:
+            return {"first_conversion_us": conversion.start * 1e6,
+                    "conversions_seen": len(found)}
+    raise WaveformError("no conversion settled within the run")
+
+
+# ----------------------------------------------------------------------------
+# Supply current
+# ----------------------------------------------------------------------------
+
+def current_figures(folder, vdd, periods=4):
+    wave = read_wrdata(folder / "current.data")
+    time = column(wave, "time")
+    releases = crossings(time, column(wave, "v(rst)"), vdd / 2, -1)
+    if len(releases) < periods + 1:
+        raise WaveformError(f"fewer than {periods} whole conversions")
+
+    start, stop = releases[-periods - 1], releases[-1]
+    keep = (time >= start) & (time <= stop)
+    drawn = -column(wave, "i(vdd)")[keep]
+    mean = np.trapezoid(drawn, time[keep]) / (stop - start)
+    return {"idd_ua": float(mean) * 1e6, "period_avg_us": (stop - start) / periods * 1e6}
+
+
+BENCHES = {
+    "sweep": sweep_figures,
+    "period": period_figures,
+    "startup": startup_figures,
+    "current": current_figures,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m pwcdc.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        figures = BENCHES[argv[0]](folder, vdd)
+    except WaveformError as error:
+        print(f"pwcdc.post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,78 @@
+# ============================================================================
+# single.py            single conversions on transistors, for trim benches
+# ============================================================================
+
+import os
+from pathlib import Path
+
+from .conversion import conversions
+from .ngspice import Session, SimulationError
+from .search import TrimSearch
+
+REST = 1e-12
+TUMBLE = 0.1e-12          # each half moves 0.1 pF at 1 g
+ROOT = Path(__file__).resolve().parent.parent
+
+DECK = """* pwcdc single conversions of one mismatch sample
+.include {header}
+.include {netlist}
+.include {root}/cells/pwcdc_core.spice
+.include {root}/benches/fixture.spice
+.param cs1=1p cs2=1p rtrim=8 otrim=16
+VDD VDD 0 {{vdd}}
+.ic v(s1)=0 v(s2)=0
+.save v(s1) v(s2) v(vo1) v(vo2) v(rst)
+.end
+"""
+
+
+class Converter:
+    """Single conversions of one mismatch sample, each from both nodes at 0 V."""
+
+    def __init__(self, folder=None, stop="4.5u"):
+        self.folder = Path(folder or os.environ["SIGNOFF_DIR"])
+        deck = self.folder / "single.sp"
+        deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"],
+                                    netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT))
+        self.session = Session(deck, self.folder)
+        self.stop = stop
+        self.runs = 0
+
+    def pulse(self, otrim, **conditions):
+        return self.convert(otrim, **conditions)[0].pulse
+
+    def convert(self, otrim, g=0.0, vdd=None, vddd=None, temp=None, rtrim=8):
+        """The first conversion of a run and its waveform."""
+        params = {"otrim": otrim, "rtrim": rtrim,
+                  "cs1": REST + g * TUMBLE, "cs2": REST - g * TUMBLE}
+        if vdd is not None:
+            params["vdd"] = vdd
+        if vddd is not None:
+            params["vddd"] = vddd
+        self.runs += 1
+        wave = self.session.tran(params, "4n", self.stop,
+                                 ["v(s1)", "v(s2)", "v(vo1)", "v(vo2)", "v(rst)"],
+                                 f"single_{self.runs}", temp=temp)
+        level = params.get("vdd", float(os.environ["SIGNOFF_VDD"]))
+        found = conversions(wave, level, from_start=True)
+        if not found or found[0].start != 0:
+            raise SimulationError(f"run {self.runs}: no conversion from the start "
+                                  f"(otrim {otrim}, {g:+g} g)")
+        return found[0], wave
+
+    def sensitivity(self, otrim, **conditions):
+        """d(t1 - t2)/d(CS1 - CS2) in s/F from a +-1 g tumble."""
+        up = self.pulse(otrim, g=+1, **conditions)
+        down = self.pulse(otrim, g=-1, **conditions)
+        return (up - down) / (4 * TUMBLE)
+
+    def offset_ff(self, otrim, sensitivity, **conditions):
+        return self.pulse(otrim, **conditions) / sensitivity * 1e15
+
+    def trim(self, sensitivity, **conditions):
+        search = TrimSearch(lambda code: self.offset_ff(code, sensitivity, **conditions))
+        code, offset = search.run()
+        return code, offset, search
+
+    def close(self):
+        self.session.close()
