@@ -29,12 +29,14 @@ class Conversion:
         return self.edge1 - self.edge2
 
 
-def conversions(wave, vdd, from_start=False):
+def conversions(wave, vdd, from_start=False, strict=True):
     """Whole conversions in a run, in order.
 
     A conversion starts at an RST falling edge (or at time zero with
     from_start, for runs whose operating point holds both nodes low) and holds
-    both trigger rising edges before the next RST rising edge."""
+    both trigger rising edges before the next RST rising edge. With strict
+    set, an RST rise that comes before both trigger edges is an error, since
+    the latch must wait for both triggers."""
     time = column(wave, "time")
     half = vdd / 2
     rst = column(wave, "v(rst)")
@@ -56,6 +58,8 @@ def conversions(wave, vdd, from_start=False):
         edge1 = first_crossing(time, vo1, half, +1, after=start, before=limit)
         edge2 = first_crossing(time, vo2, half, +1, after=start, before=limit)
         if edge1 is None or edge2 is None:
+            if strict and end is not None:
+                raise WaveformError(f"RST rose at {end:g} s before both trigger edges")
             continue
         found.append(Conversion(start, edge1, edge2, end))
     return found

@@ -75,7 +75,8 @@ def startup_figures(folder, vdd):
     wave = read_wrdata(folder / "startup.data")
     time = column(wave, "time")
     supply = column(wave, "v(vdd)")
-    found = [conversion for conversion in conversions(wave, vdd) if conversion.end is not None]
+    found = [conversion for conversion in conversions(wave, vdd, strict=False)
+             if conversion.end is not None]
     if not found:
         raise WaveformError("no whole conversion after start-up")
 

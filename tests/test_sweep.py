@@ -78,3 +78,12 @@ def test_run_without_reset_fails():
     wave = ideal_run(1.3e-12, 1.3e-12, IC, UTP, VDD, conversions=1)
     with pytest.raises(WaveformError, match="no whole conversion"):
         sweep.measure_point(sweep.Point(0.0, 1.25e-12, 1.25e-12, wave), VDD, UTP)
+
+
+def test_reset_before_both_edges_fails():
+    wave = ideal_run(1.3e-12, 1.3e-12, IC, UTP, VDD, conversions=2)
+    # the second trigger never rises in the second conversion
+    second = wave["time"] > wave["time"][-1] / 2
+    wave["v(vo2)"] = np.where(second, 0.0, wave["v(vo2)"])
+    with pytest.raises(WaveformError, match="before both trigger edges"):
+        conversions(wave, VDD)

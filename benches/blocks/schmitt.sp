@@ -1,9 +1,11 @@
 * pwcdc_schmitt block bench
 * ============================================================================
-* schmitt.sp    Trip points, crowbar, delay and noise of pwcdc_schmitt
+* schmitt.sp    Trip points, delay, current and noise of pwcdc_schmitt
 * ============================================================================
 
-.include /tmp/pwcdc_helpers/headers/tt.spice
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd = 1.8
+.temp 27
 .include ../../cells/pwcdc_schmitt.spice
 
 * ----------------------------------------------------------------------------
@@ -12,7 +14,7 @@
 
 .param rsource  = 1k
 .param cload    = 25f
-.param tslow    = 500u
+.param tslow    = 1m
 .param tidle    = 0.3u
 .param slope    = 0.6e6
 .param vhold    = 1.2
@@ -107,8 +109,8 @@ CMC20 out_mc20 0 {cload}
 * ----------------------------------------------------------------------------
 
 * The node stops where the trigger fires because the channel's current is
-* then steered away. The bench holds it 0.2 V above the static UTP, which is
-* past the dynamic trip at this slope.
+* then steered away. The bench holds it 20 mV above the static UTP, which is
+* past the trip at this slope.
 VCYC   cycle_src 0 pwl(0 0 {tidle} 0 {tidle + tramp} {vhold} {tdown} {vhold}
 +                      {tdown + tdis} 0)
 RCYC   cycle_src in_cycle {rsource}
@@ -116,7 +118,7 @@ XCYC   vdd_cycle 0 in_cycle out_cycle pwcdc_schmitt
 CCYC   out_cycle 0 {cload}
 
 * ----------------------------------------------------------------------------
-* Trip delay at the slope extremes
+* Trip at the slope extremes
 * ----------------------------------------------------------------------------
 
 VR36   r36_src 0 pwl(0 0 {tidle} 0 {tidle + 1.6 / 0.36e6} 1.6)
@@ -152,13 +154,13 @@ CPHIGH out_pup_high 0 {cload}
 * ----------------------------------------------------------------------------
 
 * Biased just below the DC fold on the untripped branch. The nodeset picks
-* that branch because both states exist at this input. The output is the
-* stack node, where the decision is made.
+* that branch because both states exist at this input. The output is outb,
+* where the keeper current and the pull-down stack are compared.
 VNOISE noise_src 0 dc {vbias} ac 1
 RNOISE noise_src in_noise {rsource}
 XNOISE vdd 0 in_noise out_noise pwcdc_schmitt
 CNOISE out_noise 0 {cload}
-.nodeset v(xnoise.outb)={vdd} v(xnoise.pmid)={vdd}
+.nodeset v(xnoise.outb)={vdd} v(xnoise.pmid)={vdd} v(out_noise)=0
 
 VCAP   cap_src 0 dc 0.6 ac 1
 RCAP   cap_src in_cap {rsource}
@@ -172,12 +174,12 @@ set num_threads=1
 * Static trip points
 * ----------------------------------------------------------------------------
 
-tran 0.2u 1m 0 0.2u
+tran 0.2u 2m 0 0.2u
 meas tran vdd_v find v(vdd_slow) at=1u
 let half = vdd_v / 2
 meas tran utp_v find v(in_slow) when v(out_slow)=$&half rise=1
 meas tran ltp_v find v(in_slow) when v(out_slow)=$&half fall=1
-let hold = utp_v + 0.2
+let hold = utp_v + 0.02
 set vdd_s  = "$&vdd_v"
 set half_s = "$&half"
 set utp_s  = "$&utp_v"
@@ -191,7 +193,7 @@ reset
 * Conversion, delay and power-up
 * ----------------------------------------------------------------------------
 
-tran 1n 16u 0 2n
+tran 0.5n 16u 0 0.5n
 let lo = 0.1 * $vdd_s
 let hi = 0.9 * $vdd_s
 let idd_cycle = -i(vcycdd)
@@ -232,9 +234,17 @@ set delay70_s = "$&delay70"
 set trip36_s  = "$&trip36_v"
 set trip70_s  = "$&trip70_v"
 
-* A trigger that acts as a fixed delay puts the line through both dynamic
-* trips at the static UTP for zero slope. The offset of that intercept is a
-* gain error of the conversion against the static UTP.
+* overshoot of each ramp's trip above the static UTP
+let over36 = trip36_v - $utp_s
+let over60 = trip60_v - $utp_s
+let over70 = trip70_v - $utp_s
+set over36_s = "$&over36"
+set over60_s = "$&over60"
+set over70_s = "$&over70"
+
+* A trigger that acts as a fixed delay puts the line through both ramp trips
+* at the static UTP for zero slope. The offset of that intercept is a gain
+* error of the conversion against the static UTP.
 let intercept = trip36_v - 0.36 * (trip70_v - trip36_v) / 0.34
 let slope_error = 100 * (intercept - $utp_s) / $utp_s
 set slope_error_s = "$&slope_error"
@@ -250,11 +260,11 @@ set pup_high_s = "$&pup_high"
 * DC fold
 * ----------------------------------------------------------------------------
 
-* The slow ramp still trips above the DC fold because the trip is set by
-* subthreshold currents. The fold is found in 2 mV steps down from UTP.
+* The fold is found in 2 mV steps down from UTP. The nodeset keeps each
+* operating point on the untripped branch.
 set found = 0
 set bias_s = "none"
-foreach offset 0.002 0.004 0.006 0.008 0.010 0.012 0.014 0.016 0.018 0.020 0.022 0.024 0.026 0.028 0.030 0.032 0.034 0.036 0.038 0.040 0.042 0.044 0.046 0.048 0.050 0.052 0.054 0.056 0.058 0.060 0.062 0.064 0.066 0.068 0.070 0.072 0.074 0.076 0.078 0.080 0.082 0.084 0.086 0.088 0.090 0.092 0.094 0.096 0.098 0.100
+foreach offset 0.002 0.004 0.006 0.008 0.010 0.012 0.014 0.016 0.018 0.020 0.022 0.024 0.026 0.028 0.030 0.032 0.034 0.036 0.038 0.040 0.042 0.044 0.046 0.048 0.050
   if $found = 0
     let bias = $utp_s - $offset
     set candidate_s = "$&bias"
@@ -270,7 +280,7 @@ let fold = $bias_s + 0.001
 set fold_s = "$&fold"
 
 * ----------------------------------------------------------------------------
-* Input capacitance and trigger pole
+* Input capacitance
 * ----------------------------------------------------------------------------
 
 ac lin 1 1meg 1meg
@@ -279,31 +289,17 @@ let cin_utp = -imag(i(vnoise)) / (2 * pi * 1e6)
 set cin_mid_s = "$&cin_mid"
 set cin_utp_s = "$&cin_utp"
 
-ac dec 20 1k 10g
-let gain = mag(v(xnoise.nmid) / v(in_noise))
-let gain_lf = gain[0]
-let corner = gain_lf / sqrt(2)
-meas ac pole when gain=$&corner fall=1
-set gain_s = "$&gain_lf"
-set pole_s = "$&pole"
-
 * ----------------------------------------------------------------------------
 * Input noise at the trip point
 * ----------------------------------------------------------------------------
 
 * The trigger settles its decision within its delay after the crossing, so
 * the input is averaged over a window of that length, with a noise bandwidth
-* of 1/(2 td). The stack node's pole sets it instead if pi/2 times the pole
-* is wider.
-let bw_delay = 1 / (2 * $delay60_s)
-let bw_pole = pi / 2 * $pole_s
-let bw = bw_delay
-if bw_pole > bw_delay
-  let bw = bw_pole
-end
+* of 1/(2 td).
+let bw = 1 / (2 * $delay60_s)
 set bw_s = "$&bw"
 
-noise v(xnoise.nmid) vnoise dec 20 1 $bw_s
+noise v(xnoise.outb) vnoise dec 20 1 $bw_s
 set noise_total_s = "$&inoise_total"
 setplot previous
 let density = inoise_spectrum
@@ -313,7 +309,7 @@ let density_1m   = density[120]
 set density_1k_s   = "$&density_1k"
 set density_100k_s = "$&density_100k"
 set density_1m_s   = "$&density_1m"
-noise v(xnoise.nmid) vnoise dec 20 300k $bw_s
+noise v(xnoise.outb) vnoise dec 20 300k $bw_s
 set noise_white_s = "$&inoise_total"
 
 * ----------------------------------------------------------------------------
@@ -323,7 +319,7 @@ set noise_white_s = "$&inoise_total"
 * Mismatch is raised only after the nominal runs, so one deck gives both.
 alterparam MC_MM_SWITCH = 1
 reset
-tran 0.2u 0.5m 0 0.2u
+tran 0.2u 750u 0 0.2u
 let mc = vector(20)
 let k = 0
 foreach n 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20
@@ -345,40 +341,41 @@ set mc_max_s   = "$&mc_max"
 * Results
 * ----------------------------------------------------------------------------
 
-echo "RESULT vdd_v           $vdd_s"
-echo "RESULT utp_v           $utp_s"
-echo "RESULT dc_fold_v       $fold_s"
-echo "RESULT noise_bias_v    $bias_s"
-echo "RESULT ltp_v           $ltp_s"
-echo "RESULT idd_avg_a       $idd_avg_s"
-echo "RESULT idd_peak_a      $idd_peak_s"
-echo "RESULT cycle_s         $period_s"
-echo "RESULT trip36_v        $trip36_s"
-echo "RESULT trip60_v        $trip60_s"
-echo "RESULT trip70_v        $trip70_s"
-echo "RESULT slope_error_pct $slope_error_s"
-echo "RESULT delay36_s       $delay36_s"
-echo "RESULT delay60_s       $delay60_s"
-echo "RESULT delay70_s       $delay70_s"
-echo "RESULT rise_s          $rise_s"
-echo "RESULT fall_s          $fall_s"
-echo "RESULT pup_low_v       $pup_low_s"
-echo "RESULT pup_mid_v       $pup_mid_s"
-echo "RESULT pup_high_v      $pup_high_s"
-echo "RESULT cin_mid_f       $cin_mid_s"
-echo "RESULT cin_utp_f       $cin_utp_s"
-echo "RESULT gain_stack      $gain_s"
-echo "RESULT pole_hz         $pole_s"
-echo "RESULT bw_hz           $bw_s"
-echo "RESULT noise_1k_vrthz  $density_1k_s"
+echo "RESULT vdd_v            $vdd_s"
+echo "RESULT utp_v            $utp_s"
+echo "RESULT dc_fold_v        $fold_s"
+echo "RESULT noise_bias_v     $bias_s"
+echo "RESULT ltp_v            $ltp_s"
+echo "RESULT idd_avg_a        $idd_avg_s"
+echo "RESULT idd_peak_a       $idd_peak_s"
+echo "RESULT cycle_s          $period_s"
+echo "RESULT trip36_v         $trip36_s"
+echo "RESULT trip60_v         $trip60_s"
+echo "RESULT trip70_v         $trip70_s"
+echo "RESULT over36_v         $over36_s"
+echo "RESULT over60_v         $over60_s"
+echo "RESULT over70_v         $over70_s"
+echo "RESULT slope_error_pct  $slope_error_s"
+echo "RESULT delay36_s        $delay36_s"
+echo "RESULT delay60_s        $delay60_s"
+echo "RESULT delay70_s        $delay70_s"
+echo "RESULT rise_s           $rise_s"
+echo "RESULT fall_s           $fall_s"
+echo "RESULT pup_low_v        $pup_low_s"
+echo "RESULT pup_mid_v        $pup_mid_s"
+echo "RESULT pup_high_v       $pup_high_s"
+echo "RESULT cin_mid_f        $cin_mid_s"
+echo "RESULT cin_utp_f        $cin_utp_s"
+echo "RESULT bw_hz            $bw_s"
+echo "RESULT noise_1k_vrthz   $density_1k_s"
 echo "RESULT noise_100k_vrthz $density_100k_s"
-echo "RESULT noise_1m_vrthz  $density_1m_s"
-echo "RESULT noise_rms_v     $noise_total_s"
-echo "RESULT noise_white_v   $noise_white_s"
-echo "RESULT utp_mc_mean_v   $mc_mean_s"
-echo "RESULT utp_mc_sigma_v  $mc_sigma_s"
-echo "RESULT utp_mc_min_v    $mc_min_s"
-echo "RESULT utp_mc_max_v    $mc_max_s"
+echo "RESULT noise_1m_vrthz   $density_1m_s"
+echo "RESULT noise_rms_v      $noise_total_s"
+echo "RESULT noise_white_v    $noise_white_s"
+echo "RESULT utp_mc_mean_v    $mc_mean_s"
+echo "RESULT utp_mc_sigma_v   $mc_sigma_s"
+echo "RESULT utp_mc_min_v     $mc_min_s"
+echo "RESULT utp_mc_max_v     $mc_max_s"
 .endc
 
 .end
