@@ -6,17 +6,21 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all cells test pytest signoff pending sweep bench clean
+.PHONY: all cells test pytest signoff pending sweep bench blocks clean
 
 all: cells
 
 # ----------------------------------------------------------------------------
 # Generated netlists
 # ----------------------------------------------------------------------------
-cells: cells/pwcdc_sources.spice
+# The unit arrays are typed out by a script. The committed netlists are the
+# ones simulated; sign-off checks that they equal these rebuilt copies.
+GENERATED := build/gen/pwcdc_bias.spice build/gen/pwcdc_sources.spice
 
-cells/pwcdc_sources.spice: cells/gen_sources.py
-	$(PYTHON) $< > $@
+cells: $(GENERATED)
+
+$(GENERATED) &: cells/gen_sources.py
+	$(PYTHON) $< build/gen
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -47,3 +51,16 @@ bench: cells
 
 clean:
 	rm -rf build .pytest_cache
+
+# ----------------------------------------------------------------------------
+# Block benches, typical corner, run from their own folder
+# ----------------------------------------------------------------------------
+BLOCKS := reset schmitt sources
+
+blocks:
+	@mkdir -p build
+	@for block in $(BLOCKS); do \
+	    echo "== block bench $$block"; \
+	    (cd benches/blocks && ngspice -b $$block.sp > ../../build/blocks_$$block.log 2>&1) || exit 1; \
+	    grep -E "^[a-z_0-9]+ *= *[-0-9.eE+]+" build/blocks_$$block.log | head -40; \
+	done

@@ -16,7 +16,7 @@ VDD VDD 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 4n 16u
+tran 10n 16u
 wrdata current.data v(rst) i(vdd)
 .endc
 .end

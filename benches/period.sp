@@ -16,7 +16,7 @@ VDD VDD 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 4n 13u
+tran 10n 13u
 wrdata period.data v(s1) v(s2) v(xs1.plate) v(xs2.plate) v(vo1) v(vo2) v(rst)
 .endc
 .end

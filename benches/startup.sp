@@ -15,7 +15,7 @@ VDD VDD 0 pwl(0 0 10u {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
-tran 4n 36u uic
+tran 10n 36u uic
 wrdata startup.data v(vdd) v(s1) v(s2) v(vo1) v(vo2) v(rst)
 .endc
 .end

@@ -33,7 +33,7 @@ foreach delta -0.4 -0.3 -0.2 -0.1 -0.01 0 0.01 0.1 0.2 0.3 0.4
   alterparam cs1 = $&c1
   alterparam cs2 = $&c2
   reset
-  tran 4n 7u
+  tran 10n 7u
   wrdata sweep_{$&index}.data v(s1) v(s2) v(vo1) v(vo2) v(rst)
   echo sweep_point $&index $&c1 $&c2
   destroy all

@@ -4,7 +4,8 @@
 # ============================================================================
 """Type out the unit arrays of the ramp bias and the charging sources.
 
-The two netlists are written beside this script.
+The two netlists are written beside this script, or into the folder given
+as the only argument.
 """
 
 import os
@@ -233,13 +234,15 @@ def sources_cell():
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
-def main():
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else HERE
+    os.makedirs(folder, exist_ok=True)
     for name, lines in (("pwcdc_bias.spice", bias_cell()),
                         ("pwcdc_sources.spice", sources_cell())):
-        with open(os.path.join(HERE, name), "w") as handle:
+        with open(os.path.join(folder, name), "w") as handle:
             handle.write("\n".join(lines) + "\n")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -80,3 +80,79 @@ built yet.
      - The production procedure sets RTRIM first and searches OTRIM again
        after any change.
      - Not built yet: the production procedure is pending.
+
+2. Second review
+================
+
+A second reading of the plan found four more cases. Each is entered below with
+its status in this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The noise row named no trigger bandwidth, so integrating to 10 MHz or
+       to 1 GHz moved the total from 0.74 to 2.1 fF.
+     - serious
+     - The trigger is biased 5 mV below its static trip point on the
+       untripped branch, and its input-referred noise is integrated from
+       1 Hz to 1/(2 t), where t is the delay from the static trip point to
+       the output edge on the real ramp of the same run.
+     - Row noise (noise bench). The check against edge jitter from a known
+       injected noise source is not run yet and is listed as pending.
+   * - S2
+     - The production search can keep a wrong code when the period locks to
+       the clock, because N1 - N2 then reads about zero.
+     - moderate
+     - Each search and tumble point is to be averaged over readings at
+       several clock frequencies, and the search tested on the model at a
+       locked period.
+     - Not built yet: the production procedure and the model are pending.
+   * - S3
+     - Rows that need extracted transistors were judged on the schematic
+       only, so a 2 fF coupling from VO1 to S2 would pass.
+     - serious
+     - A configuration of kind analog for the drawn frontend, with DRC, LVS
+       and the sweep and trim benches on the extracted netlist.
+     - Not built yet: the frontend layout and its configuration are pending.
+   * - S4
+     - A conversion made before the bias settles can enter the first
+       reading after power-up and read X 5% low.
+     - moderate
+     - The counter is to discard the first conversion after reset or a
+       stall; otherwise the datasheet must hold rst_n low until 20 us after
+       the supply ramp starts.
+     - Not built yet: pwcdc_counter is pending with this rule.
+
+3. Changes found in simulation
+==============================
+
+The trigger of the plan is a six-transistor Schmitt trigger. Its PMOS pair is
+off near the upper trip, so the inverted node was held only by leakage and the
+trip depended on the ramp rate. The table below records the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - On the real ramp the six-transistor trigger fired 90 to 190 mV above
+       its slow-ramp trip point, so the sweep gain read about +5% against
+       the +-3% of the typical row.
+     - serious
+     - A weak PMOS keeper on the inverted node, released by the output, makes
+       the trip a static current comparison (trip within 16 mV of the
+       slow-ramp value at 0.36 to 0.7 V/us in the block bench).
+     - Rows function_tt and function (sweep bench); block bench
+       ``benches/blocks/schmitt.sp``.

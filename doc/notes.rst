@@ -37,15 +37,19 @@ about +5% against the +-3% limit of the typical row. A weak PMOS keeper on the
 inverted node, released by the output, now sets a current against which the
 input stack switches, so the trip is static.
 
-1.4 Trapezoidal integration stepped over a trigger pulse
---------------------------------------------------------
+1.4 Loose time steps set the reset latch early
+----------------------------------------------
 
 With trapezoidal integration and a 10 ns maximum step, one sweep point showed
-RST rising with no VO1 edge. The whole sequence of VO1 rising, RST rising and
-the node discharging fell inside one time step, and the trigger outputs rang
-between steps. Gear integration with trtol=1 and a 4 ns maximum step keeps
-pulse widths within 0.1 ns of a 1 ns-step run (three single conversions at tt,
-compared once) at about 40% of its run time.
+RST rising with no VO1 edge, and the trigger outputs rang between steps. With
+Gear integration and the default tolerances the reset latch was later solved
+into its set state while one trigger output was still low, 3 ns before that
+trigger fired, so the conversion lost an edge. Both came from time steps that
+were too loose for the bistable latch. Gear integration with reltol=1e-4 and
+trtol=1 at a 10 ns maximum step gives pulse widths within 0.1 ns of a 1 ns-step
+run (three single conversions at tt, compared once), at 40% of its run time.
+The measurement now fails on a conversion in which RST rises before both
+trigger edges, rather than skipping it.
 
 1.5 Residue read after the ramp restarted
 -----------------------------------------

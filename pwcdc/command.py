@@ -59,8 +59,7 @@ def drift(converter):
     for vdd, vddd in SUPPLIES.items():
         for temp in TEMPERATURES:
             conditions = {"vdd": vdd, "vddd": vddd, "temp": temp}
-            local = converter.sensitivity(code, **conditions)
-            offset = converter.offset_ff(code, local, **conditions)
+            _, offset = converter.tumble(code, **conditions)
             print(f"drift {vdd} V {temp:+d} C: {offset:+.2f} fF")
             offsets.append(offset)
     show({"offset_ff": largest(offsets), "trimmed_ff": trimmed, "code": code})

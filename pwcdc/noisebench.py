@@ -5,27 +5,24 @@
 import math
 import os
 import re
-from pathlib import Path
 
-import numpy as np
-
-from . import noise
+from . import noise as spectra
 from .conversion import ramp_slope
 from .ngspice import Session, SimulationError
-from .single import Converter
-from .waveform import column, first_crossing, read_wrdata
+from .waveform import column, first_crossing, read_wrdata, value_at
 
 BELOW_TRIP = 5e-3
 SPECTRUM = "dec 20 1 1e9"
 
-DECK = """* pwcdc noise operating points
+SOURCES = """* pwcdc source noise, both nodes held mid-ramp
 .include {header}
 .include {netlist}
-.param vmid=0.6 vtin=0
+.param vmid=0.6
+* the noise analysis solves its own operating point, which needs more
+* iterations than the default with the DC bias of both sources held
+.option itl1=1000
 VDD VDD 0 {{vdd}}
-
-* sources at rest code, both nodes held mid-ramp
-IBIAS 0 IBIAS 0.75u
+IBIAS 0 IBIAS dc 0.75u ac 1
 RBIAS IBIAS 0 10meg
 CBIAS IBIAS 0 1p
 VRT3 RT3 0 {{vddd}}
@@ -36,10 +33,16 @@ VM2 S2 SM 0
 VMID SM 0 {{vmid}}
 HDIFF NDIFF 0 poly(2) VM1 VM2 0 1 -1
 RDIFF NDIFF 0 1k
+.end
+"""
 
-* trigger just below its static trip point
+TRIGGER = """* pwcdc trigger noise just below its static trip point
+.include {header}
+.include {netlist}
+.param vtin=0
+VDD VDD 0 {{vdd}}
 XTRIG VDD 0 TIN TOUT pwcdc_schmitt
-VTIN TIN 0 {{vtin}}
+VTIN TIN 0 dc {{vtin}} ac 1 pwl(0 0 1m {{vdd}})
 CTOUT TOUT 0 25f
 .nodeset v(tout)=0
 .end
@@ -53,35 +56,44 @@ def _value(text, name):
     return float(found.group(1))
 
 
-def operating_noise(folder, vdd, utp_guess):
-    """Differential source current noise, IC, static trip point and the
-    trigger's input-referred noise, from one ngspice session."""
-    deck = folder / "noise.sp"
-    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"],
+def _deck(folder, name, text):
+    deck = folder / name
+    deck.write_text(text.format(header=os.environ["SIGNOFF_HEADER"],
                                 netlist=os.environ["SIGNOFF_NETLIST"]))
-    with Session(deck, folder, "noise_session.log") as session:
-        session.command(f"alterparam vmid={utp_guess / 2}", "reset")
+    return deck
+
+
+def source_noise(folder, vmid):
+    """Differential current noise of the two sources and their mean current."""
+    with Session(_deck(folder, "source_noise.sp", SOURCES), folder, "source_session.log") as session:
+        session.command(f"alterparam vmid={vmid}", "reset")
         text = session.command("op", 'echo "ic1 = $&i(vm1)"', 'echo "ic2 = $&i(vm2)"')
         ic = (abs(_value(text, "ic1")) + abs(_value(text, "ic2"))) / 2
         session.command(f"noise v(ndiff) ibias {SPECTRUM}",
                         "wrdata source_noise.data noise1.onoise_spectrum")
+    return ic, read_wrdata(folder / "source_noise.data")
 
-        session.command(f"dc vtin 0 {vdd} 1m", "wrdata trip_dc.data v(tout)")
-        sweep = read_wrdata(folder / "trip_dc.data")
-        rising = first_crossing(sweep["v-sweep"], sweep["v(tout)"], vdd / 2, +1)
-        if rising is None:
-            raise SimulationError("trigger never switched in the dc sweep")
+
+def trigger_noise(folder, vdd):
+    """Static trip point, and the input-referred noise of the trigger biased
+    just below it on its untripped branch."""
+    with Session(_deck(folder, "trigger_noise.sp", TRIGGER), folder, "trigger_session.log") as session:
+        # a DC sweep can jump branch inside the hysteresis, so the trip point
+        # comes from a 1 ms ramp, as in the sweep bench
+        session.command("tran 100n 1m", "wrdata trip_ramp.data v(tin) v(tout)")
+        ramp = read_wrdata(folder / "trip_ramp.data")
+        when = first_crossing(ramp["time"], ramp["v(tout)"], vdd / 2, +1)
+        if when is None:
+            raise SimulationError("trigger never switched on the slow ramp")
+        rising = value_at(ramp["time"], ramp["v(tin)"], when)
 
         session.command(f"alterparam vtin={rising - BELOW_TRIP}", "reset")
         text = session.command("op", 'echo "tout = $&v(tout)"')
         if _value(text, "tout") > vdd / 2:
             raise SimulationError("trigger biased on its upper branch")
-        session.command(f"noise v(tout) vtin {SPECTRUM}",
-                        "wrdata trigger_noise.data noise3.inoise_spectrum")
-
-    source = read_wrdata(folder / "source_noise.data")
-    trigger = read_wrdata(folder / "trigger_noise.data")
-    return ic, rising, source, trigger
+        session.command(f"noise v(xtrig.outb) vtin {SPECTRUM}",
+                        "wrdata trigger_noise.data noise1.inoise_spectrum")
+    return rising, read_wrdata(folder / "trigger_noise.data")
 
 
 def noise(converter):
@@ -91,7 +103,8 @@ def noise(converter):
 
     sensitivity = converter.sensitivity(16)
     rest, wave = converter.convert(16)
-    ic, utp, source, trigger = operating_noise(folder, vdd, 2 * vdd / 3)
+    utp, trigger = trigger_noise(folder, vdd)
+    ic, source = source_noise(folder, utp / 2)
 
     slope = ramp_slope(wave, "v(s1)", rest.start, rest.edge1, 0.3 * utp, 0.7 * utp)
     crossing = first_crossing(column(wave, "time"), column(wave, "v(s1)"), utp, +1, after=rest.start)
@@ -103,10 +116,10 @@ def noise(converter):
     def referred(volts):
         return volts / slope / sensitivity * 1e15
 
-    charge = noise.integrated_rms(source["frequency"], source["onoise_spectrum"], rest.width1)
+    charge = spectra.integrated_rms(source["frequency"], source["noise1.onoise_spectrum"], rest.width1)
     source_ff = charge / ic / sensitivity * 1e15
-    trigger_v = noise.band_rms(trigger["frequency"], trigger["inoise_spectrum"], 1.0, bandwidth)
-    ktc_v = noise.ktc_rms(ic / slope, kelvin)
+    trigger_v = spectra.band_rms(trigger["frequency"], trigger["noise1.inoise_spectrum"], 1.0, bandwidth)
+    ktc_v = spectra.ktc_rms(ic / slope, kelvin)
     total = math.sqrt(source_ff ** 2 + 2 * referred(trigger_v) ** 2 + 2 * referred(ktc_v) ** 2)
 
     print("noise_ff is an estimate from .noise at fixed operating points, not a transient noise run")

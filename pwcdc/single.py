@@ -50,7 +50,7 @@ class Converter:
         if vddd is not None:
             params["vddd"] = vddd
         self.runs += 1
-        wave = self.session.tran(params, "4n", self.stop,
+        wave = self.session.tran(params, "10n", self.stop,
                                  ["v(s1)", "v(s2)", "v(vo1)", "v(vo2)", "v(rst)"],
                                  f"single_{self.runs}", temp=temp)
         level = params.get("vdd", float(os.environ["SIGNOFF_VDD"]))
@@ -60,11 +60,16 @@ class Converter:
                                   f"(otrim {otrim}, {g:+g} g)")
         return found[0], wave
 
-    def sensitivity(self, otrim, **conditions):
-        """d(t1 - t2)/d(CS1 - CS2) in s/F from a +-1 g tumble."""
+    def tumble(self, otrim, **conditions):
+        """Sensitivity d(t1 - t2)/d(CS1 - CS2) in s/F and the offset in fF,
+        both from a +-1 g tumble; the offset is the mean of the two pulses."""
         up = self.pulse(otrim, g=+1, **conditions)
         down = self.pulse(otrim, g=-1, **conditions)
-        return (up - down) / (4 * TUMBLE)
+        sensitivity = (up - down) / (4 * TUMBLE)
+        return sensitivity, (up + down) / 2 / sensitivity * 1e15
+
+    def sensitivity(self, otrim, **conditions):
+        return self.tumble(otrim, **conditions)[0]
 
     def offset_ff(self, otrim, sensitivity, **conditions):
         return self.pulse(otrim, **conditions) / sensitivity * 1e15

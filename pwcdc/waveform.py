@@ -8,6 +8,9 @@ from pathlib import Path
 import numpy as np
 
 
+SCALES = ("time", "frequency", "v-sweep")
+
+
 class WaveformError(ValueError):
     pass
 
@@ -27,8 +30,9 @@ def read_wrdata(path):
         raise WaveformError(f"{path}: empty waveform file")
 
     names = [name.lower() for name in lines[0].split()]
-    if len(names) < 2 or names[0] not in ("time", "frequency"):
-        raise WaveformError(f"{path}: header must start with time or frequency, got {lines[0]!r}")
+    if len(names) < 2 or names[0] not in SCALES:
+        raise WaveformError(f"{path}: header must start with one of {', '.join(SCALES)}, "
+                            f"got {lines[0]!r}")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):

@@ -2,7 +2,10 @@
 * ============================================================================
 * sources.sp          ramp current chain block testbench
 * ============================================================================
-.include /tmp/pwcdc_helpers/headers/tt.spice
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.option method=gear trtol=1 reltol=1e-4
+.temp 27
+.param vdd=1.8 vddd=1.8
 .include ../../cells/pwcdc_bias.spice
 .include ../../cells/pwcdc_sources.spice
 
