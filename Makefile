@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all cells test pytest signoff pending sweep bench blocks clean
+.PHONY: all cells test pytest signoff pending sweep bench blocks clean jitter
 
 all: cells
 
@@ -45,6 +45,7 @@ pending:
 # ----------------------------------------------------------------------------
 sweep: cells
 	signoff sim signoff/pwcdc.toml sweep --corner $(CORNER)
+	@grep "^sweep dC" build/signoff/pwcdc.sim.sweep/spec/sweep/$(CORNER)/post.log
 
 bench: cells
 	signoff sim signoff/pwcdc.toml $(BENCH) --corner $(CORNER)
@@ -64,3 +65,8 @@ blocks:
 	    (cd benches/blocks && ngspice -b $$block.sp > ../../build/blocks_$$block.log 2>&1) || exit 1; \
 	    grep -E "^[a-z_0-9]+ *= *[-0-9.eE+]+" build/blocks_$$block.log | head -40; \
 	done
+
+# Record run: trigger edge jitter from a seeded input noise against the noise
+# band the noise bench uses.
+jitter:
+	$(PYTHON) -m pwcdc.jitter

@@ -104,8 +104,10 @@ its status in this design.
        untripped branch, and its input-referred noise is integrated from
        1 Hz to 1/(2 t), where t is the delay from the static trip point to
        the output edge on the real ramp of the same run.
-     - Row noise (noise bench). The check against edge jitter from a known
-       injected noise source is not run yet and is listed as pending.
+     - Row noise (noise bench), and the record run ``make jitter``: with
+       0.45 uV/rtHz of seeded white noise at a trigger input on a 0.6 V/us
+       ramp, 100 edges gave 3.73 ns rms of jitter against 3.83 ns predicted
+       from the same band (typical corner, this release's trigger).
    * - S2
      - The production search can keep a wrong code when the period locks to
        the clock, because N1 - N2 then reads about zero.

@@ -61,3 +61,29 @@ switches still conduct, so the reading depended on the time step (0.35 to
 RST still fully high, which is the residue of the discharge itself. The
 release kick of about -0.3 mV is common to both channels and is not part of
 this figure.
+
+2. Waveforms of the sweep at tt
+===============================
+
+The waveforms of the +0.4 pF point (CS1 1.2 pF, CS2 0.8 pF) were read from the
+sweep at tt with the netlists of this release. Both nodes start from 0 V at
+the RST release and ramp linearly, S1 at 0.48 V/us and S2 at 0.66 V/us. S2
+crosses the trip point first and VO2 rises 1.92 us after the release. S2 then
+stops within 10 mV above the trip point (1.260 V peak) and settles to 1.255 V
+once its current is steered to the dump, while S1 ramps on unchanged. VO1
+rises 2.62 us after the release. RST rises about 8 ns later and both nodes
+fall to the millivolt level within about 10 ns, so VO1 and VO2 fall about
+15 ns after RST. RST stays high for about 250 ns and the next ramps start
+from 0 V. The second conversion of the run repeats the first to within 1 ns
+on each channel.
+
+3. Record runs
+==============
+
+The trigger noise band of the noise bench was checked once against edge
+jitter (``make jitter``, typical corner). A seeded Gaussian source of 10 mV
+per 1 ns sample (0.45 uV/rtHz, white to far beyond the band) was added at the
+input of one trigger on a 0.6 V/us ramp repeated 100 times. The trigger's
+aperture, from its static trip point to its output edge, was 19.0 ns, so the
+band is 26.4 MHz and the predicted jitter 3.83 ns rms. The measured jitter was
+3.73 ns rms, a ratio of 0.97.

@@ -32,15 +32,17 @@ def show(figures):
 def trim(converter):
     sensitivity = converter.sensitivity(16)
     code, offset, search = converter.trim(sensitivity)
-    middle = (search.offset(15) + search.offset(16)) / 2
     bottom, top = search.offset(0), search.offset(31)
+    step = (bottom - top) / 31
+    # the middle code 15.5 lies half a mean step above code 16
+    middle = search.offset(16) + step / 2
     print(f"trim code {code}, sensitivity {sensitivity * 1e-6:.4f} ns/fF, "
           f"{converter.runs} single conversions")
     show({
         "offset_ff": offset,
         "offset_untrimmed_ff": middle,
         "range_ff": min(bottom - middle, middle - top),
-        "step_ff": (bottom - top) / 31,
+        "step_ff": step,
         "code": code,
     })
 

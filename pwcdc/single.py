@@ -11,6 +11,9 @@ from .search import TrimSearch
 
 REST = 1e-12
 TUMBLE = 0.1e-12          # each half moves 0.1 pF at 1 g
+FULL_RUN = 4.5e-6
+MARGIN = 1.2
+SLACK = 0.2e-6
 ROOT = Path(__file__).resolve().parent.parent
 
 DECK = """* pwcdc single conversions of one mismatch sample
@@ -29,14 +32,21 @@ VDD VDD 0 {{vdd}}
 class Converter:
     """Single conversions of one mismatch sample, each from both nodes at 0 V."""
 
-    def __init__(self, folder=None, stop="4.5u"):
+    def __init__(self, folder=None):
         self.folder = Path(folder or os.environ["SIGNOFF_DIR"])
         deck = self.folder / "single.sp"
         deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"],
                                     netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT))
         self.session = Session(deck, self.folder)
-        self.stop = stop
+        self.longest = None
         self.runs = 0
+
+    def _stop(self):
+        """Run length: the longest ramp seen so far with a margin, or the
+        full window before any."""
+        if self.longest is None:
+            return FULL_RUN
+        return min(FULL_RUN, MARGIN * self.longest + SLACK)
 
     def pulse(self, otrim, **conditions):
         return self.convert(otrim, **conditions)[0].pulse
@@ -49,16 +59,21 @@ class Converter:
             params["vdd"] = vdd
         if vddd is not None:
             params["vddd"] = vddd
-        self.runs += 1
-        wave = self.session.tran(params, "10n", self.stop,
-                                 ["v(s1)", "v(s2)", "v(vo1)", "v(vo2)", "v(rst)"],
-                                 f"single_{self.runs}", temp=temp)
         level = params.get("vdd", float(os.environ["SIGNOFF_VDD"]))
-        found = conversions(wave, level, from_start=True)
-        if not found or found[0].start != 0:
-            raise SimulationError(f"run {self.runs}: no conversion from the start "
-                                  f"(otrim {otrim}, {g:+g} g)")
-        return found[0], wave
+
+        # a short run that misses an edge is repeated once over the full window
+        for stop in dict.fromkeys((self._stop(), FULL_RUN)):
+            self.runs += 1
+            wave = self.session.tran(params, "10n", f"{stop:.4g}",
+                                     ["v(s1)", "v(s2)", "v(vo1)", "v(vo2)", "v(rst)"],
+                                     f"single_{self.runs}", temp=temp)
+            found = conversions(wave, level, from_start=True)
+            if found and found[0].start == 0:
+                first = found[0]
+                self.longest = max(self.longest or 0.0, first.width1, first.width2)
+                return first, wave
+        raise SimulationError(f"run {self.runs}: no conversion from the start "
+                              f"(otrim {otrim}, {g:+g} g)")
 
     def tumble(self, otrim, **conditions):
         """Sensitivity d(t1 - t2)/d(CS1 - CS2) in s/F and the offset in fF,
