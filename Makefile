@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all cells test pytest signoff pending sweep bench blocks clean jitter
+.PHONY: all cells deps test pytest signoff pending sweep bench blocks clean jitter
 
 all: cells
 
@@ -27,7 +27,12 @@ $(GENERATED) &: cells/gen_sources.py
 # ----------------------------------------------------------------------------
 test: cells pytest signoff pending
 
-pytest:
+# Python packages the measurement scripts and tests import
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2> /dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+pytest: deps
 	$(PYTHON) -m pytest -q
 
 signoff: cells
@@ -43,7 +48,7 @@ pending:
 # ----------------------------------------------------------------------------
 # Design work
 # ----------------------------------------------------------------------------
-sweep: cells
+sweep: cells deps
 	signoff sim signoff/pwcdc.toml sweep --corner $(CORNER)
 	@grep "^sweep dC" build/signoff/pwcdc.sim.sweep/spec/sweep/$(CORNER)/post.log
 

@@ -40,7 +40,18 @@ The macro is built of three leaf cells, placed by the top level `pwcdc_core`.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from one whole `signoff run signoff/pwcdc.toml` of this
+release (RUN_NAME). Every figure is from the schematic netlists with junction
+areas and estimated wire loads; no layout is drawn yet, and no figure comes
+from the model. The worst value over the corners, or over the mismatch samples
+where the row has them, is given.
+
+RUN_TABLE
+
+The rows reading, model_agreement, noise_reading, logic_failures,
+logic_checks, logic_reset, flow_violations and flow_slack belong to parts that
+are not built yet (the counter, its flow and the model) and are listed as open
+items (section 4).
 
 ## 3. Use
 
