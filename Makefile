@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all cells deps test pytest signoff pending sweep bench blocks clean jitter
+.PHONY: all cells deps test pytest signoff pending sweep bench blocks clean jitter plots
 
 all: cells
 
@@ -75,3 +75,7 @@ blocks:
 # band the noise bench uses.
 jitter:
 	$(PYTHON) -m pwcdc.jitter
+
+# Document plots from the typical sweep of the last whole sign-off run
+plots:
+	$(PYTHON) doc/plot_sweep.py build/signoff/pwcdc/spec/sweep/tt

@@ -1,6 +1,6 @@
-=================
+==================
 pwcdc design notes
-=================
+==================
 
 1. Design failures
 ==================
@@ -44,10 +44,15 @@ With trapezoidal integration and a 10 ns maximum step, one sweep point showed
 RST rising with no VO1 edge, and the trigger outputs rang between steps. With
 Gear integration and the default tolerances the reset latch was later solved
 into its set state while one trigger output was still low, 3 ns before that
-trigger fired, so the conversion lost an edge. Both came from time steps that
-were too loose for the bistable latch. Gear integration with reltol=1e-4 and
-trtol=1 at a 10 ns maximum step gives pulse widths within 0.1 ns of a 1 ns-step
-run (three single conversions at tt, compared once), at 40% of its run time.
+trigger fired, so the conversion lost an edge. With one trigger high the latch
+has two valid states, and the time step let Newton settle in the wrong one.
+reltol=1e-4 cured the typical corner, but one drift run at ff_hot (-40 C,
+1.71 V, sample 6) failed the same way in a whole sign-off run. The latch nodes
+hold a few fC, below the default charge tolerance of the truncation-error
+test (10 fC), so a jump of such a node never shortened the step. With
+chgtol=1e-15 that run gives the correct edges, within 0.2 ns of a 2 ns-step
+run. Gear integration with reltol=1e-4, trtol=1 and chgtol=1e-15 at a 10 ns
+maximum step is now used by every bench.
 The measurement now fails on a conversion in which RST rises before both
 trigger edges, rather than skipping it.
 
@@ -61,6 +66,35 @@ switches still conduct, so the reading depended on the time step (0.35 to
 RST still fully high, which is the residue of the discharge itself. The
 release kick of about -0.3 mV is common to both channels and is not part of
 this figure.
+
+1.6 DAC stacks that drifted after power-up
+------------------------------------------
+
+With 124 source units and DAC stacks of 7 units, each DAC unit carried about
+1 nA and took about 20 us to settle after the supply ramp, pulling PB with it.
+The bias needed 29 us to settle within 0.5%. The sources now use 268 units of
+W/L 0.42/9 and stacks of 4, which settle in 10 to 14 us. A 4-stack carries
+about 1/870 of a channel rather than the 1/1072 its geometry suggests, so the
+unit count was set by simulation to put the step at 0.233% of IC at tt.
+
+1.7 RTRIM switches moved the current ratio
+------------------------------------------
+
+With plain series switches gated from VDD, the ratio of IC to IBIAS moved by
+0.31% across the RTRIM codes. The switches now take their on level from a
+cascode bias, so they also act as cascodes of the NMOS mirror, and the ratio
+moves by 0.06 to 0.12%.
+
+1.8 Noise bench operating points
+--------------------------------
+
+The noise analysis solves its own operating point and failed to converge with
+both sources held mid-ramp, so the source deck raises the iteration limit
+(itl1=1000). A DC sweep of the trigger input jumped to the upper branch inside
+the hysteresis at 0.58 V, so the static trip point comes from a 1 ms ramp, as
+in the sweep bench. The input-referred noise taken at the trigger output was
+meaningless, because the output inverter is saturated there. It is taken at
+the inverted node instead.
 
 2. Waveforms of the sweep at tt
 ===============================
