@@ -121,3 +121,15 @@ input of one trigger on a 0.6 V/us ramp repeated 100 times. The trigger's
 aperture, from its static trip point to its output edge, was 19.0 ns, so the
 band is 26.4 MHz and the predicted jitter 3.83 ns rms. The measured jitter was
 3.73 ns rms, a ratio of 0.97.
+
+
+4. Run time
+===========
+
+A whole sign-off run took 67 minutes on 8 cores (the CI run of 2026-12-24),
+against the aim of 30 minutes. Each single conversion of the macro costs
+about 20 s, because the sources and the bias hold about 1,200 transistors,
+each matched unit being its own instance. The trim bench (30 samples of about
+9 conversions) and the drift bench (30 samples of about 16) take most of it.
+The single conversions already stop 0.2 us after the longest ramp seen in the
+run, and the drift bench takes each offset from the mean of its +-1 g tumble.
