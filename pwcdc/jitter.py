@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from .ngspice import Session
-from .waveform import crossings, first_crossing, value_at
+from .sweep import static_trip_point
+from .waveform import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
@@ -51,8 +52,7 @@ def main():
     vdd = 1.8
     with Session(deck, folder) as session:
         slow = session.tran({"slow": 1, "sigma": 0}, "1u", "1m", ["v(ramp)", "v(out)"], "slow")
-        when = first_crossing(slow["time"], slow["v(out)"], vdd / 2, +1)
-        utp = value_at(slow["time"], slow["v(ramp)"], when)
+        utp = static_trip_point(slow, vdd, "v(ramp)", "v(out)")
 
         stop = f"{RAMPS * PERIOD:g}"
         quiet = edges(session.tran({"slow": 0, "sigma": 0}, "0.2n", stop,

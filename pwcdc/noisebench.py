@@ -9,7 +9,8 @@ import re
 from . import noise as spectra
 from .conversion import ramp_slope
 from .ngspice import Session, SimulationError
-from .waveform import column, first_crossing, read_wrdata, value_at
+from .sweep import static_trip_point
+from .waveform import column, first_crossing, read_wrdata
 
 BELOW_TRIP = 5e-3
 SPECTRUM = "dec 20 1 1e9"
@@ -81,11 +82,7 @@ def trigger_noise(folder, vdd):
         # a DC sweep can jump branch inside the hysteresis, so the trip point
         # comes from a 1 ms ramp, as in the sweep bench
         session.command("tran 100n 1m", "wrdata trip_ramp.data v(tin) v(tout)")
-        ramp = read_wrdata(folder / "trip_ramp.data")
-        when = first_crossing(ramp["time"], ramp["v(tout)"], vdd / 2, +1)
-        if when is None:
-            raise SimulationError("trigger never switched on the slow ramp")
-        rising = value_at(ramp["time"], ramp["v(tin)"], when)
+        rising = static_trip_point(read_wrdata(folder / "trip_ramp.data"), vdd, "v(tin)", "v(tout)")
 
         session.command(f"alterparam vtin={rising - BELOW_TRIP}", "reset")
         text = session.command("op", 'echo "tout = $&v(tout)"')

@@ -21,13 +21,13 @@ class Point:
     wave: dict
 
 
-def static_trip_point(wave, vdd):
+def static_trip_point(wave, vdd, node_in="v(utp_in)", node_out="v(utp_out)"):
     """Input voltage at the first rising output edge of a trigger on a slow ramp."""
     time = column(wave, "time")
-    when = first_crossing(time, column(wave, "v(utp_out)"), vdd / 2, +1)
+    when = first_crossing(time, column(wave, node_out), vdd / 2, +1)
     if when is None:
         raise WaveformError("the trip-point trigger never switched")
-    return value_at(time, column(wave, "v(utp_in)"), when)
+    return value_at(time, column(wave, node_in), when)
 
 
 def measure_point(point, vdd, utp):
