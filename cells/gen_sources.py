@@ -14,10 +14,12 @@ import sys
 # ----------------------------------------------------------------------------
 # Sizes
 # ----------------------------------------------------------------------------
-UNIT_W        = 0.42
-UNIT_L        = 9.0
-SOURCE_UNITS  = 268
-DAC_STACK     = 4
+FINGER_W      = 14.0
+FINGER_L      = 9.0
+SOURCE_FINGERS = 8
+DAC_W         = 0.42
+DAC_L         = 18.0
+DAC_STACK     = 2
 DAC_BITS      = 5
 
 NMOS_W        = 1.0
@@ -37,7 +39,9 @@ NCAS_STACK    = 4
 NCAS_W        = 0.42
 NCAS_L        = 2.0
 
-DETECT_UNITS  = 13
+DETECT_SINKS  = 3
+FEED_UNITS    = 5
+PD_UNITS      = 109
 ASSIST_W      = 0.84
 ASSIST_L      = 0.5
 SWITCH_W      = 1.0
@@ -47,17 +51,29 @@ DIFFUSION     = 0.29
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 
+# With --repeated every merged instance is written as separate units, for
+# the block bench that compares the two netlists.
+REPEATED = False
+
 
 # ----------------------------------------------------------------------------
 # Netlist helpers
 # ----------------------------------------------------------------------------
-def mos(name, drain, gate, source, bulk, kind, width, length, note=""):
+def mos(name, drain, gate, source, bulk, kind, width, length, note="", count=1):
+    """One kit instance, or with count N one instance of N parallel units
+    (m=N mult=N, so the kit draws the mismatch of N units)."""
+    if count > 1 and REPEATED:
+        return "\n".join(mos("%s_%d" % (name, unit), drain, gate, source, bulk, kind,
+                              width, length, note if unit == 0 else "")
+                          for unit in range(count))
     area = width * DIFFUSION
     perimeter = 2 * (width + DIFFUSION)
     model = "sky130_fd_pr__%sfet_01v8" % kind
     line = ("X%-10s %-7s %-7s %-7s %-4s %s w=%g l=%g ad=%.4g as=%.4g pd=%.4g ps=%.4g"
             % (name, drain, gate, source, bulk, model, width, length, area, area,
                perimeter, perimeter))
+    if count > 1:
+        line += " m=%d mult=%d" % (count, count)
     if note:
         line += "   $ " + note
     return line
@@ -96,7 +112,7 @@ def first(index, note):
 # ----------------------------------------------------------------------------
 def bias_cell():
     lines = banner("pwcdc_bias.spice", "ramp current bias with trim and start-up")
-    lines.append(".subckt pwcdc_bias VDD VSS IBIAS RTRIM0 RTRIM1 RTRIM2 RTRIM3 PB PC")
+    lines.append(".subckt pwcdc_bias VDD VSS IBIAS RTRIM0 RTRIM1 RTRIM2 RTRIM3 PB PC PD")
 
     lines += title("Trim inputs")
     for bit in range(TRIM_BITS):
@@ -120,30 +136,27 @@ def bias_cell():
     lines.append(mos("ncasn1", "ncasm", "ncasm", "VSS", "VSS", "n", NCAS_W, NCAS_L))
 
     lines += title("NMOS input diode")
-    for unit in range(INPUT_UNITS):
-        lines.append(mos("in%d" % unit, "IBIAS", "IBIAS", "VSS", "VSS", "n", NMOS_W, NMOS_L,
-                         first(unit, "19 nA a unit, long for matching")))
+    lines.append(mos("in", "IBIAS", "IBIAS", "VSS", "VSS", "n", NMOS_W, NMOS_L,
+                     "19 nA a unit, long for matching", count=INPUT_UNITS))
 
     lines += title("NMOS mirror, fixed units")
-    for unit in range(FIXED_UNITS):
-        lines.append(mos("fix%d" % unit, "fixd%d" % unit, "IBIAS", "VSS", "VSS", "n",
-                         NMOS_W, NMOS_L, first(unit, "same unit as the input diode")))
-        lines.append(mos("fixs%d" % unit, "PB", "ncas", "fixd%d" % unit, "VSS", "n",
-                         0.42, 0.15, first(unit, "same switch as a trimmed unit")))
+    lines.append(mos("fix", "fixd", "IBIAS", "VSS", "VSS", "n", NMOS_W, NMOS_L,
+                     "same unit as the input diode", count=FIXED_UNITS))
+    lines.append(mos("fixs", "PB", "ncas", "fixd", "VSS", "n", 0.42, 0.15,
+                     "same switch as a trimmed unit", count=FIXED_UNITS))
 
     lines += title("NMOS mirror, trimmed units")
     for bit in range(TRIM_BITS):
-        for unit in range(2 ** bit):
-            name = "trim%d_%d" % (bit, unit)
-            lines.append(mos(name, name + "d", "IBIAS", "VSS", "VSS", "n", NMOS_W, NMOS_L,
-                             first(bit + unit, "one switch for every unit")))
-            lines.append(mos(name + "s", "PB", "trimen%d" % bit, name + "d", "VSS", "n",
-                             0.42, 0.15))
+        name = "trim%d" % bit
+        lines.append(mos(name, name + "d", "IBIAS", "VSS", "VSS", "n", NMOS_W, NMOS_L,
+                         first(bit, "one switch for every unit"), count=2 ** bit))
+        lines.append(mos(name + "s", "PB", "trimen%d" % bit, name + "d", "VSS", "n",
+                         0.42, 0.15, count=2 ** bit))
 
     lines += title("PB diode")
-    for unit in range(SOURCE_UNITS):
-        lines.append(mos("pb%d" % unit, "pbd", "PB", "VDD", "VDD", "p", UNIT_W, UNIT_L,
-                         first(unit, "the channel source, unit for unit")))
+    lines.append(mos("pb", "pbd", "PB", "VDD", "VDD", "p", FINGER_W, FINGER_L,
+                     "the drawn source finger, so IC/IBIAS holds over temperature",
+                     count=SOURCE_FINGERS))
     lines.append(mos("pbcas", "PB", "PC", "pbd", "VDD", "p", CASCODE_W, CASCODE_L,
                      "the channel cascode"))
 
@@ -152,23 +165,42 @@ def bias_cell():
                      "leaves about 0.15 V on the source at ss_cold"))
     lines.append(mos("pccap", "VDD", "PC", "VDD", "VDD", "p", PC_CAP_W, PC_CAP_L,
                      "about 1 pF, holds PC when a channel is steered"))
-    for unit in range(PC_UNITS):
-        lines.append(mos("pcsink%d" % unit, "PC", "IBIAS", "VSS", "VSS", "n", NMOS_W, NMOS_L,
-                         first(unit, "150 nA")))
+    lines.append(mos("pcsink", "PC", "IBIAS", "VSS", "VSS", "n", NMOS_W, NMOS_L,
+                     "150 nA", count=PC_UNITS))
+
+    lines += title("DAC gate bias PD")
+    lines.append("* Narrow units are far stronger per square than the wide source fingers,")
+    lines.append("* so the DAC cannot share PB. A source finger copy feeds a diode of narrow")
+    lines.append("* DAC units, so each DAC unit carries IC/%d at every RTRIM code."
+                 % (SOURCE_FINGERS * PD_UNITS))
+    lines.append(mos("feed", "feedc", "PB", "VDD", "VDD", "p", FINGER_W, FINGER_L,
+                     "one drawn source finger, IC/%d" % SOURCE_FINGERS))
+    lines.append(mos("feedcas", "feed", "PC", "feedc", "VDD", "p", CASCODE_W, CASCODE_L,
+                     "the channel cascode"))
+    lines.append(mos("feedn", "feed", "feed", "VSS", "VSS", "n", NMOS_W, NMOS_L,
+                     "about 19 nA a unit", count=FEED_UNITS))
+    lines.append(mos("feedm", "PD", "feed", "VSS", "VSS", "n", NMOS_W, NMOS_L,
+                     count=FEED_UNITS))
+    nodes = ["VDD"] + ["pdm%d" % k for k in range(1, DAC_STACK)] + ["PD"]
+    for k in range(DAC_STACK):
+        lines.append(mos("pd%d" % k, nodes[k + 1], "PD", nodes[k], "VDD", "p", DAC_W, DAC_L,
+                         first(k, "DAC unit stacks, sets the 0.115 % unit"), count=PD_UNITS))
 
     lines += title("Start-up assist")
-    lines.append("* PB and PC are pulled down while the detector copy of the source current")
-    lines.append("* is below one NMOS unit. The copy is 1.5 to 2.2 times that unit in normal")
-    lines.append("* operation, so detect then sits at VDD and assist at VSS.")
-    for unit in range(DETECT_UNITS):
-        lines.append(mos("det%d" % unit, "detect", "PB", "VDD", "VDD", "p", UNIT_W, UNIT_L,
-                         first(unit, "trips at 45 to 70 % of the final current")))
-    lines.append(mos("detsink", "detect", "IBIAS", "VSS", "VSS", "n", NMOS_W, NMOS_L))
+    lines.append("* PB and PC are pulled down while one source finger carries less than")
+    lines.append("* %d NMOS units. The finger carries 1/%d of IC, 1.3 to 2 times the sink"
+                 % (DETECT_SINKS, SOURCE_FINGERS))
+    lines.append("* over the RTRIM codes, so detect then sits at VDD and assist at VSS.")
+    lines.append(mos("det", "detect", "PB", "VDD", "VDD", "p", FINGER_W, FINGER_L,
+                     "one drawn source finger"))
+    lines.append(mos("detsink", "detect", "IBIAS", "VSS", "VSS", "n", NMOS_W, NMOS_L,
+                     "trips at 50 to 75 % of the final current", count=DETECT_SINKS))
     lines += inverter("detinv", "assist", "detect", pl=2.0, nl=2.0,
                       note="long, detect moves slowly")
     lines.append(mos("assistpb", "PB", "assist", "VSS", "VSS", "n", ASSIST_W, ASSIST_L,
                      "outruns the supply ramp coupling into PB"))
     lines.append(mos("assistpc", "PC", "assist", "VSS", "VSS", "n", ASSIST_W, ASSIST_L))
+    lines.append(mos("assistpd", "PD", "assist", "VSS", "VSS", "n", ASSIST_W, ASSIST_L))
 
     lines.append(".ends pwcdc_bias")
     return lines
@@ -180,14 +212,14 @@ def bias_cell():
 def sources_cell():
     lines = banner("pwcdc_sources.spice", "cascoded ramp sources, steering and offset DAC")
     otb = " ".join("OTB%d" % bit for bit in range(DAC_BITS))
-    lines.append(".subckt pwcdc_sources VDD VSS PB PC RST VO1 VO2 %s S1 S2" % otb)
+    lines.append(".subckt pwcdc_sources VDD VSS PB PC PD RST VO1 VO2 %s S1 S2" % otb)
 
     for channel in (1, 2):
         lines += title("Channel %d source" % channel)
-        for unit in range(SOURCE_UNITS):
-            lines.append(mos("src%d_%d" % (channel, unit), "a%d" % channel, "PB", "VDD",
-                             "VDD", "p", UNIT_W, UNIT_L,
-                             first(unit, "2.7 nA a unit, area set by channel matching")))
+        lines.append(mos("src%d" % channel, "a%d" % channel, "PB", "VDD", "VDD", "p",
+                         FINGER_W, FINGER_L,
+                         first(channel - 1, "drawn as %d fingers in common centroid"
+                               % SOURCE_FINGERS), count=SOURCE_FINGERS))
         lines.append(mos("cas%d" % channel, "d%d" % channel, "PC", "a%d" % channel, "VDD",
                          "p", CASCODE_W, CASCODE_L, "low saturation voltage at 0.9 uA"))
 
@@ -208,10 +240,8 @@ def sources_cell():
                          "VDD", "p", SWITCH_W, SWITCH_L, "same as the node switch"))
 
     lines += title("Offset DAC")
-    lines.append("* A DAC unit is a stack of %d source units and bit k has 2^k of them." % DAC_STACK)
-    lines.append("* The stack carries about 1/870 of a channel, not the 1/%d of its"
-                 % (SOURCE_UNITS * DAC_STACK))
-    lines.append("* geometry, so the unit count per channel was set from simulation.")
+    lines.append("* A DAC unit is a stack of %d narrow devices and bit k has 2^k units." % DAC_STACK)
+    lines.append("* The units are gated from PD, a diode of the same stacks in pwcdc_bias.")
     lines.append("* OTBk low sends bit k to channel 1.")
     for bit in range(DAC_BITS):
         out = "bit%d" % bit
@@ -219,9 +249,9 @@ def sources_cell():
             nodes = (["VDD"] + ["dac%d_%d_%d" % (bit, unit, k) for k in range(1, DAC_STACK)]
                      + [out])
             for k in range(DAC_STACK):
-                lines.append(mos("dac%d_%d_%d" % (bit, unit, k), nodes[k + 1], "PB", nodes[k],
-                                 "VDD", "p", UNIT_W, UNIT_L,
-                                 first(bit + unit + k, "source unit, four in series")))
+                lines.append(mos("dac%d_%d_%d" % (bit, unit, k), nodes[k + 1], "PD", nodes[k],
+                                 "VDD", "p", DAC_W, DAC_L,
+                                 first(bit + unit + k, "narrow and long, about 0.9 nA")))
         lines += inverter("otinv%d" % bit, "ot%d" % bit, "OTB%d" % bit)
         lines.append(mos("dacs%d_1" % bit, "a1", "OTB%d" % bit, out, "VDD", "p", 0.42, 0.15,
                          first(bit, "minimum, nanoampere currents")))
@@ -235,6 +265,10 @@ def sources_cell():
 # Main
 # ----------------------------------------------------------------------------
 def main(argv):
+    global REPEATED
+    if "--repeated" in argv:
+        REPEATED = True
+        argv = [word for word in argv if word != "--repeated"]
     folder = argv[1] if len(argv) > 1 else HERE
     os.makedirs(folder, exist_ok=True)
     for name, lines in (("pwcdc_bias.spice", bias_cell()),

@@ -5,8 +5,8 @@
 .subckt pwcdc_core VDD VSS IBIAS S1 S2 RTRIM0 RTRIM1 RTRIM2 RTRIM3
 + OTRIM0 OTRIM1 OTRIM2 OTRIM3 OTRIM4 VO1 VO2 RST
 
-XBIAS VDD VSS IBIAS RTRIM0 RTRIM1 RTRIM2 RTRIM3 PB PC pwcdc_bias
-XFE   VDD VSS PB PC RST S1N S2N VO1 VO2 OTRIM0 OTRIM1 OTRIM2 OTRIM3 OTRIM4
+XBIAS VDD VSS IBIAS RTRIM0 RTRIM1 RTRIM2 RTRIM3 PB PC PD pwcdc_bias
+XFE   VDD VSS PB PC PD RST S1N S2N VO1 VO2 OTRIM0 OTRIM1 OTRIM2 OTRIM3 OTRIM4
 +     pwcdc_frontend
 XRST  VDD VSS VO1 VO2 RST pwcdc_reset
 

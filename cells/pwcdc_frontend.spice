@@ -2,13 +2,13 @@
 * pwcdc_frontend.spice  charging sources, triggers and reset switches
 * ============================================================================
 
-.subckt pwcdc_frontend VDD VSS PB PC RST S1 S2 VO1 VO2
+.subckt pwcdc_frontend VDD VSS PB PC PD RST S1 S2 VO1 VO2
 + OTRIM0 OTRIM1 OTRIM2 OTRIM3 OTRIM4
 
 * ----------------------------------------------------------------------------
 * Charging sources and offset DAC
 * ----------------------------------------------------------------------------
-XSRC VDD VSS PB PC RST VO1 VO2 OTB0 OTB1 OTB2 OTB3 OTB4 S1 S2 pwcdc_sources
+XSRC VDD VSS PB PC PD RST VO1 VO2 OTB0 OTB1 OTB2 OTB3 OTB4 S1 S2 pwcdc_sources
 
 * ----------------------------------------------------------------------------
 * Triggers

@@ -70,8 +70,8 @@ Rvo2      vdrv2  vo2    1k
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-Xbias     vddb 0 ibias rtrim0 rtrim1 rtrim2 rtrim3 pb pc pwcdc_bias
-Xsources  vdds 0 pb pc rst vo1 vo2 otb0 otb1 otb2 otb3 otb4 out1 out2 pwcdc_sources
+Xbias     vddb 0 ibias rtrim0 rtrim1 rtrim2 rtrim3 pb pc pd pwcdc_bias
+Xsources  vdds 0 pb pc pd rst vo1 vo2 otb0 otb1 otb2 otb3 otb4 out1 out2 pwcdc_sources
 Vsense1   out1   s1     0
 Vsense2   out2   s2     0
 
