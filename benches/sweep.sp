@@ -6,22 +6,13 @@
 .include cells/pwcdc_core.spice
 .include benches/fixture.spice
 
-.param cs1=1p cs2=1p rtrim=8 otrim=16 coreon=1 utpstop=1
+.param cs1=1p cs2=1p rtrim=8 otrim=16
 
-VDD VDD 0 {vdd*coreon}
-
-* ----------------------------------------------------------------------------
-* Static trip point, a separate trigger on a slow ramp
-* ----------------------------------------------------------------------------
-VTRIP TRIPVDD 0 {vdd}
-VRAMP RAMP    0 pwl(0 0 {utpstop} {vdd})
-RRAMP RAMP    UTP_IN 1k
-XTRIP TRIPVDD 0 UTP_IN UTP_OUT pwcdc_schmitt
-CTRIP UTP_OUT 0 25f
+VDD VDD 0 {vdd}
 
 * both nodes held at 0 V for the operating point only
 .ic v(s1)=0 v(s2)=0
-.save v(s1) v(s2) v(vo1) v(vo2) v(rst) v(utp_in) v(utp_out)
+.save v(s1) v(s2) v(vo1) v(vo2) v(rst)
 
 .control
 set wr_singlescale
@@ -40,11 +31,12 @@ foreach delta -0.4 -0.3 -0.2 -0.1 -0.01 0 0.01 0.1 0.2 0.3 0.4
   let index = index + 1
 end
 
-* trigger alone, with the macro unpowered
-alterparam coreon = 0
-alterparam utpstop = 1e-3
+* Static trip point on the macro itself: 1 nF on S1 slows its ramp to
+* about 0.75 mV/us, and 2 nF on S2 keeps VO2 and so RST low until VO1 fires.
+alterparam cs1 = 1e-9
+alterparam cs2 = 2e-9
 reset
-tran 100n 1m
-wrdata trip.data v(utp_in) v(utp_out)
+tran 1u 2m
+wrdata trip.data v(s1) v(vo1)
 .endc
 .end

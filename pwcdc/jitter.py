@@ -4,6 +4,7 @@
 # A record run, kept out of CI: run it with `make jitter`.
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -14,7 +15,7 @@ from .sweep import static_trip_point
 from .waveform import crossings
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 SLOPE = 0.6e6           # V/s, a ramp at rest
 PERIOD = 3.2e-6
 RAMPS = 100

@@ -21,7 +21,7 @@ class Point:
     wave: dict
 
 
-def static_trip_point(wave, vdd, node_in="v(utp_in)", node_out="v(utp_out)"):
+def static_trip_point(wave, vdd, node_in="v(s1)", node_out="v(vo1)"):
     """Input voltage at the first rising output edge of a trigger on a slow ramp."""
     time = column(wave, "time")
     when = first_crossing(time, column(wave, node_out), vdd / 2, +1)

@@ -55,7 +55,7 @@ def ideal_run(c1, c2, ic, utp, vdd, conversions=3, gain=1.0, start_low=True, dc_
 def slow_ramp(utp, vdd, stop=1e-3, points=2001):
     time = np.linspace(0, stop, points)
     ramp = vdd * time / stop
-    return {"time": time, "v(utp_in)": ramp, "v(utp_out)": np.where(ramp >= utp, vdd, 0.0)}
+    return {"time": time, "v(s1)": ramp, "v(vo1)": np.where(ramp >= utp, vdd, 0.0)}
 
 
 def write_wrdata(path, wave):

@@ -69,7 +69,7 @@ def test_static_trip_point():
 
 def test_trigger_that_never_trips_fails():
     ramp = slow_ramp(1.21, VDD)
-    ramp["v(utp_out)"] = np.zeros_like(ramp["time"])
+    ramp["v(vo1)"] = np.zeros_like(ramp["time"])
     with pytest.raises(WaveformError, match="never switched"):
         sweep.static_trip_point(ramp, VDD)
 
