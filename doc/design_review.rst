@@ -158,3 +158,137 @@ trip depended on the ramp rate. The table below records the change.
        slow-ramp value at 0.36 to 0.7 V/us in the block bench).
      - Rows function_tt and function (sweep bench); block bench
        ``benches/blocks/schmitt.sp``.
+
+4. Review of the first cut
+==========================
+
+The first transistor cut was reviewed by reading its netlists, benches and
+measurement code and by one whole sign-off run in a fresh clone. The table
+gives each finding with its state in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The whole test took 405 CPU minutes, because every matched unit was
+       its own instance (about 1,200 transistors a conversion).
+     - serious
+     - Parallel kit units with four common terminals are one instance with
+       m=N mult=N, typed out by ``cells/gen_sources.py``.
+     - The period bench at tt took 8.2 s of CPU on the merged netlists
+       (92.7 s before) for the same period within 0.2%. The block bench of
+       merged against repeated units and the CPU time of each bench from a
+       whole run are not recorded yet (pending row ``run_time``).
+   * - F2
+     - Start-up was shown from a clean power-up only.
+     - serious
+     - The startup bench is to start also with the latch forced set and
+       with S1 at 1.0 V, each held by a bench device until VDD is in range.
+     - Not built yet: pending row ``startup_forced_states``.
+   * - F3
+     - The crossings were run on block benches only.
+     - moderate
+     - ``make crossings`` is to run period, startup and a three-point sweep
+       of the whole macro at the three crossings.
+     - Not run yet: pending row ``crossings``.
+   * - F4
+     - The trimmed offset has little margin for extraction.
+     - moderate
+     - The trim bench is to print the largest local DAC step from the five
+       bit weights; the layout interleaves the DAC bits and shields S1 and S2.
+     - Rows offset_trimmed and trim_range on the schematic; the extracted
+       frontend is pending (``frontend_layout``).
+
+5. Review of the plan for the drawn frontend
+============================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With the layout key set, pwcdc_schmitt and pwcdc_sources no longer
+       exist apart from the flat frontend, so the sweep and noise benches
+       stop on an unknown subcircuit.
+     - serious
+     - The sweep takes its static trip point from the macro itself (1 nF on
+       S1 and 2 nF on S2, so S1 ramps at about 0.75 mV/us and RST stays
+       low until VO1 fires). The noise bench is still to be moved onto the
+       whole frontend (section 6, D3).
+     - Rows function_tt, function and nonlinearity on the schematic; the
+       noise bench is pending (``noise_on_frontend``).
+   * - G2
+     - Wide drawn source fingers fall in another model bin than the narrow
+       mirror units.
+     - serious
+     - The PB diode, the start-up detector and a new feed of the DAC bias
+       are built of exactly the drawn finger (W/L 14/9). The narrow DAC
+       units are gated from their own diode line PD (section 6, D2).
+     - Block bench ``benches/blocks/sources.sp`` at tt: IC/IBIAS 1.022 over
+       the RTRIM codes with a spread of 0.034%, DAC step 3.00 fF at 1.3 pF.
+       The figures at -40 and 105 C are not recorded yet.
+   * - G3
+     - The CPU budget did not close.
+     - serious
+     - Merged netlists; the local steps come from the five bit weights.
+     - Pending row ``run_time`` until the whole run is timed.
+   * - G4
+     - A coupling slip is a poor layout fault.
+     - moderate
+     - The layout fault is to be a connectivity slip that LVS reports.
+     - Not built yet: pending row ``fault_layout``.
+   * - G5
+     - Forced start-up states set at 0 V supply are erased within
+       nanoseconds.
+     - moderate
+     - Each forced state is to be held by a bench device until VDD is in
+       range, and the bench prints the held voltages at the release.
+     - Not built yet: pending row ``startup_forced_states``.
+
+6. Changes found in simulation, second cut
+==========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D2
+     - With the sources as wide fingers and the DAC stacks on PB, the DAC
+       step read 22.8 fF instead of 3 fF at tt. A 0.42 um pfet carries about
+       6 nA/um at the operating point against 0.43 nA/um for a 14 um finger
+       (the kit's narrow-width threshold shift), so no stack length near the
+       old one fits.
+     - serious
+     - The DAC units are gated from PD, the gate of 109 parallel DAC stacks
+       in pwcdc_bias, fed with IC/8 by one drawn source finger through a
+       1:1 NMOS mirror. A unit then carries IC/872 at every RTRIM code, and
+       both sides of the ratio are made of like devices. An assist device
+       pulls PD low at power-up with PB and PC.
+     - Block bench ``benches/blocks/sources.sp`` (step 2.99 to 3.00 fF);
+       rows trim_range and offset_trimmed.
+   * - D3
+     - The noise bench moved onto the whole frontend put the trigger on its
+       tripped branch in the operating point at ss_cold and ss_hot, even
+       with both the output and the inverted node set by ``.nodeset``, so
+       the bench stopped there (a whole run in a fresh clone).
+     - moderate
+     - The noise bench keeps the lone trigger and source decks on the
+       schematic until the trigger is biased by a transient held at the
+       bias point; the frontend version is not committed.
+     - Pending row ``noise_on_frontend``; row noise on the schematic.

@@ -96,6 +96,32 @@ in the sweep bench. The input-referred noise taken at the trigger output was
 meaningless, because the output inverter is saturated there. It is taken at
 the inverted node instead.
 
+1.9 Narrow DAC units against wide source fingers
+------------------------------------------------
+
+The sources were redrawn as eight fingers of W/L 14/9 a channel, so that the
+drawn frontend holds few devices, and the PB diode was built of the same
+finger. With the DAC stacks of W/L 0.42/18 still on PB the DAC step read
+22.8 fF instead of 3 fF at tt. At the operating point a 0.42 um pfet carries
+about 6 nA/um against 0.43 nA/um for a 14 um finger, because the kit shifts
+the threshold of narrow devices by over 100 mV. The DAC units are now gated
+from their own line PD, the gate of 109 parallel DAC stacks in pwcdc_bias,
+which one source finger feeds with IC/8 through an NMOS mirror. The step is
+2.99 to 3.00 fF at 1.3 pF over all codes, and IC/IBIAS moves by 0.034% over
+the RTRIM codes (block bench ``benches/blocks/sources.sp`` at tt).
+
+1.10 Noise bench operating point inside the hysteresis
+------------------------------------------------------
+
+When the noise bench held S1 and S2 mid-ramp on the whole frontend, the
+operating point put both triggers on their tripped branch, since 0.6 V lies
+inside the hysteresis. The sources were steered to the dump and the bench
+read 0.5 pA of ramp current and 16,000 fF of noise. Setting the trigger
+outputs low with ``.nodeset`` mended the source deck at tt. The trigger deck
+on the frontend still solved onto the tripped branch at ss_cold and ss_hot in
+a whole run, so the bench keeps its lone trigger and source decks on the
+schematic for now (pending row ``noise_on_frontend``).
+
 2. Waveforms of the sweep at tt
 ===============================
 

@@ -5,7 +5,6 @@
 import math
 import os
 import re
-from pathlib import Path
 
 from . import noise as spectra
 from .conversion import ramp_slope
@@ -28,56 +27,27 @@ IBIAS 0 IBIAS dc 0.75u ac 1
 RBIAS IBIAS 0 10meg
 CBIAS IBIAS 0 1p
 VRT3 RT3 0 {{vddd}}
-VOT4 OT4 0 {{vddd}}
 XBIAS VDD 0 IBIAS 0 0 0 RT3 PB PC PD pwcdc_bias
-XFE VDD 0 PB PC PD 0 S1 S2 VO1 VO2 0 0 0 0 OT4 pwcdc_frontend
+XSRC VDD 0 PB PC PD 0 0 0 VDD VDD VDD VDD 0 S1 S2 pwcdc_sources
 VM1 S1 SM 0
 VM2 S2 SM 0
 VMID SM 0 {{vmid}}
 HDIFF NDIFF 0 poly(2) VM1 VM2 0 1 -1
 RDIFF NDIFF 0 1k
-* mid-ramp lies inside the trigger hysteresis, so the operating point is
-* steered to the untripped branch that a rising ramp is on
-.nodeset v(vo1)=0 v(vo2)=0
 .end
 """
 
-# S1 is driven by a source, so the ramp current flows into it and no
-# source noise reaches the trigger input. S2 and RST stay low.
 TRIGGER = """* pwcdc trigger noise just below its static trip point
 .include {header}
 .include {netlist}
 .param vtin=0
-.option itl1=1000
 VDD VDD 0 {{vdd}}
-IBIAS 0 IBIAS 0.75u
-RBIAS IBIAS 0 10meg
-CBIAS IBIAS 0 1p
-VRT3 RT3 0 {{vddd}}
-VOT4 OT4 0 {{vddd}}
-XBIAS VDD 0 IBIAS 0 0 0 RT3 PB PC PD pwcdc_bias
-XFE VDD 0 PB PC PD 0 TIN 0 TOUT VO2 0 0 0 0 OT4 pwcdc_frontend
+XTRIG VDD 0 TIN TOUT pwcdc_schmitt
 VTIN TIN 0 dc {{vtin}} ac 1 pwl(0 0 1m {{vdd}})
 CTOUT TOUT 0 25f
 .nodeset v(tout)=0
 .end
 """
-
-
-def inverted_node(netlist):
-    """Name of trigger 1's inverted node under the instance XFE, in the
-    schematic hierarchy or in a flat extracted frontend."""
-    text = Path(netlist).read_text().lower()
-    found = re.search(r"^\.subckt\s+pwcdc_frontend\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
-    if not found:
-        raise SimulationError(f"{netlist} has no pwcdc_frontend")
-    body = found.group(1)
-    if re.search(r"\bpwcdc_schmitt\b", body):
-        return "xfe.xtrig1.outb"
-    flat = sorted(set(re.findall(r"\bxtrig1[_./]outb\b", body)))
-    if len(flat) != 1:
-        raise SimulationError(f"no single inverted node of trigger 1 in the extracted frontend: {flat}")
-    return "xfe." + flat[0]
 
 
 def _value(text, name):
@@ -113,13 +83,12 @@ def trigger_noise(folder, vdd):
         # comes from a 1 ms ramp, as in the sweep bench
         session.command("tran 100n 1m", "wrdata trip_ramp.data v(tin) v(tout)")
         rising = static_trip_point(read_wrdata(folder / "trip_ramp.data"), vdd, "v(tin)", "v(tout)")
-        node = inverted_node(os.environ["SIGNOFF_NETLIST"])
 
         session.command(f"alterparam vtin={rising - BELOW_TRIP}", "reset")
         text = session.command("op", 'echo "tout = $&v(tout)"')
         if _value(text, "tout") > vdd / 2:
             raise SimulationError("trigger biased on its upper branch")
-        session.command(f"noise v({node}) vtin {SPECTRUM}",
+        session.command(f"noise v(xtrig.outb) vtin {SPECTRUM}",
                         "wrdata trigger_noise.data noise1.inoise_spectrum")
     return rising, read_wrdata(folder / "trigger_noise.data")
 

@@ -20,7 +20,7 @@ The macro is built of three leaf cells, placed by the top level `pwcdc_core`.
 ```
             RTRIM0..3                        OTRIM0..4
                |                                 |
-  IBIAS --> pwcdc_bias --PB,PC--> pwcdc_frontend ----------------------+
+  IBIAS --> pwcdc_bias -PB,PC,PD-> pwcdc_frontend ----------------------+
                                   | pwcdc_sources: two cascoded       |
                                   |   sources, steering, offset DAC   |--> S1, S2 (sensor)
                                   | 2 x pwcdc_schmitt --> VO1, VO2 ---+--> VO1, VO2
@@ -31,8 +31,8 @@ The macro is built of three leaf cells, placed by the top level `pwcdc_core`.
 
 | Cell | File | Contents |
 |---|---|---|
-| pwcdc_bias | cells/pwcdc_bias.spice | IBIAS mirror with the 4-bit ramp trim, cascode bias PB and PC, start-up assist |
-| pwcdc_sources | cells/pwcdc_sources.spice | two cascoded PMOS sources, PMOS steering pairs, 5-bit differential offset DAC |
+| pwcdc_bias | cells/pwcdc_bias.spice | IBIAS mirror with the 4-bit ramp trim, cascode bias PB and PC, DAC gate bias PD, start-up assist |
+| pwcdc_sources | cells/pwcdc_sources.spice | two cascoded PMOS sources of eight W/L 14/9 fingers each, PMOS steering pairs, 5-bit differential offset DAC of narrow stacks on PD |
 | pwcdc_schmitt | cells/pwcdc_schmitt.spice | six-transistor Schmitt trigger with a keeper and an output inverter |
 | pwcdc_frontend | cells/pwcdc_frontend.spice | sources, both triggers, both reset switches, OTRIM input inverters |
 | pwcdc_reset | cells/pwcdc_reset.spice | C-element latch, res_high_po RC hold, RST driver |
