@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all cells deps test pytest signoff pending sweep bench blocks clean jitter plots
+.PHONY: all cells deps test pytest signoff pending sweep bench blocks clean jitter plots layout layout-png
 
 all: cells
 
@@ -35,7 +35,7 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q
 
-signoff: cells
+signoff: cells layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -79,3 +79,18 @@ jitter:
 # Document plots from the typical sweep of the last whole sign-off run
 plots:
 	$(PYTHON) doc/plot_sweep.py build/signoff/pwcdc/spec/sweep/tt
+
+# ----------------------------------------------------------------------------
+# Frontend layout from the kit's device generators
+# ----------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/pwcdc_frontend.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pwcdc_frontend.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep "^pwcdc_frontend:" build/layout/magic.log
+	@test -s build/layout/pwcdc_frontend.gds
+
+layout-png: layout
+	$${PYTHON_EXE:-$(PYTHON)} doc/plot_layout.py

@@ -202,8 +202,11 @@ gives each finding with its state in this release.
      - moderate
      - The trim bench is to print the largest local DAC step from the five
        bit weights; the layout interleaves the DAC bits and shields S1 and S2.
-     - Rows offset_trimmed and trim_range on the schematic; the extracted
-       frontend is pending (``frontend_layout``).
+     - Rows offset_trimmed and trim_range on the schematic. The layout
+       interleaves the DAC with every bit on the sources' centroid, and S1
+       and S2 have no coupling to the other channel's VO or to OTRIM in the
+       extraction; the macro rows on the extracted frontend are pending
+       (``frontend_layout``).
 
 5. Review of the plan for the drawn frontend
 ============================================
@@ -246,8 +249,10 @@ gives each finding with its state in this release.
    * - G4
      - A coupling slip is a poor layout fault.
      - moderate
-     - The layout fault is to be a connectivity slip that LVS reports.
-     - Not built yet: pending row ``fault_layout``.
+     - The layout fault is a connectivity slip: one DAC unit of bit 1
+       wired to the bit 0 node.
+     - Fault entry ``layout_dac_unit_swapped`` in
+       ``signoff/pwcdc_frontend.toml``, caught by LVS.
    * - G5
      - Forced start-up states set at 0 V supply are erased within
        nanoseconds.

@@ -122,6 +122,23 @@ on the frontend still solved onto the tripped branch at ss_cold and ss_hot in
 a whole run, so the bench keeps its lone trigger and source decks on the
 schematic for now (pending row ``noise_on_frontend``).
 
+1.11 Layout script
+------------------
+
+A procedure of the layout script named ``snap`` replaced Magic's own command
+of that name, which the kit's device generators call, so every generator
+failed. It is now ``on_grid``. The unused lower gate contact of a
+minimum-length device left 0.067 um2 of metal1 against the 0.083 um2 minimum
+area (58 KLayout errors), so each such contact is widened to 0.4 um. Body and
+source pins of one net on the smallest devices landed 0.135 um apart on one
+track, which broke metal spacing, so the escape is 0.25 um and the tracks are
+as wide as the via pads. Uneven DAC channel heights put bit 4's centroid
+0.075 um and the sources' centroid 0.6 um off the DAC centre, and packing
+tracks from the left gave channel 1 about 2 fF more on the trigger's inverted
+node and on VO1 than channel 2. The channels now share one height and each
+channel-1 net shares its track with its channel-2 twin, so all centroids fall
+on one point and the twin nets match within 0.001 fF.
+
 2. Waveforms of the sweep at tt
 ===============================
 
@@ -152,10 +169,12 @@ band is 26.4 MHz and the predicted jitter 3.83 ns rms. The measured jitter was
 4. Run time
 ===========
 
-A whole sign-off run took 67 minutes on 8 cores (the CI run of 2026-12-24),
-against the aim of 30 minutes. Each single conversion of the macro costs
-about 20 s, because the sources and the bias hold about 1,200 transistors,
-each matched unit being its own instance. The trim bench (30 samples of about
-9 conversions) and the drift bench (30 samples of about 16) take most of it.
-The single conversions already stop 0.2 us after the longest ramp seen in the
-run, and the drift bench takes each offset from the mean of its +-1 g tumble.
+The whole ``.ci/run`` of this release took 8.2 minutes on 8 cores and 46 CPU
+minutes (user and system) in a fresh clone, against 67 minutes and 405 CPU
+minutes for the first cut. Merging the parallel kit units cut the period
+bench at tt from 92.7 s to 8.2 s of CPU for the same period within 0.2%.
+The configuration of the drawn frontend (layout, DRC, LVS, extraction, the
+row frontend_function at four corners and its fault) took 1.6 minutes and
+5.7 CPU minutes in a fresh clone. The time of each bench has not been
+recorded apart yet, and the macro rows do not yet simulate the extracted
+frontend, which took 98 s of CPU for the frontend bench at tt.

@@ -41,41 +41,59 @@ The macro is built of three leaf cells, placed by the top level `pwcdc_core`.
 ## 2. Results
 
 The figures below come from one whole `signoff run signoff/pwcdc.toml` of this
-release, the CI run of 2026-12-24 in a fresh clone (67 minutes on 8 cores).
-Every figure is from the schematic netlists with junction areas and estimated
-wire loads. No layout is drawn yet, and no figure comes from the model. The worst value over the corners, or over the mismatch samples
-where the row has them, is given.
+release, the CI run of 2026-12-24 in a fresh clone (`.ci/run`, 8.2 minutes on
+8 cores, 46 minutes of CPU for the whole `make test`). Every figure of the
+macro is from the schematic netlists with junction areas and estimated wire
+loads. The frontend is drawn and passes DRC and LVS in its own configuration,
+but the macro rows do not simulate its extraction yet (section 4). No figure
+comes from the model. The worst value over the corners, or over the mismatch
+samples where the row has them, is given.
 
 The rows are listed in the following table.
 
 | Row | Requirement | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| function_tt | at least -3, at most 3 | 0.59174 | % | tt | met on the schematic |
-| function | at least -10, at most 10 | 0.63496 | % | ss_cold | met on the schematic |
-| nonlinearity | at most 0.5 | 0.037494 | % | ss_hot | met on the schematic |
-| offset_trimmed | at least -2, at most 2 | 1.6169 | fF | tt sample 28 | met on the schematic |
-| offset_untrimmed_sigma | no limit | 6.3922 | fF | tt, sigma of 30 samples | measured on the schematic (stretch) |
-| trim_range | at least 40 | 45.761 | fF | tt sample 19 | met on the schematic |
-| offset_drift | at least -12, at most 12 | -3.6747 | fF | ff_hot sample 2 | met on the schematic |
-| noise | at most 1.5 | 0.54624 | fF | ss_hot | met on the schematic |
-| conversion_period | at most 5 | 4.0696 | us | ss_cold | met on the schematic |
-| reset_residue | at most 1 | 0.069661 | mV | ss_hot | met on the schematic |
-| startup | at most 20 | 11.62 | us | ss_cold | met on the schematic |
-| supply_current | at most 20 | 10.491 | uA | tt | met on the schematic |
+| function_tt | at least -3, at most 3 | 0.35111 | % | tt | met on the schematic |
+| function | at least -10, at most 10 | 0.51943 | % | ss_hot | met on the schematic |
+| nonlinearity | at most 0.5 | 0.036651 | % | ss_hot | met on the schematic |
+| offset_trimmed | at least -2, at most 2 | 1.6279 | fF | tt sample 29 | met on the schematic |
+| offset_untrimmed_sigma | no limit | 6.0719 | fF | tt, sigma of 30 samples | measured on the schematic (stretch) |
+| trim_range | at least 40 | 43.523 | fF | tt sample 24 | met on the schematic |
+| offset_drift | at least -12, at most 12 | 4.6226 | fF | ss_cold sample 3 | met on the schematic |
+| noise | at most 1.5 | 0.53752 | fF | ss_cold | met on the schematic |
+| conversion_period | at most 5 | 4.0815 | us | ss_cold | met on the schematic |
+| reset_residue | at most 1 | 0.073606 | mV | tt | met on the schematic |
+| startup | at most 20 | 12.258 | us | ff_hot | met on the schematic |
+| supply_current | at most 20 | 10.71 | uA | tt | met on the schematic |
 
 The rows reading, model_agreement, noise_reading, logic_failures,
 logic_checks, logic_reset, flow_violations and flow_slack belong to parts that
 are not built yet (the counter, its flow and the model) and are listed as open
 items (section 4).
 
-The pulse width against the capacitance difference at tt, from the same run,
-is shown below. The second plot shows the +0.4 pF point: both ramps, both
+The pulse width against the capacitance difference at tt is shown below, from
+the CI run of the first transistor cut (not yet redrawn for this release). The second plot shows the +0.4 pF point: both ramps, both
 trigger edges, the self-reset and the restart. Both are drawn by
 `doc/plot_sweep.py` (`make plots` after a whole run).
 
 ![Pulse width against CS1 - CS2 at tt](doc/sweep_pulse.png)
 
 ![Conversion waveforms at +0.4 pF, tt](doc/sweep_waveform.png)
+
+pwcdc_frontend is drawn by `layout/pwcdc_frontend.tcl` from the kit's device
+generators (`make layout` writes build/layout). It holds 170 MOS devices (8 of
+them dummies) in about 155 by 153 um. The two sources are eight fingers each
+in rows ABBABAAB and BAABABBA with the interleaved DAC between them, and every
+DAC bit has the centroid of the sources. The configuration
+signoff/pwcdc_frontend.toml judges DRC (KLayout and Magic), LVS and the row
+frontend_function on the extracted frontend alone, where the gain error is
++0.05 to +0.24% over the four corners (limit +-10%). S1 and S2 carry
+22.9 fF of wiring each, with no coupling to the other channel's VO or to the
+OTRIM lines. These figures come from `signoff run signoff/pwcdc_frontend.toml`
+in a fresh clone on 2026-12-24 (SIGNOFF PASS), where the INL of the
+extracted frontend alone is 0.17 to 0.24%, against 0.04% on the schematic.
+
+![pwcdc_frontend layout](doc/pwcdc_frontend_layout.png)
 
 ## 3. Use
 
@@ -97,8 +115,8 @@ open items):
 `make bench BENCH=period CORNER=ss_hot` runs any other bench at one corner,
 `make blocks` runs the block benches of benches/blocks at tt, and `make jitter`
 repeats the trigger jitter record run of doc/notes.rst. A whole sign-off run
-takes about 67 minutes on 8 cores, most of it in the 30 mismatch samples of
-the trim bench and the 30 of the drift bench, against the aim of 30 minutes.
+took 8.2 minutes on 8 cores in the last CI run, most of it in the 30 mismatch
+samples of the trim bench and the 30 of the drift bench.
 Continuous integration runs `.ci/run`, which installs what it needs and then
 calls `make test`.
 
