@@ -59,11 +59,18 @@ clean:
 	rm -rf build .pytest_cache
 
 # ----------------------------------------------------------------------------
-# Block benches, typical corner, run from their own folder
+# Block benches, run from their own folder
 # ----------------------------------------------------------------------------
-BLOCKS := reset schmitt sources
+BLOCKS := reset schmitt sources merged merged_ss_cold merged_ff_hot merged_mc
 
-blocks:
+# The merged benches compare the netlists with copies that have every
+# merged instance written out as single units.
+REPEATED := build/gen_repeated/pwcdc_bias.spice build/gen_repeated/pwcdc_sources.spice
+
+$(REPEATED) &: cells/gen_sources.py
+	$(PYTHON) $< --repeated build/gen_repeated
+
+blocks: $(REPEATED)
 	@mkdir -p build
 	@for block in $(BLOCKS); do \
 	    echo "== block bench $$block"; \

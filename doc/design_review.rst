@@ -182,9 +182,11 @@ gives each finding with its state in this release.
      - Parallel kit units with four common terminals are one instance with
        m=N mult=N, typed out by ``cells/gen_sources.py``.
      - The period bench at tt took 8.2 s of CPU on the merged netlists
-       (92.7 s before) for the same period within 0.2%. The block bench of
-       merged against repeated units and the CPU time of each bench from a
-       whole run are not recorded yet (pending row ``run_time``).
+       (92.7 s before) for the same period within 0.2%. The block benches
+       ``benches/blocks/merged*.sp`` show merged and repeated units within
+       1e-7 % at tt, ss_cold and ff_hot, and sigmas of IC1 - IC2 of 0.52%
+       and 0.44% over 30 seeds (equal by an F-test at 5%). The CPU time of
+       each bench apart is pending (``run_time``).
    * - F2
      - Start-up was shown from a clean power-up only.
      - serious
@@ -240,7 +242,8 @@ gives each finding with its state in this release.
        units are gated from their own diode line PD (section 6, D2).
      - Block bench ``benches/blocks/sources.sp`` at tt: IC/IBIAS 1.022 over
        the RTRIM codes with a spread of 0.034%, DAC step 3.00 fF at 1.3 pF.
-       The figures at -40 and 105 C are not recorded yet.
+       ``benches/blocks/merged.sp``: IC/IBIAS moves by 0.75% from -40 to
+       105 C, DAC step 2.93 to 3.06 fF.
    * - G3
      - The CPU budget did not close.
      - serious

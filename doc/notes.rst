@@ -139,6 +139,15 @@ node and on VO1 than channel 2. The channels now share one height and each
 channel-1 net shares its track with its channel-2 twin, so all centroids fall
 on one point and the twin nets match within 0.001 fF.
 
+1.12 Seeds and loop counters in the block benches
+-------------------------------------------------
+
+``set rndseed=N`` did not fix the kit's mismatch draws in ngspice, and the
+same seed gave different samples. The mismatch deck of the merged units now
+uses ``setseed N`` followed by ``mc_source``, which repeats. A loop counter
+made with ``let`` while an analysis plot was current was lost after the next
+``op``, so counters are made after ``setplot const``.
+
 2. Waveforms of the sweep at tt
 ===============================
 
@@ -178,3 +187,40 @@ row frontend_function at four corners and its fault) took 1.6 minutes and
 5.7 CPU minutes in a fresh clone. The time of each bench has not been
 recorded apart yet, and the macro rows do not yet simulate the extracted
 frontend, which took 98 s of CPU for the frontend bench at tt.
+
+5. Merged units
+===============
+
+The block benches ``benches/blocks/merged*.sp`` (``make blocks``, schematic,
+nodes held at 0.6 V, RTRIM 8, OTRIM 16) compare the merged netlists with
+copies that ``cells/gen_sources.py --repeated`` writes with every merged
+instance as single units. The source currents agree within 1e-7 % at tt,
+ss_cold and ff_hot (limit 0.1%). Over 30 fixed seeds at tt the sigma of
+(IC1 - IC2)/IC is 0.52% merged and 0.44% repeated, an F of 1.44 inside the
+two-sided 5% interval of 0.48 to 2.10, and the sigma of IC is 1.18% against
+1.29%. IC/IBIAS with the PB diode built of the drawn finger is shown in the
+table below (tt, 1.8 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - RTRIM
+     - -40 C
+     - 27 C
+     - 105 C
+   * - 0 (nominal 0.800)
+     - 0.8146
+     - 0.8179
+     - 0.8208
+   * - 8 (nominal 1.000)
+     - 1.0181
+     - 1.0222
+     - 1.0257
+   * - 15 (nominal 1.175)
+     - 1.1960
+     - 1.2009
+     - 1.2050
+
+The ratio sits 2.2% above nominal at every code and moves by 0.75% from -40
+to 105 C. The DAC unit moves from 0.113% to 0.117% of IC over the same range,
+so the step stays between 2.93 and 3.06 fF at 1.3 pF.
