@@ -107,6 +107,14 @@ def first(index, note):
     return note if index == 0 else ""
 
 
+def dac_stack(device, node, out, note="", count=1):
+    """DAC_STACK narrow units in series from VDD to out, gated by PD."""
+    nodes = ["VDD"] + ["%s%d" % (node, k) for k in range(1, DAC_STACK)] + [out]
+    return [mos("%s%d" % (device, k), nodes[k + 1], "PD", nodes[k], "VDD", "p", DAC_W, DAC_L,
+                first(k, note), count=count)
+            for k in range(DAC_STACK)]
+
+
 # ----------------------------------------------------------------------------
 # pwcdc_bias
 # ----------------------------------------------------------------------------
@@ -181,10 +189,8 @@ def bias_cell():
                      "about 19 nA a unit", count=FEED_UNITS))
     lines.append(mos("feedm", "PD", "feed", "VSS", "VSS", "n", NMOS_W, NMOS_L,
                      count=FEED_UNITS))
-    nodes = ["VDD"] + ["pdm%d" % k for k in range(1, DAC_STACK)] + ["PD"]
-    for k in range(DAC_STACK):
-        lines.append(mos("pd%d" % k, nodes[k + 1], "PD", nodes[k], "VDD", "p", DAC_W, DAC_L,
-                         first(k, "DAC unit stacks, sets the 0.115 % unit"), count=PD_UNITS))
+    lines += dac_stack("pd", "pdm", "PD", "DAC unit stacks, sets the 0.115 % unit",
+                       count=PD_UNITS)
 
     lines += title("Start-up assist")
     lines.append("* PB and PC are pulled down while one source finger carries less than")
@@ -246,12 +252,8 @@ def sources_cell():
     for bit in range(DAC_BITS):
         out = "bit%d" % bit
         for unit in range(2 ** bit):
-            nodes = (["VDD"] + ["dac%d_%d_%d" % (bit, unit, k) for k in range(1, DAC_STACK)]
-                     + [out])
-            for k in range(DAC_STACK):
-                lines.append(mos("dac%d_%d_%d" % (bit, unit, k), nodes[k + 1], "PD", nodes[k],
-                                 "VDD", "p", DAC_W, DAC_L,
-                                 first(bit + unit + k, "narrow and long, about 0.9 nA")))
+            name = "dac%d_%d_" % (bit, unit)
+            lines += dac_stack(name, name, out, first(bit + unit, "narrow and long, about 0.9 nA"))
         lines += inverter("otinv%d" % bit, "ot%d" % bit, "OTB%d" % bit)
         lines.append(mos("dacs%d_1" % bit, "a1", "OTB%d" % bit, out, "VDD", "p", 0.42, 0.15,
                          first(bit, "minimum, nanoampere currents")))
