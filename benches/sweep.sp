@@ -7,6 +7,9 @@
 .include benches/fixture.spice
 
 .param cs1=1p cs2=1p rtrim=8 otrim=16
+* 11 points for the rows, 3 for the crossing runs
+.param points=11
+.csparam points={points}
 
 VDD VDD 0 {vdd}
 
@@ -17,8 +20,14 @@ VDD VDD 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
+if points = 11
+  set deltas = ( -0.4 -0.3 -0.2 -0.1 -0.01 0 0.01 0.1 0.2 0.3 0.4 )
+end
+if points = 3
+  set deltas = ( -0.4 0 0.4 )
+end
 let index = 0
-foreach delta -0.4 -0.3 -0.2 -0.1 -0.01 0 0.01 0.1 0.2 0.3 0.4
+foreach delta $deltas
   let c1 = 1e-12 + $delta * 0.5e-12
   let c2 = 1e-12 - $delta * 0.5e-12
   alterparam cs1 = $&c1

@@ -36,13 +36,19 @@ def trim(converter):
     step = (bottom - top) / 31
     # the middle code 15.5 lies half a mean step above code 16
     middle = search.offset(16) + step / 2
+    steps = search.steps()
+    print("trim bit weights " + " ".join(f"{weight:+.3f}" for weight in search.weights()) + " fF")
     print(f"trim code {code}, sensitivity {sensitivity * 1e-6:.4f} ns/fF, "
           f"{converter.runs} single conversions")
+    # the smallest step keeps its sign, so a code pair that is not monotonic
+    # reads negative
     show({
         "offset_ff": offset,
         "offset_untrimmed_ff": middle,
         "range_ff": min(bottom - middle, middle - top),
         "step_ff": step,
+        "step_max_ff": max(abs(local) for local in steps),
+        "step_min_ff": min(steps),
         "code": code,
     })
 

@@ -11,7 +11,7 @@ import numpy as np
 
 from . import sweep
 from .conversion import conversions
-from .waveform import WaveformError, column, crossings, read_wrdata
+from .waveform import WaveformError, column, crossings, read_wrdata, value_at
 
 STRAY = 0.25e-12
 SETTLED_WIDTH = 0.05
@@ -71,8 +71,17 @@ def period_figures(folder, vdd):
 # Start-up
 # ----------------------------------------------------------------------------
 
-def startup_figures(folder, vdd):
-    wave = read_wrdata(folder / "startup.data")
+STARTS = ("clean", "latch", "s1")
+FORCED_S1 = 1.0
+FORCED_S1_BAND = 0.05
+RAIL_BAND = 0.1
+SETTLED_AFTER = 2
+
+
+def first_conversion(wave, vdd):
+    """Start of the first conversion whose edges and next RST come with VDD in
+    range and whose widths are within 5% of the last conversion's, and the
+    number of whole conversions seen."""
     time = column(wave, "time")
     supply = column(wave, "v(vdd)")
     found = [conversion for conversion in conversions(wave, vdd, strict=False)
@@ -81,15 +90,63 @@ def startup_figures(folder, vdd):
         raise WaveformError("no whole conversion after start-up")
 
     settled = found[-1]
-    for conversion in found:
+    for index, conversion in enumerate(found):
         window = (time >= conversion.start) & (time <= conversion.end)
         in_range = np.all(np.abs(supply[window] / vdd - 1) <= SUPPLY_BAND)
         close = all(abs(width / reference - 1) <= SETTLED_WIDTH for width, reference in
                     ((conversion.width1, settled.width1), (conversion.width2, settled.width2)))
         if in_range and close:
-            return {"first_conversion_us": conversion.start * 1e6,
-                    "conversions_seen": len(found)}
+            # the last conversion is the settled reference only if the run
+            # goes on well past the first valid one
+            if len(found) - 1 - index < SETTLED_AFTER:
+                raise WaveformError(f"fewer than {SETTLED_AFTER} whole conversions follow "
+                                    f"the first valid one at {conversion.start:g} s")
+            return conversion.start, len(found)
     raise WaveformError("no conversion settled within the run")
+
+
+def release_state(wave, release):
+    time = column(wave, "time")
+    return {node: value_at(time, column(wave, f"v({node})"), release)
+            for node in ("xdut.xrst.latch", "xdut.xrst.latch_n", "s1", "rst")}
+
+
+def check_forced(start, state, vdd):
+    """Fail a forced start whose state is gone by the release, since it would
+    only repeat the clean start."""
+    high, low = (1 - RAIL_BAND) * vdd, RAIL_BAND * vdd
+    if start == "latch":
+        if not (state["xdut.xrst.latch"] >= high and state["xdut.xrst.latch_n"] <= low
+                and state["rst"] >= high):
+            raise WaveformError("latch start: the latch is not set with RST high at the release")
+    elif start == "s1":
+        if abs(state["s1"] - FORCED_S1) > FORCED_S1_BAND:
+            raise WaveformError(f"s1 start: S1 is {state['s1']:.3f} V at the release, "
+                                f"not {FORCED_S1:g} V")
+
+
+def startup_figures(folder, vdd):
+    log = (folder / "run.log").read_text() if (folder / "run.log").is_file() else ""
+    listed = re.findall(r"^startup_start\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)
+    if sorted(start for start, _ in listed) != sorted(STARTS):
+        raise WaveformError(f"{folder}/run.log lists starts {[start for start, _ in listed]}, "
+                            f"expected {', '.join(STARTS)}")
+
+    figures = {}
+    for start, release in listed:
+        release = float(release)
+        wave = read_wrdata(folder / f"startup_{start}.data")
+        state = release_state(wave, release)
+        print(f"startup {start:5s} at the release ({release * 1e6:.2f} us): "
+              f"latch {state['xdut.xrst.latch']:.3f} V, latch_n {state['xdut.xrst.latch_n']:.3f} V, "
+              f"S1 {state['s1']:.3f} V, RST {state['rst']:.3f} V")
+        check_forced(start, state, vdd)
+        begin, seen = first_conversion(wave, vdd)
+        print(f"startup {start:5s} first valid conversion at {begin * 1e6:.3f} us, "
+              f"{seen} whole conversions")
+        figures[f"first_conversion_{start}_us"] = begin * 1e6
+
+    return {"first_conversion_us": max(figures.values()), **figures}
 
 
 # ----------------------------------------------------------------------------

@@ -33,3 +33,17 @@ class TrimSearch:
         candidates = [code] + ([code + 1] if code + 1 < (1 << self.bits) else [])
         best = min(candidates, key=lambda candidate: abs(self.offset(candidate)))
         return best, self.offset(best)
+
+    def weights(self):
+        """Offset change of each bit set alone, from code 0."""
+        base = self.offset(0)
+        return [self.offset(1 << bit) - base for bit in range(self.bits)]
+
+    def steps(self):
+        """Offset fall between each pair of adjacent codes, built from the bit
+        weights. A code's offset is taken as that of code 0 plus the weights
+        of its set bits, so only six codes are simulated."""
+        weights = self.weights()
+        level = [sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+                 for code in range(1 << self.bits)]
+        return [level[code] - level[code + 1] for code in range(len(level) - 1)]

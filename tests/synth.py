@@ -52,6 +52,22 @@ def ideal_run(c1, c2, ic, utp, vdd, conversions=3, gain=1.0, start_low=True, dc_
     return dict(zip(names, columns))
 
 
+def power_up(first, vdd, ic, utp, release=10e-6, latch_set=False, s1=None, conversions=4):
+    """A supply ramp to release with RST high until the first conversion
+    starts at first. The latch reads set up to the release when latch_set is
+    given, and S1 sits at s1 volts up to the release when s1 is given."""
+    wave = ideal_run(1.3e-12, 1.3e-12, ic, utp, vdd, conversions=conversions,
+                     start_low=False, dc_start=first)
+    time = wave["time"]
+    held = time <= release
+    wave["v(vdd)"] = vdd * np.minimum(time / release, 1.0)
+    wave["v(xdut.xrst.latch)"] = np.where(held & latch_set, vdd, 0.0)
+    wave["v(xdut.xrst.latch_n)"] = vdd - wave["v(xdut.xrst.latch)"]
+    if s1 is not None:
+        wave["v(s1)"] = np.where(held, s1, wave["v(s1)"])
+    return wave
+
+
 def slow_ramp(utp, vdd, stop=1e-3, points=2001):
     time = np.linspace(0, stop, points)
     ramp = vdd * time / stop

@@ -7,7 +7,7 @@ import pytest
 
 from pwcdc import post
 from pwcdc.waveform import WaveformError
-from synth import ideal_run, slow_ramp, write_wrdata
+from synth import ideal_run, power_up, slow_ramp, write_wrdata
 
 VDD = 1.8
 UTP = 1.2
@@ -47,26 +47,89 @@ def test_current_is_mean_over_whole_conversions(tmp_path):
     assert figures["idd_ua"] == pytest.approx(expected * 1e6, rel=0.01)
 
 
-def test_startup_skips_unsettled_conversions(tmp_path):
+def test_startup_skips_unsettled_conversions():
     slow = ideal_run(1.3e-12, 1.3e-12, 0.5e-6, UTP, VDD, conversions=2, start_low=False)
     fast = ideal_run(1.3e-12, 1.3e-12, IC, UTP, VDD, conversions=4, start_low=False)
     shift = slow["time"][-1] + 1e-9
     wave = {name: np.concatenate([slow[name], fast[name] + (shift if name == "time" else 0)])
             for name in slow}
     wave["v(vdd)"] = np.full_like(wave["time"], VDD)
-    write_wrdata(tmp_path / "startup.data", wave)
-    figures = post.startup_figures(tmp_path, VDD)
+    begin, seen = post.first_conversion(wave, VDD)
     # the first conversion of the fast part starts at the release that ends
     # the fast part's leading RST-high stretch
-    assert figures["first_conversion_us"] * 1e-6 == pytest.approx(shift + 0.5e-6, abs=5e-9)
+    assert begin == pytest.approx(shift + 0.5e-6, abs=5e-9)
+    assert seen == 6
 
 
-def test_startup_needs_supply_in_range(tmp_path):
-    wave = ideal_run(1.3e-12, 1.3e-12, IC, UTP, VDD, conversions=4, start_low=False)
+def test_startup_needs_supply_in_range():
+    wave = ideal_run(1.3e-12, 1.3e-12, IC, UTP, VDD, conversions=5, start_low=False)
     wave["v(vdd)"] = np.where(wave["time"] < 4e-6, 1.6, VDD)
-    write_wrdata(tmp_path / "startup.data", wave)
+    begin, _ = post.first_conversion(wave, VDD)
+    assert begin > 4e-6
+
+
+def test_startup_needs_conversions_after_the_first_valid_one():
+    wave = ideal_run(1.3e-12, 1.3e-12, IC, UTP, VDD, conversions=2, start_low=False)
+    wave["v(vdd)"] = np.full_like(wave["time"], VDD)
+    with pytest.raises(WaveformError, match="follow the first valid one"):
+        post.first_conversion(wave, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Start-up from three states
+# ----------------------------------------------------------------------------
+
+RELEASE = 10e-6
+
+
+def write_starts(folder, clean=11.0e-6, latch=10.3e-6, s1=10.4e-6, latch_set=True, s1_level=1.0):
+    write_wrdata(folder / "startup_clean.data", power_up(clean, VDD, IC, UTP, RELEASE))
+    write_wrdata(folder / "startup_latch.data",
+                 power_up(latch, VDD, IC, UTP, RELEASE, latch_set=latch_set))
+    write_wrdata(folder / "startup_s1.data", power_up(s1, VDD, IC, UTP, RELEASE, s1=s1_level))
+    (folder / "run.log").write_text("".join(f"startup_start {start} {RELEASE:G}\n"
+                                            for start in ("clean", "latch", "s1")))
+
+
+@pytest.mark.parametrize("latch, s1", [(10.3e-6, 12.4e-6), (12.4e-6, 10.3e-6)])
+def test_startup_takes_the_latest_start(tmp_path, capsys, latch, s1):
+    write_starts(tmp_path, latch=latch, s1=s1)
     figures = post.startup_figures(tmp_path, VDD)
-    assert figures["first_conversion_us"] > 4.0
+    assert figures["first_conversion_us"] == pytest.approx(12.4, abs=0.005)
+    assert figures["first_conversion_clean_us"] == pytest.approx(11.0, abs=0.005)
+    assert figures["first_conversion_latch_us"] == pytest.approx(latch * 1e6, abs=0.005)
+    assert figures["first_conversion_s1_us"] == pytest.approx(s1 * 1e6, abs=0.005)
+    printed = capsys.readouterr().out
+    assert "latch 1.800 V, latch_n 0.000 V" in printed
+    assert "S1 1.000 V" in printed
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"latch_set": False}, "latch is not set"),
+    ({"s1_level": 0.3}, "S1 is 0.300 V"),
+])
+def test_startup_fails_when_a_forced_state_is_lost(tmp_path, change, message):
+    write_starts(tmp_path, **change)
+    with pytest.raises(WaveformError, match=message):
+        post.startup_figures(tmp_path, VDD)
+
+
+def test_startup_needs_every_start_listed(tmp_path):
+    write_starts(tmp_path)
+    (tmp_path / "run.log").write_text("startup_start clean 1E-05\nstartup_start s1 1E-05\n")
+    with pytest.raises(WaveformError, match="lists starts"):
+        post.startup_figures(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda path: path.unlink(), "no such waveform file"),
+    (lambda path: path.write_text(path.read_text().replace("e-0", "e-x", 1)), "unreadable number"),
+])
+def test_startup_with_bad_waveform_fails(tmp_path, damage, message):
+    write_starts(tmp_path)
+    damage(tmp_path / "startup_latch.data")
+    with pytest.raises(WaveformError, match=message):
+        post.startup_figures(tmp_path, VDD)
 
 
 def test_sweep_needs_listed_points(tmp_path):

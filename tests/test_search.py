@@ -4,6 +4,7 @@
 
 import pytest
 
+from pwcdc import command
 from pwcdc.command import largest
 from pwcdc.search import TrimSearch
 
@@ -57,3 +58,76 @@ def test_swapped_dac_sign_is_not_trimmed():
 ])
 def test_largest_keeps_sign_in_either_order(values, expected):
     assert largest(values) == expected
+
+
+# ----------------------------------------------------------------------------
+# Local steps from the bit weights
+# ----------------------------------------------------------------------------
+
+def weighted_dac(weights, offset_at_zero=40.0, coupling=0.0):
+    """Offset as code 0 plus the weights of the set bits, and a coupling term
+    on codes with two or more bits set that the bit weights cannot see."""
+    def offset_of(code):
+        bits = [bit for bit in range(5) if code >> bit & 1]
+        return (offset_at_zero + sum(weights[bit] for bit in bits)
+                + (coupling if len(bits) > 1 else 0.0))
+    return offset_of
+
+
+@pytest.mark.parametrize("weights, largest_step, smallest_step", [
+    # the MSB is heavy: 49.5 against 45 below it
+    ([-3.0, -6.0, -12.0, -24.0, -49.5], 4.5, 3.0),
+    # the LSB is heavy: every even code steps 4.5, every carry 1.5
+    ([-4.5, -6.0, -12.0, -24.0, -48.0], 4.5, 1.5),
+])
+def test_steps_from_bit_weights_either_end(weights, largest_step, smallest_step):
+    steps = TrimSearch(weighted_dac(weights, coupling=7.0)).steps()
+    assert len(steps) == 31
+    assert max(abs(step) for step in steps) == pytest.approx(largest_step)
+    assert min(steps) == pytest.approx(smallest_step)
+
+
+def test_light_msb_gives_a_negative_step():
+    # 40 against 45 below it: 15 to 16 raises the offset by 5 fF
+    steps = TrimSearch(weighted_dac([-3.0, -6.0, -12.0, -24.0, -40.0])).steps()
+    assert steps[15] == pytest.approx(-5.0)
+    assert max(abs(step) for step in steps) == pytest.approx(5.0)
+    assert min(steps) == pytest.approx(-5.0)
+
+
+def test_steps_reuse_the_search():
+    search = TrimSearch(weighted_dac([-3.0, -6.0, -12.0, -24.0, -48.0], offset_at_zero=45.0))
+    search.run()
+    searched = set(search.seen)
+    search.steps()
+    assert set(search.seen) - searched <= {0, 1, 2, 4, 8}
+    assert {0, 1, 2, 4, 8, 16} <= set(search.seen)
+
+
+class FakeConverter:
+    """Offsets in fF straight from a DAC function, one run a code."""
+
+    def __init__(self, offset_of):
+        self.offset_of = offset_of
+        self.runs = 0
+
+    def sensitivity(self, otrim):
+        return 1.6e6
+
+    def trim(self, sensitivity):
+        def counted(code):
+            self.runs += 1
+            return self.offset_of(code)
+        search = TrimSearch(counted)
+        code, offset = search.run()
+        return code, offset, search
+
+
+def test_trim_prints_the_local_steps(capsys):
+    converter = FakeConverter(weighted_dac([-3.0, -6.0, -12.0, -24.0, -49.5], offset_at_zero=47.0))
+    command.trim(converter)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["step_max_ff"]) == pytest.approx(4.5)
+    assert float(printed["step_min_ff"]) == pytest.approx(3.0)
+    # the search, both ends and the single bits, each code once
+    assert converter.runs <= 12
