@@ -13,6 +13,8 @@ XRST  VDD VSS VO1 VO2 RST pwcdc_reset
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
+* The frontend's own wiring comes from its extraction. The top level is not
+* drawn, so the wires between the blocks and to the pins stay estimates.
 * Bias lines run about 100 um from the bias block to the sources.
 CWPB  PB  VSS 15f
 CWPC  PC  VSS 15f

@@ -120,9 +120,12 @@ foreach bit {0 1 2 3 4} {
     lappend axis_n [list trim_n 0 $bit] [list ot_n 0 $bit]
 }
 
-# The sensor nodes run between grounded tracks and grounded trunks, against
-# coupling from VO, RST and the OTRIM lines.
-set shielded {S1 S2}
+# Each group runs between grounded tracks and grounded trunks. The sensor
+# nodes are kept from VO, RST and the OTRIM lines. PC is kept from the
+# steering gates, which swing the full supply when a channel trips and kick
+# the cascode gate of the other channel while it still ramps.
+set shielded {{S1 S2} {PC}}
+set guarded  [concat {*}$shielded]
 
 # ----------------------------------------------------------------------------
 # Routing grid, um
@@ -403,7 +406,7 @@ foreach net $order {
     set want [expr {round($sum / [llength [dict get $pin_x $net]] / $trunk_pitch)}]
     set twin ""
     if {[info exists partner($net)] && $partner($net) in $order} {set twin $partner($net)}
-    set guard [expr {$net in $shielded ? 1 : 0}]
+    set guard [expr {$net in $guarded ? 1 : 0}]
     for {set step 0} {1} {incr step} {
         set slot [expr {$want + ($step % 2 ? ($step + 1) / 2 : -$step / 2)}]
         set free 1
@@ -440,18 +443,24 @@ proc lane_fits {lane group} {
     return 1
 }
 
-set fixed [list VSS {*}$shielded]
+set fixed [list VSS {*}$guarded]
 for {set c 0} {$c < $channels} {incr c} {
     set lanes {}
     set nets {}
     foreach pin $pins($c) {
         if {[lindex $pin 2] ni $nets} {lappend nets [lindex $pin 2]}
     }
-    if {[lindex $shielded 0] in $nets} {
-        set pair {}
-        foreach net $shielded {lappend pair [list $net {*}[extent $net $c]]}
-        set ground [list [list VSS {*}[extent VSS $c]]]
-        lappend lanes $ground $pair $ground
+    set ground [list [list VSS {*}[extent VSS $c]]]
+    foreach group $shielded {
+        set lane {}
+        foreach net $group {
+            if {$net in $nets} {lappend lane [list $net {*}[extent $net $c]]}
+        }
+        if {$lane eq ""} continue
+        if {$lanes eq ""} {lappend lanes $ground}
+        lappend lanes $lane $ground
+    }
+    if {$lanes ne ""} {
         set nets [lmap net $nets {expr {$net in $fixed ? [continue] : $net}}]
     }
     set groups {}
