@@ -61,7 +61,7 @@ clean:
 # ----------------------------------------------------------------------------
 # Block benches, run from their own folder
 # ----------------------------------------------------------------------------
-BLOCKS := reset schmitt sources merged merged_ss_cold merged_ff_hot merged_mc
+BLOCKS := reset schmitt sources merged merged_ss_cold merged_ff_hot merged_mc dac_step
 
 # The merged benches compare the netlists with copies that have every
 # merged instance written out as single units.
@@ -86,6 +86,28 @@ jitter:
 # Document plots from the typical sweep of the last whole sign-off run
 plots:
 	$(PYTHON) doc/plot_sweep.py build/signoff/pwcdc/spec/sweep/tt
+
+# ----------------------------------------------------------------------------
+# Crossings beyond the locked corners, outside CI
+# ----------------------------------------------------------------------------
+# Each is a locked corner with its supply or temperature moved, and runs the
+# period and start-up benches and a three-point sweep of the whole macro.
+CROSSINGS      := ff_hot_low_supply ss_cold_low_rc ff_cold_high_rc
+CROSSING_CORES ?= 2
+AT_ff_hot_low_supply := --corner ff_hot --at vdd=1.71 --at vddd=1.89
+AT_ss_cold_low_rc    := --corner ss_hot --at temp=-40
+AT_ff_cold_high_rc   := --corner ff_hot --at temp=-40
+
+.PHONY: crossings
+crossings: cells deps
+	@status=0; \
+	$(foreach name,$(CROSSINGS), \
+	echo "== crossing $(name)"; \
+	signoff sim signoff/pwcdc.toml period startup $(AT_$(name)) -j $(CROSSING_CORES) \
+	    --out build/signoff/crossing_$(name) || status=1; \
+	signoff sim signoff/pwcdc.toml sweep $(AT_$(name)) --at points=3 -j $(CROSSING_CORES) \
+	    --out build/signoff/crossing_$(name)_sweep || status=1;) \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Frontend layout from the kit's device generators

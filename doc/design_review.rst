@@ -53,10 +53,10 @@ built yet.
      - serious
      - first_conversion_us counts only a conversion with VDD in range and
        pulse widths within 5% of the settled ones.
-     - Row startup, every corner; tests
+     - Row startup, every corner, as the latest of a clean start and starts
+       with the latch set and with S1 at 1.0 V; tests
        ``test_startup_skips_unsettled_conversions`` and
-       ``test_startup_needs_supply_in_range``. The forced-state runs (latch
-       set, S1 at 1.0 V) are not run yet.
+       ``test_startup_needs_supply_in_range``.
    * - R6
      - Source headroom was checked at the wrong corner.
      - moderate
@@ -122,7 +122,10 @@ its status in this design.
      - serious
      - A configuration of kind analog for the drawn frontend, with DRC, LVS
        and the sweep and trim benches on the extracted netlist.
-     - Not built yet: the frontend layout and its configuration are pending.
+     - Configuration ``signoff/pwcdc_frontend.toml`` (DRC, LVS, row
+       frontend_function), and every row of ``signoff/pwcdc.toml`` simulates
+       the extracted frontend. Its extraction showed a PC coupling that the
+       schematic could not (D4).
    * - S4
      - A conversion made before the bias settles can enter the first
        reading after power-up and read X 5% low.
@@ -190,25 +193,28 @@ gives each finding with its state in this release.
    * - F2
      - Start-up was shown from a clean power-up only.
      - serious
-     - The startup bench is to start also with the latch forced set and
-       with S1 at 1.0 V, each held by a bench device until VDD is in range.
-     - Not built yet: pending row ``startup_forced_states``.
+     - The startup bench also starts with the latch forced set and with S1
+       at 1.0 V, each held by a bench switch driven through 5 kOhm until VDD
+       is in range.
+     - Row startup at every corner (latest of the three starts); the bench
+       prints the held voltages at the release.
    * - F3
      - The crossings were run on block benches only.
      - moderate
-     - ``make crossings`` is to run period, startup and a three-point sweep
-       of the whole macro at the three crossings.
-     - Not run yet: pending row ``crossings``.
+     - ``make crossings`` runs period, startup and a three-point sweep of
+       the whole macro at the three crossings.
+     - The crossing record in doc/notes.rst, section 3 (every figure met,
+       extracted frontend).
    * - F4
      - The trimmed offset has little margin for extraction.
      - moderate
-     - The trim bench is to print the largest local DAC step from the five
-       bit weights; the layout interleaves the DAC bits and shields S1 and S2.
-     - Rows offset_trimmed and trim_range on the schematic. The layout
-       interleaves the DAC with every bit on the sources' centroid, and S1
-       and S2 have no coupling to the other channel's VO or to OTRIM in the
-       extraction; the macro rows on the extracted frontend are pending
-       (``frontend_layout``).
+     - The trim bench prints the largest and smallest local DAC step from
+       the five bit weights; the layout interleaves the DAC bits and shields
+       S1 and S2.
+     - Rows offset_trimmed and trim_range on the extracted frontend, trim
+       bench figures step_max_ff and step_min_ff. The local steps fall
+       outside the 2.7 to 3.3 fF of the plan (pending row
+       ``dac_local_step``).
 
 5. Review of the plan for the drawn frontend
 ============================================
@@ -229,10 +235,10 @@ gives each finding with its state in this release.
      - serious
      - The sweep takes its static trip point from the macro itself (1 nF on
        S1 and 2 nF on S2, so S1 ramps at about 0.75 mV/us and RST stays
-       low until VO1 fires). The noise bench is still to be moved onto the
-       whole frontend (section 6, D3).
-     - Rows function_tt, function and nonlinearity on the schematic; the
-       noise bench is pending (``noise_on_frontend``).
+       low until VO1 fires). The noise bench takes its operating points on
+       the whole frontend (section 6, D3).
+     - Rows function_tt, function, nonlinearity and noise on the extracted
+       frontend.
    * - G2
      - Wide drawn source fingers fall in another model bin than the narrow
        mirror units.
@@ -260,9 +266,9 @@ gives each finding with its state in this release.
      - Forced start-up states set at 0 V supply are erased within
        nanoseconds.
      - moderate
-     - Each forced state is to be held by a bench device until VDD is in
-       range, and the bench prints the held voltages at the release.
-     - Not built yet: pending row ``startup_forced_states``.
+     - Each forced state is held by a bench switch until VDD is in range,
+       and the bench prints the held voltages at the release.
+     - Row startup, every corner.
 
 6. Changes found in simulation, second cut
 ==========================================
@@ -296,7 +302,20 @@ gives each finding with its state in this release.
        with both the output and the inverted node set by ``.nodeset``, so
        the bench stopped there (a whole run in a fresh clone).
      - moderate
-     - The noise bench keeps the lone trigger and source decks on the
-       schematic until the trigger is biased by a transient held at the
-       bias point; the frontend version is not committed.
-     - Pending row ``noise_on_frontend``; row noise on the schematic.
+     - The noise bench ramps the driven nodes to the bias point, holds them,
+       and starts the operating point from every node of that transient. It
+       fails off the untripped branch or more than 10 mV from the transient.
+       The lone trigger deck of the earlier release sat on the unstable
+       middle branch and read the noise low (0.54 fF against 0.59 fF).
+     - Row noise, every corner, on the extracted frontend; tests of the
+       branch check in ``tests/test_noise.py``.
+   * - D4
+     - With the drawn frontend in the macro the nonlinearity at tt read
+       0.187% against 0.037% on the schematic. The PC track ran beside the
+       steering gates (3.3 fF), which kick the cascode gate of the channel
+       still ramping when the other trips.
+     - moderate
+     - PC runs between grounded tracks. Its largest coupling to a switching
+       net is 0.47 fF.
+     - Row nonlinearity on the extracted frontend (0.021% at tt in a run
+       of the sweep bench alone).

@@ -89,12 +89,13 @@ moves by 0.06 to 0.12%.
 --------------------------------
 
 The noise analysis solves its own operating point and failed to converge with
-both sources held mid-ramp, so the source deck raises the iteration limit
-(itl1=1000). A DC sweep of the trigger input jumped to the upper branch inside
-the hysteresis at 0.58 V, so the static trip point comes from a 1 ms ramp, as
-in the sweep bench. The input-referred noise taken at the trigger output was
-meaningless, because the output inverter is saturated there. It is taken at
-the inverted node instead.
+both sources held mid-ramp in the first cut, which raised the iteration limit
+(itl1=1000). The bench of this release starts from a settled transient instead
+(section 1.10) and needs no such option. A DC sweep of the trigger input
+jumped to the upper branch inside the hysteresis at 0.58 V, so the static
+trip point comes from a 1 ms ramp, as in the sweep bench. The input-referred
+noise taken at the trigger output was meaningless, because the output
+inverter is saturated there. It is taken at the inverted node instead.
 
 1.9 Narrow DAC units against wide source fingers
 ------------------------------------------------
@@ -116,11 +117,25 @@ the RTRIM codes (block bench ``benches/blocks/sources.sp`` at tt).
 When the noise bench held S1 and S2 mid-ramp on the whole frontend, the
 operating point put both triggers on their tripped branch, since 0.6 V lies
 inside the hysteresis. The sources were steered to the dump and the bench
-read 0.5 pA of ramp current and 16,000 fF of noise. Setting the trigger
-outputs low with ``.nodeset`` mended the source deck at tt. The trigger deck
-on the frontend still solved onto the tripped branch at ss_cold and ss_hot in
-a whole run, so the bench keeps its lone trigger and source decks on the
-schematic for now (pending row ``noise_on_frontend``).
+read 0.5 pA of ramp current and 16,000 fF of noise. ``.nodeset`` on the
+trigger outputs mended tt but not ss_cold and ss_hot, and holding VO1, VO2
+and RST low through voltage sources did not help either. At ss_hot the
+trigger still solved onto the tripped branch (inverted node 0.15 V), and at
+ss_cold onto the unstable middle branch (1.626 V against 1.688 V on a slow
+ramp), because 5 mV under the fold the stable and unstable branches lie
+about 60 mV apart. The bench now ramps the driven nodes from 0 V to the bias
+point in 100 us, holds them for 20 us, and starts the operating point of the
+noise analysis from every node voltage of that transient. It fails unless the
+result is on the untripped branch and within 10 mV of the transient, and
+unless each channel carries at least half of IBIAS.
+
+The separate trigger deck of the earlier release met the same fault unseen.
+At tt with 1.2506 V on the input its operating point put the inverted node at
+1.694 V against 1.770 V on a slow ramp, on the unstable middle branch, and its
+only check (output below VDD/2) could not tell them apart. It read the
+trigger's white input noise as 29 nV/rtHz at 10 MHz instead of 44 nV/rtHz, so
+the noise figure of that release (0.54 fF worst) was low. Taken on the stable
+branch the schematic reads 0.59 fF at ss_hot.
 
 1.11 Layout script
 ------------------
@@ -148,6 +163,84 @@ uses ``setseed N`` followed by ``mc_source``, which repeats. A loop counter
 made with ``let`` while an analysis plot was current was lost after the next
 ``op``, so counters are made after ``setplot const``.
 
+1.13 Cascode gate kicked by the other channel's steering
+--------------------------------------------------------
+
+With the drawn frontend in the whole macro the sweep at tt read a
+nonlinearity of 0.187% against 0.037% on the schematic, an S-shaped error
+that peaked near 100 fF and lowered the gain by 1.1% within +-100 fF.
+Extracted netlists with groups of coupling capacitors removed, each run once
+at tt, placed it on PC: without all coupling the figure was 0.030%, without
+the couplings of PC alone 0.020%, and without those of PB or PD 0.17%. The PC
+track ran beside the steering gates (3.3 fF to gdump and on of each channel),
+which swing the full supply when a channel trips. The kick moved the cascode
+gate of the channel still ramping, and PC recovered through its diode in
+about 250 ns, so short pulses lost charge that long ones got back. PC now runs
+between grounded tracks like S1 and S2, its largest coupling to a switching
+net is 0.47 fF (xsrc_d1), and the sweep at tt reads 0.021%.
+
+1.14 Local DAC steps outside the window of the plan
+---------------------------------------------------
+
+The block bench ``benches/blocks/dac_step.sp`` (schematic, tt, RTRIM 8, both
+nodes at 0.6 V, 30 fixed seeds) solves codes 0, 1, 2, 4, 8 and 16 of each
+sample and builds every step from the five bit weights, as the trim bench
+does. The local steps run from 1.96 to 3.97 fF against the 2.7 to 3.3 fF that
+the plan sets. A 0.42/18 unit stack has a current sigma of 2.49%, and the
+15 to 16 carry switches 31 units, which alone spreads that step by 0.41 fF.
+The five-unit NMOS pair that feeds IC/8 into the PD diode moves every step
+together by 3.1% between samples. Three attempts were made on copies of the
+netlists, with the bench unchanged (step in fF from a node of 1.29 pF, the
+trim bench's figure at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Unit sigma
+     - Local steps
+     - Frontend devices
+     - DAC current settled after power-up
+   * - Committed, binary, 2 x 0.42/18 units
+     - 2.49%
+     - 1.96 to 3.97 fF
+     - 170
+     - 28 us
+   * - 1: binary, 2 x 1.68/18 units
+     - 1.28%
+     - 2.42 to 3.55 fF
+     - 170
+     - 72 us
+   * - 2: bits 3 and 4 as three segments of 8, 2 x 6.72/18 units,
+       feed NMOS 4/16
+     - 0.70%
+     - 2.69 to 3.23 fF
+     - 182
+     - 560 us
+   * - 3: bits 2 to 4 as seven segments of 4, 2 x 3.36/18 units,
+       feed NMOS 4/16
+     - 0.95%
+     - 2.73 to 3.24 fF
+     - 218
+     - 210 us
+
+Only the third meets the window, at tt alone and with 0.03 fF to spare, and
+it costs 48 more drawn devices, 3,300 um2 of DAC gate and a PD line that takes
+210 us to settle after the supply ramp, because only the IC/8 feed pulls back
+the gate charge that the ramp couples in. The binary DAC is kept in this
+release, where offset_trimmed and trim_range hold. The step window stays open
+in ``signoff/pending`` until the PD start-up and the thermometer decoder are
+worked out together.
+
+1.15 Operating point that fell back to a transient
+--------------------------------------------------
+
+When the DC solution of a DAC bench failed, ngspice fell back to a 10 us
+transient without an error and returned its state, which read steps of
++-714 fF in a forced failure. ``dac_step.sp`` turns the fallback off
+(``optran 1 1 1 0 10u 0``) and fails unless a fresh operating point was
+solved.
+
 2. Waveforms of the sweep at tt
 ===============================
 
@@ -174,6 +267,38 @@ aperture, from its static trip point to its output edge, was 19.0 ns, so the
 band is 26.4 MHz and the predicted jitter 3.83 ns rms. The measured jitter was
 3.73 ns rms, a ratio of 0.97.
 
+
+``make crossings`` ran the period and startup benches and a three-point
+sweep of the whole macro, with the extracted frontend of this release, at the
+three crossings beyond the locked corners. Every figure is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Period
+     - Residue
+     - Start-up (clean, latch set, S1 at 1.0 V)
+     - Gain error
+     - Nonlinearity
+   * - ff, 105 C, 1.71 V (vddd 1.89 V), high R and C
+     - 3.78 us
+     - 0.088 mV
+     - 10.55, 10.28, 10.28 us
+     - +0.48%
+     - 0.015%
+   * - ss, -40 C, 1.71 V, low R and C
+     - 4.08 us
+     - 0.097 mV
+     - 12.24, 10.25, 10.26 us
+     - +0.49%
+     - 0.017%
+   * - ff, -40 C, 1.89 V, high R and C
+     - 4.33 us
+     - 0.106 mV
+     - 11.86, 10.31, 10.32 us
+     - +0.49%
+     - 0.014%
 
 4. Run time
 ===========
