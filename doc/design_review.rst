@@ -188,8 +188,8 @@ gives each finding with its state in this release.
        (92.7 s before) for the same period within 0.2%. The block benches
        ``benches/blocks/merged*.sp`` show merged and repeated units within
        1e-7 % at tt, ss_cold and ff_hot, and sigmas of IC1 - IC2 of 0.52%
-       and 0.44% over 30 seeds (equal by an F-test at 5%). The CPU time of
-       each bench apart is pending (``run_time``).
+       and 0.44% over 30 seeds (equal by an F-test at 5%). The time of
+       each bench is in doc/notes.rst, section 4.
    * - F2
      - Start-up was shown from a clean power-up only.
      - serious
@@ -254,7 +254,9 @@ gives each finding with its state in this release.
      - The CPU budget did not close.
      - serious
      - Merged netlists; the local steps come from the five bit weights.
-     - Pending row ``run_time`` until the whole run is timed.
+     - The CI run of this release: 72.9 CPU minutes for the whole
+       ``make test`` with every row on the extracted frontend, and the time
+       of each bench in doc/notes.rst, section 4.
    * - G4
      - A coupling slip is a poor layout fault.
      - moderate

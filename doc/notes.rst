@@ -303,15 +303,63 @@ three crossings beyond the locked corners. Every figure is met.
 4. Run time
 ===========
 
-The whole ``.ci/run`` of this release took 8.2 minutes on 8 cores and 46 CPU
-minutes (user and system) in a fresh clone, against 67 minutes and 405 CPU
-minutes for the first cut. Merging the parallel kit units cut the period
-bench at tt from 92.7 s to 8.2 s of CPU for the same period within 0.2%.
+The whole ``.ci/run`` of this release (commit 23bb3d1, every macro row on the
+extracted frontend) took 12.3 minutes on 8 cores and 72.9 CPU minutes (user
+and system, ``/usr/bin/time``) in a fresh clone, against 67 minutes and 405
+CPU minutes for the first cut. The machine was shared with other simulations
+during that run, so wall times are long. The time of each bench is given
+below, as ``doc/run_time.py`` prints it from the run folders of that run: the
+time from the birth of each run's folder to its last file, summed over the
+runs. Each run is one ngspice thread, so the sum is its CPU time plus any
+wait for a core, and the total lies 2.1% above the CPU time of the whole
+``make test``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds
+     - Longest run, s
+   * - current
+     - 1
+     - 25
+     - 25
+   * - drift
+     - 30
+     - 2,067
+     - 82
+   * - noise
+     - 4
+     - 197
+     - 53
+   * - period
+     - 4
+     - 62
+     - 18
+   * - startup
+     - 4
+     - 296
+     - 88
+   * - sweep
+     - 4
+     - 342
+     - 91
+   * - trim
+     - 30
+     - 1,477
+     - 62
+   * - all
+     -
+     - 4,467
+     -
+
 The configuration of the drawn frontend (layout, DRC, LVS, extraction, the
-row frontend_function at four corners and its fault) took 1.6 minutes and
-5.7 CPU minutes in a fresh clone. The time of each bench has not been
-recorded apart yet, and the macro rows do not yet simulate the extracted
-frontend, which took 98 s of CPU for the frontend bench at tt.
+row frontend_function at four corners and its fault) took 1.9 minutes of the
+run. Against the 180 CPU-minute budget about 105 minutes remain for the
+convert, model, logic and flow benches that are still to come. Merging the
+parallel kit units cut the period bench at tt from 92.7 s to 8.2 s of CPU on
+the schematic, and the extracted frontend takes 17.9 s for the same bench.
 
 5. Merged units
 ===============

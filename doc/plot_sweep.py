@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
@@ -32,11 +33,20 @@ def main(folder):
         delta.append((float(c1) - float(c2)) * 1e15)
         pulse.append(conversions(wave, vdd)[-1].pulse * 1e9)
 
-    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axis.plot(delta, pulse, "o-")
-    axis.set_xlabel("CS1 - CS2 (fF)")
-    axis.set_ylabel("tS1 - tS2 (ns)")
-    axis.grid(True, alpha=0.3)
+    # nonlinearity as the sweep bench defines it: distance from the
+    # least-squares line over the pulse width at 0.4 pF
+    slope, intercept = np.polyfit(delta, pulse, 1)
+    full_scale = slope * 400.0
+    error = [100 * (width - (slope * dc + intercept)) / full_scale for dc, width in zip(delta, pulse)]
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.4), dpi=100, sharex=True)
+    top.plot(delta, pulse, "o-")
+    top.set_ylabel("tS1 - tS2 (ns)")
+    top.grid(True, alpha=0.3)
+    bottom.plot(delta, error, "o-")
+    bottom.set_xlabel("CS1 - CS2 (fF)")
+    bottom.set_ylabel("nonlinearity (% FS)")
+    bottom.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(HERE / "sweep_pulse.png")
 

@@ -36,62 +36,62 @@ The macro is built of three leaf cells, placed by the top level `pwcdc_core`.
 | pwcdc_schmitt | cells/pwcdc_schmitt.spice | six-transistor Schmitt trigger with a keeper and an output inverter |
 | pwcdc_frontend | cells/pwcdc_frontend.spice | sources, both triggers, both reset switches, OTRIM input inverters |
 | pwcdc_reset | cells/pwcdc_reset.spice | C-element latch, res_high_po RC hold, RST driver |
-| pwcdc_core | cells/pwcdc_core.spice | top level with estimated wire loads |
+| pwcdc_core | cells/pwcdc_core.spice | top level with the estimated wires between the blocks |
 
 ## 2. Results
 
 The figures below come from one whole `signoff run signoff/pwcdc.toml` of this
-release, the CI run of 2026-12-24 in a fresh clone (`.ci/run`, 8.2 minutes on
-8 cores, 46 minutes of CPU for the whole `make test`). Every figure of the
-macro is from the schematic netlists with junction areas and estimated wire
-loads. The frontend is drawn and passes DRC and LVS in its own configuration,
-but the macro rows do not simulate its extraction yet (section 4). No figure
-comes from the model. The worst value over the corners, or over the mismatch
-samples where the row has them, is given.
+release, the CI run of 2026-12-24 in a fresh clone on commit 23bb3d1
+(`.ci/run`, 12.3 minutes on 8 shared cores, 72.9 minutes of CPU for the whole
+`make test`). Every row simulates pwcdc_frontend as extracted by Magic from
+its layout, with pwcdc_bias and pwcdc_reset as schematic netlists with
+junction areas and the estimated wires between the blocks (those two blocks
+are not drawn, so `signoff` labels each row "met on the schematic"). No
+figure comes from the model. The worst value over the corners, or over the
+mismatch samples where the row has them, is given.
 
 The rows are listed in the following table.
 
-| Row | Requirement | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| function_tt | at least -3, at most 3 | 0.35111 | % | tt | met on the schematic |
-| function | at least -10, at most 10 | 0.51943 | % | ss_hot | met on the schematic |
-| nonlinearity | at most 0.5 | 0.036651 | % | ss_hot | met on the schematic |
-| offset_trimmed | at least -2, at most 2 | 1.6279 | fF | tt sample 29 | met on the schematic |
-| offset_untrimmed_sigma | no limit | 6.0719 | fF | tt, sigma of 30 samples | measured on the schematic (stretch) |
-| trim_range | at least 40 | 43.523 | fF | tt sample 24 | met on the schematic |
-| offset_drift | at least -12, at most 12 | 4.6226 | fF | ss_cold sample 3 | met on the schematic |
-| noise | at most 1.5 | 0.53752 | fF | ss_cold | met on the schematic |
-| conversion_period | at most 5 | 4.0815 | us | ss_cold | met on the schematic |
-| reset_residue | at most 1 | 0.073606 | mV | tt | met on the schematic |
-| startup | at most 20 | 12.258 | us | ff_hot | met on the schematic |
-| supply_current | at most 20 | 10.71 | uA | tt | met on the schematic |
+| Row | Requirement | Worst | Unit | Where | Frontend | Status |
+|---|---|---|---|---|---|---|
+| function_tt | at least -3, at most 3 | 0.42787 | % | tt | extracted | met |
+| function | at least -10, at most 10 | 0.53316 | % | ss_hot | extracted | met |
+| nonlinearity | at most 0.5 | 0.026017 | % | ss_hot | extracted | met |
+| offset_trimmed | at least -2, at most 2 | -1.589 | fF | tt sample 7 | extracted | met |
+| offset_untrimmed_sigma | no limit | 6.7445 | fF | tt, sigma of 30 samples | extracted | measured (stretch) |
+| trim_range | at least 40 | 43.974 | fF | tt sample 24 | extracted | met |
+| offset_drift | at least -12, at most 12 | -5.5747 | fF | ss_cold sample 10 | extracted | met |
+| noise | at most 1.5 | 0.56437 | fF | ss_hot | extracted | met |
+| conversion_period | at most 5 | 4.1624 | us | ss_cold | extracted | met |
+| reset_residue | at most 1 | 0.11148 | mV | tt | extracted | met |
+| startup | at most 20 | 12.389 | us | ss_cold | extracted | met |
+| supply_current | at most 20 | 11.006 | uA | tt | extracted | met |
 
-The rows reading, model_agreement, noise_reading, logic_failures,
-logic_checks, logic_reset, flow_violations and flow_slack belong to parts that
-are not built yet (the counter, its flow and the model) and are listed as open
-items (section 4).
+The start-up row is the latest of three starts at each corner: a clean
+power-up, the reset latch held set and S1 held at 1.0 V until the supply ramp
+ends. The rows reading, model_agreement, noise_reading, logic_failures,
+logic_checks, logic_reset, flow_violations and flow_slack belong to parts
+that are not built yet (the counter, its flow and the model) and are listed
+as open items (section 4).
 
-The pulse width against the capacitance difference at tt is shown below, from
-the CI run of the first transistor cut (not yet redrawn for this release). The second plot shows the +0.4 pF point: both ramps, both
-trigger edges, the self-reset and the restart. Both are drawn by
-`doc/plot_sweep.py` (`make plots` after a whole run).
+The pulse width against the capacitance difference at tt, with its
+nonlinearity, is shown below from the same CI run. The second plot shows the
++0.4 pF point: both ramps, both trigger edges, the self-reset and the
+restart. Both are drawn by `doc/plot_sweep.py` (`make plots` after a whole
+run).
 
-![Pulse width against CS1 - CS2 at tt](doc/sweep_pulse.png)
+![Pulse width and nonlinearity against CS1 - CS2 at tt](doc/sweep_pulse.png)
 
 ![Conversion waveforms at +0.4 pF, tt](doc/sweep_waveform.png)
 
 pwcdc_frontend is drawn by `layout/pwcdc_frontend.tcl` from the kit's device
 generators (`make layout` writes build/layout). It holds 170 MOS devices (8 of
-them dummies) in about 155 by 153 um. The two sources are eight fingers each
+them dummies) in 149.8 by 153.8 um. The two sources are eight fingers each
 in rows ABBABAAB and BAABABBA with the interleaved DAC between them, and every
-DAC bit has the centroid of the sources. The configuration
-signoff/pwcdc_frontend.toml judges DRC (KLayout and Magic), LVS and the row
-frontend_function on the extracted frontend alone, where the gain error is
-+0.05 to +0.24% over the four corners (limit +-10%). S1 and S2 carry
-22.9 fF of wiring each, with no coupling to the other channel's VO or to the
-OTRIM lines. These figures come from `signoff run signoff/pwcdc_frontend.toml`
-in a fresh clone on 2026-12-24 (SIGNOFF PASS), where the INL of the
-extracted frontend alone is 0.17 to 0.24%, against 0.04% on the schematic.
+DAC bit has the centroid of the sources. S1, S2 and the cascode bias PC run
+between grounded tracks. The configuration signoff/pwcdc_frontend.toml
+judges DRC (KLayout and Magic), LVS and the row frontend_function on the
+extracted frontend alone, and passed in the same CI run (SIGNOFF PASS).
 
 ![pwcdc_frontend layout](doc/pwcdc_frontend_layout.png)
 
@@ -113,9 +113,10 @@ open items):
     make test
 
 `make bench BENCH=period CORNER=ss_hot` runs any other bench at one corner,
-`make blocks` runs the block benches of benches/blocks at tt, and `make jitter`
-repeats the trigger jitter record run of doc/notes.rst. A whole sign-off run
-took 8.2 minutes on 8 cores in the last CI run, most of it in the 30 mismatch
+`make blocks` runs the block benches of benches/blocks at tt, `make crossings`
+runs the crossings beyond the locked corners, and `make jitter` repeats the
+trigger jitter record run of doc/notes.rst. A whole sign-off run took 12.3
+minutes on 8 shared cores in the last CI run, most of it in the 30 mismatch
 samples of the trim bench and the 30 of the drift bench.
 Continuous integration runs `.ci/run`, which installs what it needs and then
 calls `make test`.
