@@ -429,8 +429,9 @@ foreach net $order {
 # ----------------------------------------------------------------------------
 # Tracks
 # ----------------------------------------------------------------------------
-# The sensor node pair goes between two grounded tracks. The other nets are
-# packed from the left, nets that do not overlap sharing a track, and a net
+# Each shielded group gets a track of its own between grounded tracks, and
+# neighbouring groups share a grounded track. The other nets are packed from
+# the left, nets that do not overlap sharing a track, and a net
 # of channel 1 shares its track with its channel 2 twin.
 proc lane_fits {lane group} {
     global track_gap
