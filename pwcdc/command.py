@@ -6,11 +6,13 @@ import sys
 
 from .ngspice import SimulationError
 from .noisebench import noise as noise_figures
+from .production import Production
 from .single import Converter
 from .waveform import WaveformError
 
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
+TRIM_RTRIM = 8
 SUPPLIES = {1.71: 1.89, 1.89: 1.71}      # VDD and the host rail opposite to it
 TEMPERATURES = (-40, 105)
 
@@ -30,26 +32,33 @@ def show(figures):
 # ----------------------------------------------------------------------------
 
 def trim(converter):
-    sensitivity = converter.sensitivity(16)
-    code, offset, search = converter.trim(sensitivity)
-    bottom, top = search.offset(0), search.offset(31)
+    production = Production(converter.reading())
+    result = production.run(TRIM_RTRIM)
+    search = production.search
+    scale = 1 / result.sensitivity
+    bottom, top = production.offset_ff(0), production.offset_ff(31)
     step = (bottom - top) / 31
     # the middle code 15.5 lies half a mean step above code 16
-    middle = search.offset(16) + step / 2
-    steps = search.steps()
-    print("trim bit weights " + " ".join(f"{weight:+.3f}" for weight in search.weights()) + " fF")
-    print(f"trim code {code}, sensitivity {sensitivity * 1e-6:.4f} ns/fF, "
-          f"{converter.runs} single conversions")
+    middle = production.offset_ff(16) + step / 2
+    steps = [local * scale for local in search.steps()]
+
+    # the trim holds at its own RTRIM code only, shown at both ends
+    moved = {rtrim: converter.tumble(result.otrim, rtrim=rtrim)[1] for rtrim in (0, 15)}
+    print("trim bit weights " + " ".join(f"{weight * scale:+.3f}" for weight in search.weights()) + " fF")
+    print(f"trim code {result.otrim} at RTRIM {result.rtrim}, sensitivity "
+          f"{result.sensitivity * 1e9:.4f} ns/fF, {converter.runs} single conversions")
     # the smallest step keeps its sign, so a code pair that is not monotonic
     # reads negative
     show({
-        "offset_ff": offset,
+        "offset_ff": result.offset_ff,
         "offset_untrimmed_ff": middle,
         "range_ff": min(bottom - middle, middle - top),
         "step_ff": step,
         "step_max_ff": max(abs(local) for local in steps),
         "step_min_ff": min(steps),
-        "code": code,
+        "code": result.otrim,
+        "rtrim0_offset_ff": moved[0],
+        "rtrim15_offset_ff": moved[15],
     })
 
 
@@ -59,8 +68,8 @@ def trim(converter):
 
 def drift(converter):
     nominal = {"vdd": TRIM_VDD, "vddd": TRIM_VDD, "temp": TRIM_TEMP}
-    sensitivity = converter.sensitivity(16, **nominal)
-    code, trimmed, _ = converter.trim(sensitivity, **nominal)
+    result = Production(converter.reading(**nominal)).run(TRIM_RTRIM)
+    code, trimmed = result.otrim, result.offset_ff
     print(f"trimmed to code {code} at {TRIM_TEMP} C and {TRIM_VDD} V: {trimmed:+.2f} fF")
 
     offsets = []

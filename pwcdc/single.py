@@ -7,7 +7,6 @@ from pathlib import Path
 
 from .conversion import conversions
 from .ngspice import Session, SimulationError
-from .search import TrimSearch
 
 REST = 1e-12
 TUMBLE = 0.1e-12          # each half moves 0.1 pF at 1 g
@@ -86,13 +85,10 @@ class Converter:
     def sensitivity(self, otrim, **conditions):
         return self.tumble(otrim, **conditions)[0]
 
-    def offset_ff(self, otrim, sensitivity, **conditions):
-        return self.pulse(otrim, **conditions) / sensitivity * 1e15
-
-    def trim(self, sensitivity, **conditions):
-        search = TrimSearch(lambda code: self.offset_ff(code, sensitivity, **conditions))
-        code, offset = search.run()
-        return code, offset, search
+    def reading(self, **conditions):
+        """The production procedure's reading: the pulse width of one
+        conversion at the given codes and tilt."""
+        return lambda rtrim, otrim, g: self.pulse(otrim, g=g, rtrim=rtrim, **conditions)
 
     def close(self):
         self.session.close()

@@ -105,22 +105,22 @@ def test_steps_reuse_the_search():
 
 
 class FakeConverter:
-    """Offsets in fF straight from a DAC function, one run a code."""
+    """Pulse widths from a DAC function of the offset in fF, one run a code,
+    and a sensitivity of 1.6 ns/fF."""
 
     def __init__(self, offset_of):
         self.offset_of = offset_of
         self.runs = 0
 
-    def sensitivity(self, otrim):
-        return 1.6e6
-
-    def trim(self, sensitivity):
-        def counted(code):
+    def reading(self):
+        def read(rtrim, otrim, g):
             self.runs += 1
-            return self.offset_of(code)
-        search = TrimSearch(counted)
-        code, offset = search.run()
-        return code, offset, search
+            return (self.offset_of(otrim) + 200.0 * g) * 1.6e-9
+        return read
+
+    def tumble(self, otrim, rtrim=8):
+        self.runs += 2
+        return 1.6e-9, self.offset_of(otrim) + 0.5 * (rtrim - 8)
 
 
 def test_trim_prints_the_local_steps(capsys):
@@ -129,5 +129,7 @@ def test_trim_prints_the_local_steps(capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["step_max_ff"]) == pytest.approx(4.5)
     assert float(printed["step_min_ff"]) == pytest.approx(3.0)
-    # the search, both ends and the single bits, each code once
-    assert converter.runs <= 12
+    assert float(printed["rtrim0_offset_ff"]) - float(printed["offset_ff"]) == pytest.approx(-4.0)
+    # the search, both ends and the single bits, each code once, the tumble
+    # and the two RTRIM ends
+    assert converter.runs <= 18

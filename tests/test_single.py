@@ -35,7 +35,8 @@ def test_tumble_takes_two_conversions():
     assert converter.runs == 2
 
 
-def test_rest_offset_uses_the_given_sensitivity():
+def test_reading_is_the_pulse_at_the_given_codes():
     converter = Known(-4.0)
-    assert converter.offset_ff(16, GAIN) == pytest.approx(-4.0)
-    assert converter.offset_ff(16, 2 * GAIN) == pytest.approx(-2.0)
+    read = converter.reading()
+    assert read(8, 16, 0.0) == pytest.approx(-4.0 * GAIN * 1e-15)
+    assert read(8, 16, +1.0) - read(8, 16, -1.0) == pytest.approx(4 * TUMBLE * GAIN)
