@@ -4,6 +4,7 @@
 
 import sys
 
+from .modelbench import bench as model_bench
 from .ngspice import SimulationError
 from .noisebench import noise as noise_figures
 from .production import Production
@@ -90,7 +91,7 @@ def noise(converter):
     show(noise_figures(converter))
 
 
-BENCHES = {"trim": trim, "drift": drift, "noise": noise}
+BENCHES = {"trim": trim, "drift": drift, "noise": noise, "model": model_bench}
 
 
 def main(argv=None):
@@ -101,7 +102,7 @@ def main(argv=None):
     converter = Converter()
     try:
         BENCHES[argv[0]](converter)
-    except (SimulationError, WaveformError) as error:
+    except (SimulationError, WaveformError, ValueError) as error:
         print(f"pwcdc.command {argv[0]}: {error}", file=sys.stderr)
         return 1
     finally:

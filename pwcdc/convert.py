@@ -2,8 +2,6 @@
 # convert.py           counter reading against the summed edge times
 # ============================================================================
 
-import os
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -202,24 +200,3 @@ def figures(folder, vdd):
         "stalled": result.stalled,
         "period_us": (end - conversions[1].start) / CONVERSIONS_PER_READING * 1e6,
     }
-
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        print("usage: python3 -m pwcdc.convert", file=sys.stderr)
-        return 2
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    try:
-        values = figures(folder, vdd)
-    except (WaveformError, ValueError) as error:
-        print(f"pwcdc.convert: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

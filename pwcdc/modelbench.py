@@ -3,7 +3,6 @@
 # ============================================================================
 
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -189,19 +188,3 @@ def bench(converter):
         "hold_ns": model.hold * 1e9,
         "period_rest_us": model.period(REST, REST) * 1e6,
     })
-
-
-def main():
-    converter = Converter()
-    try:
-        bench(converter)
-    except (SimulationError, WaveformError, ValueError) as error:
-        print(f"pwcdc.modelbench: {error}", file=sys.stderr)
-        return 1
-    finally:
-        converter.close()
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

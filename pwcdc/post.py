@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import sweep
+from .convert import figures as convert_figures
 from .conversion import conversions
 from .waveform import WaveformError, column, crossings, read_wrdata, value_at
 
@@ -172,6 +173,7 @@ BENCHES = {
     "period": period_figures,
     "startup": startup_figures,
     "current": current_figures,
+    "convert": convert_figures,
 }
 
 
@@ -184,7 +186,7 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         figures = BENCHES[argv[0]](folder, vdd)
-    except WaveformError as error:
+    except (WaveformError, ValueError) as error:
         print(f"pwcdc.post {argv[0]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
