@@ -83,9 +83,11 @@ blocks: $(REPEATED)
 jitter:
 	$(PYTHON) -m pwcdc.jitter
 
-# Document plots from the typical sweep of the last whole sign-off run
+# Document plots from the last whole sign-off run
 plots:
 	$(PYTHON) doc/plot_sweep.py build/signoff/pwcdc/spec/sweep/tt
+	$(PYTHON) doc/plot_trim.py build/signoff/pwcdc/spec/trim
+	$(PYTHON) doc/plot_startup.py build/signoff/pwcdc/spec/startup/ss_cold
 
 # ----------------------------------------------------------------------------
 # Crossings beyond the locked corners, outside CI
