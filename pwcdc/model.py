@@ -16,6 +16,12 @@ SPARE = 3                      # conversions beyond a reading, for the discarded
 REST = 1e-12
 FULL_SCALE = 0.4e-12
 MIDDLE_CODE = 16
+RTRIM_CODE = 8                 # RTRIM of every model bench run
+RTRIM_BASE = 32                # IC = IBIAS (32 + RTRIM) / 40
+# Relative change of IC1 - IC2 a code of RTRIM, from the trim bench at tt on
+# the extracted frontend (sample 1, 9.37 fF untrimmed): the trimmed offset
+# moved -0.045 fF at RTRIM 0 and +0.084 fF at RTRIM 15.
+MISMATCH_PER_RTRIM = 0.0009
 LINEAR_FROM = 1e3              # covariance grid turns linear here, Hz
 LINEAR_TOP = 1e5               # the excess over the white floor is gone by here
 LINEAR_STEP = 50.0
@@ -30,7 +36,7 @@ def half_decades(low, densities):
 
 @dataclass
 class Model:
-    ic1: float                          # ramp currents at MIDDLE_CODE, A
+    ic1: float                          # ramp currents at MIDDLE_CODE and RTRIM_CODE, A
     ic2: float
     utp: float                          # static upper trip point, V
     delay: float                        # trip point to trigger edge, s
@@ -40,6 +46,7 @@ class Model:
     utp_split: float = 0.0              # UTP of channel 1 less channel 2, V
     dac_unit: float = 0.0               # one OTRIM unit current, A
     code: int = MIDDLE_CODE
+    rtrim: int = RTRIM_CODE
     source_noise: tuple = None          # (Hz, A/rtHz) of IC1 - IC2
     trigger_noise: tuple = None         # (Hz, V/rtHz) at one trigger input
     kelvin: float = 300.15
@@ -74,10 +81,14 @@ class Model:
     # Ramps, offset and gain
     # ------------------------------------------------------------------------
     def currents(self):
-        """Ramp currents at the model's OTRIM code. A code above the middle
-        moves DAC units from channel 2 to channel 1."""
+        """Ramp currents at the model's OTRIM and RTRIM codes. An OTRIM code
+        above the middle moves DAC units from channel 2 to channel 1. RTRIM
+        scales both channels and the DAC unit, which carries a fixed share
+        of IC at every code."""
+        scale = (RTRIM_BASE + self.rtrim) / (RTRIM_BASE + RTRIM_CODE)
+        spread = (self.ic1 - self.ic2) / 2 * MISMATCH_PER_RTRIM * (self.rtrim - RTRIM_CODE)
         moved = (self.code - MIDDLE_CODE) * self.dac_unit
-        return self.ic1 + moved, self.ic2 - moved
+        return (self.ic1 + spread + moved) * scale, (self.ic2 - spread - moved) * scale
 
     def trip_points(self):
         return self.utp + self.utp_split / 2, self.utp - self.utp_split / 2
@@ -85,7 +96,18 @@ class Model:
     def at_code(self, code):
         if not 0 <= code <= 31:
             raise ValueError(f"OTRIM code {code} outside 0 to 31")
-        return replace(self, code=code)
+        return self._changed(code=code)
+
+    def at_rtrim(self, code):
+        if not 0 <= code <= 15:
+            raise ValueError(f"RTRIM code {code} outside 0 to 15")
+        return self._changed(rtrim=code)
+
+    def _changed(self, **changes):
+        # The noise spectra stay the same, so the covariance factors are shared.
+        model = replace(self, **changes)
+        model._factors = self._factors
+        return model
 
     def node(self, cs):
         return cs + self.c_extra
@@ -128,7 +150,7 @@ class Model:
         """dX / d(CS1 - CS2) at a sensor point, per F."""
         up = self.ratio(cs1 + step / 2, cs2 - step / 2)
         down = self.ratio(cs1 - step / 2, cs2 + step / 2)
-        return (up - down) / step
+        return (up - down) / (2 * step)
 
     # ------------------------------------------------------------------------
     # Noise of one conversion

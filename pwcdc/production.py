@@ -4,11 +4,20 @@
 
 from dataclasses import dataclass
 
+import numpy as np
+
+from .counting import first_edge_at, input_changes, simulate
+from .model import CLOCK, READING, SPARE
+from .model import REST as REST_CS
 from .search import TrimSearch
 
 RTRIM_CODES = 16
 TUMBLE_FF = 200.0         # CS1 - CS2 moves 0.2 pF a g
 REST = 0.0
+PERIOD_CLOCKS = 130       # conversion period at rest, typical model at RTRIM 8
+# Step k of the clock adds k clocks of phase walk over one reading at that
+# period, so each reading sweeps the whole clock period.
+CLOCKS = tuple(1 / CLOCK * (1 + step / (READING * PERIOD_CLOCKS)) for step in (1, 2, 3, 4))
 
 
 @dataclass
@@ -71,3 +80,44 @@ class Production:
         if self.result is None:
             raise RuntimeError("no trim at the present RTRIM code")
         return self.search.offset(otrim) / self.result.sensitivity
+
+
+# ----------------------------------------------------------------------------
+# Counter readings on the model
+# ----------------------------------------------------------------------------
+
+def readings_in_a_row(model, cs1, cs2, period, phase, count, rng):
+    """(N1, N2) of count readings in continuous conversion, so the clock
+    phase runs on from one reading into the next."""
+    sequence = model.conversions(cs1, cs2, count * READING + SPARE, rng=rng)
+    changes = input_changes(sequence)
+    stop = max(time for time, _, _ in changes)
+    levels = {"rst_n": 1, "conv_rst": 1, "vo1": 0, "vo2": 0}
+    found = simulate(changes, period, phase, first_edge_at(stop, period, phase) + 4, levels,
+                     settled=True)
+    values = [(event.n1, event.n2) for event in found if event.kind == "reading"]
+    if len(values) < count:
+        raise ValueError(f"{len(values)} of {count} readings reported")
+    return values[:count]
+
+
+def counter_reading(part, clocks=CLOCKS, readings=4, seed=1):
+    """read(rtrim, otrim, g) of a model part: the mean X = (N1 - N2) / (N1 + N2)
+    of 64-conversion readings in a row at each clock frequency, each run
+    from a random clock phase with fresh noise."""
+    if not clocks or readings < 1:
+        raise ValueError("a counter reading needs a clock and a reading")
+    rng = np.random.default_rng(seed)
+
+    def read(rtrim, otrim, g):
+        model = part.at_rtrim(rtrim).at_code(otrim)
+        half = g * TUMBLE_FF / 2 * 1e-15
+        ratios = []
+        for frequency in clocks:
+            period = 1 / frequency
+            for n1, n2 in readings_in_a_row(model, REST_CS + half, REST_CS - half, period,
+                                            rng.uniform(0, period), readings, rng):
+                ratios.append((n1 - n2) / (n1 + n2))
+        return float(np.mean(ratios))
+
+    return read

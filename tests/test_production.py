@@ -1,10 +1,13 @@
 # ============================================================================
-# test_production.py   production trim order, search and tumble
+# test_production.py   production trim on test parts and on the model
 # ============================================================================
+
+from dataclasses import replace
 
 import pytest
 
-from pwcdc.production import TUMBLE_FF, Production
+from pwcdc.model import CLOCK, MISMATCH_PER_RTRIM, REST, Model
+from pwcdc.production import TUMBLE_FF, Production, counter_reading
 from pwcdc.waveform import WaveformError, read_wrdata
 from pwcdc.conversion import conversions
 
@@ -93,3 +96,95 @@ def test_garbled_waveform_fails(tmp_path):
 
     with pytest.raises(WaveformError):
         Production(read).run(8)
+
+
+# ----------------------------------------------------------------------------
+# Counter readings on the model
+# ----------------------------------------------------------------------------
+
+SPLIT = 0.0095            # IC1 low and IC2 high by this share, about +25 fF untrimmed
+LOCKED_CLOCKS = 130
+SINGLE_CLOCK = (1 / CLOCK,)
+
+
+def mismatched(noisy=True):
+    part = Model.typical()
+    if not noisy:
+        part = replace(part, source_noise=None, trigger_noise=None, kelvin=0.0)
+    return replace(part, ic1=part.ic1 * (1 - SPLIT), ic2=part.ic2 * (1 + SPLIT))
+
+
+def locked(part, code):
+    """The part with a period at rest of a whole number of clocks at one OTRIM code."""
+    longest = max(part.at_code(code).ramp_times(REST, REST))
+    return replace(part, hold=LOCKED_CLOCKS * CLOCK - longest)
+
+
+def true_offset_ff(part, code):
+    # the part reads the negative of the CS1 - CS2 that balances its edges
+    return -part.at_code(code).offset() * 1e15
+
+
+def nearest_code(part):
+    return min(range(32), key=lambda code: abs(true_offset_ff(part, code)))
+
+
+def trimmed_ff(part, seed, **options):
+    result = Production(counter_reading(part, seed=seed, **options)).run(8)
+    return true_offset_ff(part, result.otrim)
+
+
+@pytest.mark.parametrize("noisy", [True, False])
+@pytest.mark.parametrize("shift", [-1, 0, +1])
+def test_search_at_a_locked_period(noisy, shift):
+    free = mismatched(noisy)
+    code = nearest_code(free) + shift
+    part = locked(free, code)
+    assert part.at_code(code).period(REST, REST) == pytest.approx(LOCKED_CLOCKS * CLOCK, abs=1e-15)
+    assert true_offset_ff(part, 16) > 20
+    for seed in (1, 2):
+        assert abs(trimmed_ff(part, seed)) <= 2.0
+
+
+def test_one_clock_keeps_a_wrong_code_at_a_locked_period():
+    # The part is noiseless, because the model's own noise partly dithers the
+    # phase and the procedure must not count on it.
+    free = mismatched(noisy=False)
+    best = nearest_code(free)
+    one, several = [], []
+    for code in (best - 1, best, best + 1):
+        part = locked(free, code)
+        one.append(abs(trimmed_ff(part, 1, clocks=SINGLE_CLOCK, readings=16)))
+        several.append(abs(trimmed_ff(part, 1)))
+    assert max(one) > max(several)
+    assert max(one) > 2.0
+
+
+def test_tumble_on_counter_readings():
+    part = mismatched(noisy=False)
+    read = counter_reading(part)
+    result = Production(read).run(8)
+    slope = part.at_code(result.otrim).ratio_slope(REST, REST) * 1e-15
+    assert result.sensitivity == pytest.approx(slope, rel=0.02)
+    with pytest.raises(ValueError):
+        Production(lambda rtrim, otrim, g: read(rtrim, otrim, -g)).run(8)
+
+
+def test_rtrim_scales_the_ramp_currents():
+    dac = Model.typical().at_code(24)
+    first, second = dac.currents()
+    assert dac.at_rtrim(0).currents() == pytest.approx((0.8 * first, 0.8 * second))
+
+    part = mismatched(noisy=False)
+    low1, low2 = part.at_rtrim(0).currents()
+    assert low1 + low2 == pytest.approx(0.8 * (part.ic1 + part.ic2))
+    assert low1 - low2 == pytest.approx(0.8 * (1 - 8 * MISMATCH_PER_RTRIM) * (part.ic1 - part.ic2))
+
+
+def test_stalled_counter_fails():
+    # a ramp of about 33 us outlasts the counter's 1023-clock idle limit
+    part = replace(mismatched(noisy=False), ic1=50e-9, ic2=50e-9)
+    with pytest.raises(ValueError):
+        Production(counter_reading(part)).run(8)
+    with pytest.raises(ValueError):
+        counter_reading(part, clocks=())
