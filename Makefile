@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all cells deps test pytest signoff pending sweep bench blocks clean jitter plots layout layout-png
+.PHONY: all cells deps test pytest signoff pending sweep bench blocks clean jitter dither plots layout layout-png
 
 all: cells
 
@@ -82,6 +82,11 @@ blocks: $(REPEATED)
 # band the noise bench uses.
 jitter:
 	$(PYTHON) -m pwcdc.jitter
+
+# Record run: reading noise of the typical model against counter resolution
+# and a hold dither
+dither:
+	$(PYTHON) -m pwcdc.dither
 
 # Document plots from the last whole sign-off run
 plots:

@@ -72,14 +72,23 @@ built yet.
    * - R8
      - Counter quantization locks to the clock phase.
      - moderate
-     - The model carries the phase between conversions.
-     - Not built yet: the model and row noise_reading are pending.
+     - The model carries the clock phase from one conversion to the next
+       through the counter's synchronisers.
+     - Model tests ``test_period_of_whole_clocks_locks`` and
+       ``test_walking_phase_averages``; logic bench cases locked_early,
+       locked_late, locked_middle, walking and half_clock; stretch row
+       noise_reading (model bench), which is not met because the worst
+       sensor point locks to a whole number of clocks (pending row
+       ``stretch_noise_reading``).
    * - R9
      - A change of RTRIM undoes the offset trim.
      - moderate
      - The production procedure sets RTRIM first and searches OTRIM again
        after any change.
-     - Not built yet: the production procedure is pending.
+     - Tests ``test_rtrim_change_searches_again`` and
+       ``test_search_needs_rtrim_first``; the trim bench trims at RTRIM 8 and
+       prints the offset at RTRIM 0 and 15 with the same code
+       (rtrim0_offset_ff, rtrim15_offset_ff, datasheet section 8).
 
 2. Second review
 ================
@@ -112,10 +121,13 @@ its status in this design.
      - The production search can keep a wrong code when the period locks to
        the clock, because N1 - N2 then reads about zero.
      - moderate
-     - Each search and tumble point is to be averaged over readings at
-       several clock frequencies, and the search tested on the model at a
-       locked period.
-     - Not built yet: the production procedure and the model are pending.
+     - Each search and tumble point is the mean of readings at four clock
+       frequencies, 50 MHz times 1 + k/8320 for k from 1 to 4, so the phase
+       walks over k whole clocks in a reading near 130 clocks a conversion.
+     - Tests ``test_search_at_a_locked_period`` (typical and noiseless
+       model, true offset within 2 fF) and
+       ``test_one_clock_keeps_a_wrong_code_at_a_locked_period`` (one clock
+       keeps a code 3.95 fF off on the noiseless model).
    * - S3
      - Rows that need extracted transistors were judged on the schematic
        only, so a 2 fF coupling from VO1 to S2 would pass.
@@ -130,10 +142,12 @@ its status in this design.
      - A conversion made before the bias settles can enter the first
        reading after power-up and read X 5% low.
      - moderate
-     - The counter is to discard the first conversion after reset or a
-       stall; otherwise the datasheet must hold rst_n low until 20 us after
-       the supply ramp starts.
-     - Not built yet: pwcdc_counter is pending with this rule.
+     - pwcdc_counter discards the first whole conversion after the release
+       of rst_n and after a stall, so rst_n may be released at any time.
+     - Logic bench cases resets and stalls (rows logic_failures and
+       logic_checks), the Icarus reset test (row logic_reset), and the
+       convert bench, which starts from both nodes at 0 V with rst_n
+       released at once (row reading).
 
 3. Changes found in simulation
 ==============================

@@ -241,6 +241,71 @@ transient without an error and returned its state, which read steps of
 (``optran 1 1 1 0 10u 0``) and fails unless a fresh operating point was
 solved.
 
+1.16 Counter increment inverted
+-------------------------------
+
+The first counter added ``COUNT_BITS'(~vo1_sync)`` to the ramp count. The
+cast widens before the inversion, so a low input added 1023 instead of 1 and
+the logic bench failed on every reading. The input is now inverted into a
+one-bit ramp signal first and then widened.
+
+1.17 Wide d_cosim vector hung the convert bench
+-----------------------------------------------
+
+The counter's 34 output bits in one d_cosim vector hung ngspice at the first
+time step (33 bits hung, 32 ran). The wrapper ``benches/convert_counter.sv``
+now returns two 17-bit vectors, ``{valid, n1}`` and ``{stalled, n2}``.
+
+1.18 Counter time frozen without a time scale
+---------------------------------------------
+
+With no time scale in the RTL, Icarus under d_cosim never advanced the
+counter's time, so no clock edge was seen. The wrapper sets 1 ns / 1 ps.
+
+1.19 Clock pin load and the time step
+-------------------------------------
+
+A 50 fF load on the CLK pin of the convert bench held the time step to
+picoseconds after every clock edge, 3.6 times the time points and 202 CPU s
+for 20 us. The clock now drives the bridge through 200 Ohm with no capacitor,
+and the bench uses KLU (53 CPU s for the same 20 us).
+
+1.20 Hold margin at clock tree synthesis
+----------------------------------------
+
+A 0.25 ns hold margin in the stock flow made repair fail at clock tree
+synthesis (RSZ-0060). A 0.1 ns margin closes with 0.095 ns of hold slack at
+the fast corner after the 5% derate.
+
+1.21 Ramp that stalls below the trip point
+------------------------------------------
+
+With the PC diode 1.4 um long instead of 14 um, PC rose from 0.53 to 0.81 V,
+the source cascodes left saturation near 0.93 V and the ramp stalled below UTP
+at ss_cold. The model bench reruns a conversion that has not ended over three
+times its window and fails if it still has not, so a stalled ramp is an error
+and not a figure.
+
+1.22 Slope of X per fF twice too large
+--------------------------------------
+
+``Model.ratio_slope`` moved CS1 - CS2 by two steps and divided by one, so
+every reading error in fF was halved, among them the stretch row
+noise_reading. The slope is now checked against the tumble on counter
+readings (within 0.2%), and the noise_reading figure at tt rose from 2.06 to
+4.12 fF (model bench, tt, extracted frontend).
+
+1.23 A locked code reads zero
+-----------------------------
+
+At a conversion period of a whole number of clocks every conversion samples
+the same clock phase, so on a noiseless model one clock reads the locked code
+as X = 0 and the search keeps it, 3.95 fF from zero. The production
+procedure averages readings at four clock frequencies, with which the search
+lands on the nearest code in every case of its test. On the typical model
+its own noise of 0.52 fF a conversion partly breaks the lock, and one clock
+erred by one code at most.
+
 2. Waveforms of the sweep at tt
 ===============================
 
@@ -397,3 +462,39 @@ table below (tt, 1.8 V).
 The ratio sits 2.2% above nominal at every code and moves by 0.75% from -40
 to 105 C. The DAC unit moves from 0.113% to 0.117% of IC over the same range,
 so the step stays between 2.93 and 3.06 fF at 1.3 pF.
+
+6. Reading noise and the counter clock
+======================================
+
+The stretch row noise_reading (at most 1 fF rms for a 64-conversion reading,
+on the model) is not met. Its worst point always lies where the conversion
+period is a whole number of 20 ns clocks. There every conversion samples the
+same clock phase, one count is about 12 fF of CS1 - CS2 in a single
+conversion, and the model's own noise of 0.52 fF a conversion (0.8 ns of edge
+time) is far too small to dither the phase. The record run ``make dither``
+(``pwcdc/dither.py``, typical model, 0.5 fF sweep over full scale, 4 trials a
+point, the 20 worst points again with 64 trials) compares three changes that
+would meet the row, none of which is built in this release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Counter and hold
+     - Worst reading noise
+     - At CS1 - CS2
+   * - Rising edges, no dither (this release)
+     - 3.47 fF
+     - -271.0 fF
+   * - Both clock edges, no dither
+     - 1.31 fF
+     - -88.5 fF
+   * - Rising edges, hold dither uniform over 20 ns
+     - 0.85 fF
+     - -381.5 fF
+   * - Both edges, hold dither uniform over 10 ns
+     - 0.44 fF
+     - +150.5 fF
+
+A hold dither of one clock meets the row on the model, but the hold is an RC
+delay in the analog part with no clock or random source, so a dither needs a
+new input to pwcdc_reset and a new row of its own. The run took 49 CPU s.
