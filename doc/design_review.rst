@@ -268,9 +268,10 @@ gives each finding with its state in this release.
      - The CPU budget did not close.
      - serious
      - Merged netlists; the local steps come from the five bit weights.
-     - The CI run of this release: 72.9 CPU minutes for the whole
-       ``make test`` with every row on the extracted frontend, and the time
-       of each bench in doc/notes.rst, section 4.
+     - The CI run of commit d25865d: 129.4 CPU minutes for the whole
+       ``make test`` with every row on the extracted frontend and the
+       counter, model and flow benches, and the time of each bench in
+       doc/notes.rst, section 4.
    * - G4
      - A coupling slip is a poor layout fault.
      - moderate

@@ -306,6 +306,23 @@ lands on the nearest code in every case of its test. On the typical model
 its own noise of 0.52 fF a conversion partly breaks the lock, and one clock
 erred by one code at most.
 
+1.24 Circuit slips that the model agreement does not see
+--------------------------------------------------------
+
+The planted circuit fault had to move the model's gain against the
+transistors by more than 2%. No slip of the source cascodes or of PC did: the
+source stack loses current only within about 0.25 V of VDD, far above UTP,
+and a collapse moved down to UTP stalls the ramp at ss_cold, which is a
+failed run and not a figure (PC diode L 1.4, 2 and 4 um, PC sink three times
+wider). Slower triggers reached at most -1.4% at tt (keeper L 20 um, M3 L
+20 um), and slips in pwcdc_bias and pwcdc_reset stayed within -0.13 to
+-0.47%. The fault that is kept types the node reset switches 15 um long
+instead of 0.15 um. The nodes are then still discharging when RST falls, so
+each ramp starts from a residue that grows with the node capacitance, which
+the model has no term for. The model bench reads +5.1 to +85.9% over the four
+corners with the patch (extracted frontend, layout rebuilt from the patched
+script).
+
 2. Waveforms of the sweep at tt
 ===============================
 
@@ -368,16 +385,13 @@ three crossings beyond the locked corners. Every figure is met.
 4. Run time
 ===========
 
-The whole ``.ci/run`` of this release (commit 23bb3d1, every macro row on the
-extracted frontend) took 12.3 minutes on 8 cores and 72.9 CPU minutes (user
-and system, ``/usr/bin/time``) in a fresh clone, against 67 minutes and 405
-CPU minutes for the first cut. The machine was shared with other simulations
-during that run, so wall times are long. The time of each bench is given
-below, as ``doc/run_time.py`` prints it from the run folders of that run: the
-time from the birth of each run's folder to its last file, summed over the
-runs. Each run is one ngspice thread, so the sum is its CPU time plus any
-wait for a core, and the total lies 2.1% above the CPU time of the whole
-``make test``.
+The whole ``.ci/run`` of this release (commit d25865d) took 21.8 minutes on 8
+cores and 129.4 CPU minutes (user and system, ``/usr/bin/time``) in a fresh
+clone, within the 180 CPU-minute budget. The time of each bench
+is given below, as ``doc/run_time.py`` prints it from the run folders of that
+run: the time from the birth of each run's folder to its last file, summed
+over the runs. Each run is one ngspice thread (or one flow or Icarus job), so
+the sum is its CPU time plus any wait for a core.
 
 .. list-table::
    :header-rows: 1
@@ -386,43 +400,60 @@ wait for a core, and the total lies 2.1% above the CPU time of the whole
      - Runs
      - Seconds
      - Longest run, s
+   * - convert
+     - 4
+     - 1,977
+     - 518
    * - current
      - 1
-     - 25
-     - 25
+     - 26
+     - 26
    * - drift
      - 30
-     - 2,067
-     - 82
+     - 1,800
+     - 73
+   * - flow
+     - 1
+     - 198
+     - 198
+   * - logic
+     - 1
+     - 10
+     - 10
+   * - model
+     - 4
+     - 288
+     - 76
    * - noise
      - 4
-     - 197
-     - 53
+     - 183
+     - 49
    * - period
      - 4
-     - 62
-     - 18
+     - 51
+     - 13
    * - startup
      - 4
-     - 296
-     - 88
+     - 318
+     - 93
    * - sweep
      - 4
-     - 342
-     - 91
+     - 347
+     - 94
    * - trim
      - 30
-     - 1,477
-     - 62
+     - 1,856
+     - 70
    * - all
      -
-     - 4,467
+     - 7,054
      -
 
-The configuration of the drawn frontend (layout, DRC, LVS, extraction, the
-row frontend_function at four corners and its fault) took 1.9 minutes of the
-run. Against the 180 CPU-minute budget about 105 minutes remain for the
-convert, model, logic and flow benches that are still to come. Merging the
+The planted faults took 156 s of the run (their rows alone, with the layout
+rebuilt for the reset switch fault), and the configuration of the drawn
+frontend (layout, DRC, LVS, extraction, the row frontend_function at four
+corners and its fault) took about 2 minutes. The previous release took 72.9
+CPU minutes without the convert, model, logic and flow benches. Merging the
 parallel kit units cut the period bench at tt from 92.7 s to 8.2 s of CPU on
 the schematic, and the extracted frontend takes 17.9 s for the same bench.
 

@@ -10,7 +10,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-ROOT = Path(__file__).resolve().parent.parent
+from run_folder import ROOT, netlists, shown   # noqa: E402
+
 HERE = ROOT / "doc"
 CODES = 32
 BITS = 5
@@ -27,26 +28,6 @@ def line(log, pattern, path):
     if not found:
         raise SystemExit(f"{path}: no line matching {pattern!r}")
     return found
-
-
-def netlists(folder):
-    """Which cells ran extracted, from the comments that signoff writes
-    above each cell in cells.spice."""
-    text = (folder / "cells.spice").read_text()
-    cells = re.findall(r"^\* (pwcdc_\w+)(, extracted)?", text, re.MULTILINE)
-    extracted = [name for name, flag in cells if flag]
-    schematic = [name for name, flag in cells if not flag]
-    parts = []
-    if extracted:
-        parts.append(" and ".join(extracted) + " extracted")
-    if schematic:
-        parts.append(" and ".join(schematic) + " schematic")
-    return ", ".join(parts)
-
-
-def shown(path):
-    path = path.resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,357 @@
+========================================================
+pwcdc capacitance-to-digital macro for SKY130, datasheet
+========================================================
+
+1. Description
+==============
+
+pwcdc reads a differential MEMS capacitor by self-reset
+capacitance-to-pulse-width conversion. Two matched cascoded PMOS currents IC
+ramp the sensor halves CS1 and CS2 from ground. A six-transistor Schmitt
+trigger on each node rises when its node crosses the upper trip point UTP
+(about two thirds of VDD) and steers that channel's current to a dump. When
+both triggers have risen, a latch asserts RST, NMOS switches discharge both
+nodes, and RST is held through a res_high_po RC delay until both nodes are
+empty. The next ramp then starts, so the macro converts continuously with no
+external reset and no clock in the analog part.
+
+The ramp times differ by
+
+    tS1 - tS2 = (CS1 - CS2) * UTP / IC
+
+and the counter pair pwcdc_counter, clocked at 50 MHz, sums the ramp times
+of 64 conversions into N1 and N2. The host forms
+
+    X = (N1 - N2) / (N1 + N2) = (CS1 - CS2) / (CS1 + CS2 + 2 * C_fixed)
+
+in which IC, UTP and the clock frequency cancel. C_fixed is the stray and
+macro capacitance of one node (0.25 pF of bench stray plus about 0.06 pF of
+the macro). The macro is built for the sky130A PDK with 1.8 V devices only
+(nfet_01v8, pfet_01v8, res_high_po). The analog front end pwcdc_frontend is
+drawn, and the bias and reset blocks are netlists placed by the integrator's
+top level.
+
+2. Block diagram
+================
+
+The macro contains three analog cells, placed by the top level pwcdc_core,
+and the synthesised counter.
+
+::
+
+            RTRIM0..3                        OTRIM0..4
+               |                                 |
+  IBIAS --> pwcdc_bias -PB,PC,PD-> pwcdc_frontend ----------------------+
+                                  | pwcdc_sources: two cascoded       |
+                                  |   sources, steering, offset DAC   |--> S1, S2 (sensor)
+                                  | 2 x pwcdc_schmitt --> VO1, VO2 ---+--> VO1, VO2
+                                  | 2 x reset switch  <-- RST         |
+                                  +-----------------------------------+
+                                       VO1, VO2 --> pwcdc_reset --> RST
+
+       clk, rst_n --> pwcdc_counter <-- VO1, VO2, RST (as vo1, vo2, conv_rst)
+                           |
+                           +--> n1[15:0], n2[15:0], valid, stalled
+
+3. Pin description
+==================
+
+The pins of the analog top level pwcdc_core are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD, VSS
+     - supply
+     - Analog supply, 1.71 to 1.89 V
+   * - IBIAS
+     - input
+     - Bias current, 0.75 uA sourced into the pin
+   * - S1, S2
+     - analog
+     - Sensor halves CS1 and CS2, each with its stray and series resistance
+   * - RTRIM0..RTRIM3
+     - input
+     - Ramp current, IC = IBIAS * (32 + RTRIM) / 40; drive 8 after power-up
+   * - OTRIM0..OTRIM4
+     - input
+     - Offset, about 3 fF a code, neutral between codes 15 and 16; drive 16
+       after power-up
+   * - VO1, VO2
+     - output
+     - Trigger outputs, high once the node has crossed UTP
+   * - RST
+     - output
+     - High while both nodes are discharged
+
+Every trim pin enters through an inverter on VDD, so it may be driven from a
+host rail within 0.18 V of VDD. The counter's ports are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - Counter clock, 50 MHz
+   * - rst_n
+     - input
+     - Active-low reset, asserted asynchronously, released through a
+       2-flop synchroniser
+   * - vo1, vo2
+     - input
+     - VO1 and VO2 of the macro, asynchronous
+   * - conv_rst
+     - input
+     - RST of the macro, asynchronous
+   * - n1[15:0], n2[15:0]
+     - output
+     - Clock counts of ramp 1 and ramp 2 summed over the last reading of 64
+       conversions; held until the next reading
+   * - valid
+     - output
+     - High for one clock when n1 and n2 take a new reading
+   * - stalled
+     - output
+     - High after 1024 clocks with no finished conversion; low again after
+       the next whole conversion
+
+4. Operating conditions
+=======================
+
+Every figure of section 5 holds over the conditions in the following table.
+The sensor and the bias source are those of the characterisation bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+   * - Analog supply VDD (V)
+     - 1.71
+     - 1.80
+     - 1.89
+   * - Host rail of trim pins and clock (V)
+     - 1.71
+     - 1.80
+     - 1.89
+   * - Temperature (C)
+     - -40
+     - 27
+     - 105
+   * - Bias current into IBIAS, through 10 MOhm and 1 pF (uA)
+     -
+     - 0.75
+     -
+   * - Counter clock (MHz)
+     -
+     - 50
+     -
+   * - Sensor half at rest (pF)
+     -
+     - 1.0
+     -
+   * - Sensor half, full scale of +-2 g (pF)
+     - 0.8
+     -
+     - 1.2
+   * - Stray capacitance per node (pF)
+     -
+     - 0.25
+     -
+   * - Series resistance per node (kOhm)
+     -
+     - 1
+     -
+
+The corners are tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C, high resistors
+and capacitors), ss_hot (1.71 V, 105 C, low resistors and capacitors) and
+ff_hot (1.89 V, 105 C, high resistors and capacitors). The host rail is set
+to the opposite end of its range at the three outer corners. Mismatch rows
+use 30 fixed-seed samples at tt.
+
+5. Electrical characteristics
+=============================
+
+Every row is judged by ``signoff run signoff/pwcdc.toml`` on the macro with
+pwcdc_frontend as Magic extracts it from its layout, and pwcdc_bias and
+pwcdc_reset as netlists with junction areas and estimated wires. Those two
+blocks are not drawn, so the sign-off labels each transistor row "on the
+schematic". Rows from the model take their block figures from transistor runs
+of the same corner. The worst value over the corners, or over the mismatch
+samples, is given in the following table, from the CI run of commit d25865d
+(``.ci/run`` in a fresh clone).
+
+.. include:: results.rst
+
+The noise row is an estimate from ``.noise`` of the sources and the triggers
+at the trip point, referred through the ramp slope, plus the reset kT/C,
+because ngspice has no periodic noise analysis. The start-up row is the
+latest of three starts at each corner: a clean power-up, the reset latch held
+set and S1 held at 1.0 V until the 10 us supply ramp ends. The
+configuration ``signoff/pwcdc_frontend.toml`` judges the drawn frontend alone
+(DRC in KLayout and Magic, LVS, and the row frontend_function on the
+extracted netlist).
+
+6. Typical performance curves
+=============================
+
+The pulse width against CS1 - CS2 at tt, with its distance from the
+best-fit line, is shown below.
+
+.. image:: sweep_pulse.png
+
+The conversion at +0.4 pF shows both ramps, both trigger edges, the
+self-reset and the restart.
+
+.. image:: sweep_waveform.png
+
+The offset DAC transfer at RTRIM 8 is built from the five measured bit
+weights of each mismatch sample, with the code that the search chose marked
+at its measured offset.
+
+.. image:: trim_transfer.png
+
+The clean start-up at ss_cold is shown with the first valid conversion
+marked.
+
+.. image:: startup_waveform.png
+
+The plots are drawn by ``doc/plot_sweep.py``, ``doc/plot_trim.py`` and
+``doc/plot_startup.py`` (``make plots``) from the run named in section 5.
+
+7. Conversion and counter timing
+================================
+
+A conversion starts when RST falls. N1 counts clocks while conv_rst and vo1
+are low after their synchronisers, and N2 likewise with vo2, so each ramp is
+counted within one clock at either end. A conversion is whole when conv_rst
+rises after it has fallen. The sums of 64 whole conversions are loaded into
+n1 and n2 with a one-clock pulse on valid, and the next reading starts at
+once. At rest at tt a conversion takes about 2.6 us, a ramp about 116 clocks
+and a reading about 167 us (model bench at tt in the same CI run).
+
+The first whole conversion after the release of rst_n, and the first after a
+stall, is discarded, because a conversion made while the bias settles after
+power-up can read X 5% low. A stall (1024 clocks, 20.5 us, with no finished
+conversion) also drops the conversions gathered so far, so a reading always
+holds 64 consecutive conversions. rst_n may therefore be released at any time
+after power-up. Each ramp count has 10 bits and each sum 16 bits, which hold
+64 ramps of up to 1023 clocks.
+
+The counter is placed and routed by the kit's stock OpenROAD flow
+(``flow/run.py``, sky130_fd_sc_hd, slow corner ss 100 C 1.60 V and fast
+corner ff -40 C 1.95 V, 5% derate). The inputs vo1, vo2, conv_rst and rst_n
+are asynchronous and are not timed. The outputs are timed to the same clock
+with 4 ns of output delay. In the CI run of commit d25865d the counter took
+7,580 um2 of cells at 50% utilisation, with no routing or antenna violation,
+a worst setup slack of 9.919 ns (slow) and a worst hold slack of 0.095 ns
+(fast).
+
+8. Trim and production procedure
+================================
+
+Each part is trimmed at 27 C and 1.8 V in the following order
+(``pwcdc/production.py``):
+
+1. Set RTRIM. The ramp current moves the sources' operating point and with it
+   the offset, so RTRIM is always set first.
+2. Search OTRIM at rest by successive approximation over the five bits, from
+   the most significant. The code found and the code above it are both
+   measured and the one with the smaller offset is kept.
+3. Tumble the part to +1 g and -1 g at that code. The difference gives the
+   sensitivity, through which the offset at rest is stated in fF.
+4. After any later change of RTRIM, search OTRIM again and repeat the
+   tumble. The procedure drops the old code when RTRIM changes, so an offset
+   trimmed at another RTRIM code is never reported.
+
+On the host the reading is X of 64-conversion readings. A period of a whole
+number of clocks locks the clock phase from one conversion to the next, and
+a single reading then errs by several fF. Each search and tumble point is
+therefore the mean of readings at several clock frequencies, whose phases
+together cover the clock period. On transistors the same code reads the pulse
+width of single conversions (trim and drift benches).
+
+The trim bench trims each sample at RTRIM 8 and then measures its offset at
+RTRIM 0 and 15 with the same OTRIM code. The figures of the CI run of commit
+d25865d (tt, 30 mismatch samples, single conversions on transistors) are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - RTRIM 8, trimmed
+     - RTRIM 0
+     - RTRIM 15
+   * - Offset, least (fF)
+     - -1.589
+     - -1.513
+     - -1.552
+   * - Offset, greatest (fF)
+     - 1.468
+     - 1.371
+     - 1.446
+   * - Shift from RTRIM 8, least and greatest (fF)
+     -
+     - -0.096, 0.087
+     - -0.094, 0.093
+
+A change of RTRIM moves the trimmed offset by less than 0.1 fF in this run.
+The procedure still searches OTRIM again after any change, because that
+costs seven readings and the shift is not bounded by a row.
+
+9. Layout
+=========
+
+pwcdc_frontend is drawn by ``layout/pwcdc_frontend.tcl`` from the PDK's
+device generators. It contains 170 MOS devices (8 of them dummies) in 149.8
+by 153.8 um. The two sources are eight fingers each in rows ABBABAAB and
+BAABABBA with the interleaved DAC between them, and every DAC bit has the
+centroid of the sources. S1, S2 and the cascode bias PC run between grounded
+tracks.
+
+.. image:: pwcdc_frontend_layout.png
+
+10. Limitations and open items
+==============================
+
+The items that are not met are listed in the following table. Each also
+stands in ``signoff/pending``, which every CI run prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Reason
+   * - noise_reading (stretch)
+     - 4.12 fF rms for a 64-conversion reading at tt on the model, against
+       1 fF (1.45 fF at the best corner). Where the conversion period is a
+       whole number of clocks the clock phase locks, and the conversion
+       noise is far too small to dither it. A hold dither of one clock would
+       meet the row on the model (0.85 fF), but it needs a new input to the
+       reset block.
+   * - Local DAC steps
+     - The local steps of the offset DAC run from 1.96 to 3.97 fF over 30
+       samples (block bench, schematic) against 2.7 to 3.3 fF in the
+       design plan. The trimmed offset and the trim range are met, so the
+       binary DAC is kept.
+
+The following limits of the characterisation are also noted. pwcdc_bias and
+pwcdc_reset are not drawn, so their wires are estimates. The kit's slow
+standard-cell library stops at 100 C, 5 C short of the temperature range,
+and the counter's hold slack at the fast corner is 0.095 ns. The noise row is
+an estimate from ``.noise`` and not a periodic noise analysis.

@@ -41,44 +41,55 @@ The macro is built of three leaf cells, placed by the top level `pwcdc_core`.
 ## 2. Results
 
 The figures below come from one whole `signoff run signoff/pwcdc.toml` of this
-release, the CI run of 2026-12-24 in a fresh clone on commit 23bb3d1
-(`.ci/run`, 12.3 minutes on 8 shared cores, 72.9 minutes of CPU for the whole
-`make test`). Every row simulates pwcdc_frontend as extracted by Magic from
-its layout, with pwcdc_bias and pwcdc_reset as schematic netlists with
-junction areas and the estimated wires between the blocks (those two blocks
-are not drawn, so `signoff` labels each row "met on the schematic"). No
-figure comes from the model. The worst value over the corners, or over the
-mismatch samples where the row has them, is given.
+release, the CI run of 2026-12-24 in a fresh clone on commit d25865d
+(`.ci/run`, 21.8 minutes on 8 cores, 129.4 minutes of CPU for the whole
+`make test`); both configurations ended in SIGNOFF PASS. Every transistor row
+simulates pwcdc_frontend as extracted by Magic from its layout, with
+pwcdc_bias and pwcdc_reset as schematic netlists with junction areas and the
+estimated wires between the blocks (those two blocks are not drawn, so
+`signoff` labels each row "on the schematic"). The model rows take their
+block figures from transistor runs at the same corner. The worst value over
+the corners, or over the mismatch samples where the row has them, is given.
 
 The rows are listed in the following table.
 
-| Row | Requirement | Worst | Unit | Where | Frontend | Status |
+| Row | Requirement | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least -3, at most 3 | 0.42787 | % | tt | extracted | met |
-| function | at least -10, at most 10 | 0.53316 | % | ss_hot | extracted | met |
-| nonlinearity | at most 0.5 | 0.026017 | % | ss_hot | extracted | met |
-| offset_trimmed | at least -2, at most 2 | -1.589 | fF | tt sample 7 | extracted | met |
-| offset_untrimmed_sigma | no limit | 6.7445 | fF | tt, sigma of 30 samples | extracted | measured (stretch) |
-| trim_range | at least 40 | 43.974 | fF | tt sample 24 | extracted | met |
-| offset_drift | at least -12, at most 12 | -5.5747 | fF | ss_cold sample 10 | extracted | met |
-| noise | at most 1.5 | 0.56437 | fF | ss_hot | extracted | met |
-| conversion_period | at most 5 | 4.1624 | us | ss_cold | extracted | met |
-| reset_residue | at most 1 | 0.11148 | mV | tt | extracted | met |
-| startup | at most 20 | 12.389 | us | ss_cold | extracted | met |
-| supply_current | at most 20 | 11.006 | uA | tt | extracted | met |
+| function_tt | at least -3, at most 3 | 0.42787 | % | tt | transistors | met |
+| function | at least -10, at most 10 | 0.53316 | % | ss_hot | transistors | met |
+| reading | at most 64 | 2.3809 | counts | ff_hot | transistors, counter RTL | met |
+| nonlinearity | at most 0.5 | 0.026017 | % | ss_hot | transistors | met |
+| offset_trimmed | at least -2, at most 2 | -1.589 | fF | tt sample 7 | transistors | met |
+| offset_untrimmed_sigma | no limit | 6.7446 | fF | tt, sigma of 30 samples | transistors | measured (stretch) |
+| trim_range | at least 40 | 43.974 | fF | tt sample 24 | transistors | met |
+| offset_drift | at least -12, at most 12 | -5.5747 | fF | ss_cold sample 10 | transistors | met |
+| noise | at most 1.5 | 0.56437 | fF | ss_hot | transistors | met |
+| conversion_period | at most 5 | 4.1624 | us | ss_cold | transistors | met |
+| reset_residue | at most 1 | 0.11148 | mV | tt | transistors | met |
+| startup | at most 20 | 12.389 | us | ss_cold | transistors | met |
+| supply_current | at most 20 | 11.006 | uA | tt | transistors | met |
+| model_agreement | at least -2, at most 2 | -0.46492 | % | ss_hot | model | met |
+| noise_reading | at most 1 (stretch) | 4.1218 | fF | tt | model | not met (stretch) |
+| logic_failures | at most 0 | 0 | | | RTL | met |
+| logic_checks | at least 100 | 111 | | | RTL | met |
+| logic_reset | at most 0 | 0 | | | RTL | met |
+| flow_violations | at most 0 | 0 | | | counter layout | met |
+| flow_slack | at least 0 | 0.0954 | ns | fast hold | counter layout | met |
 
 The start-up row is the latest of three starts at each corner: a clean
 power-up, the reset latch held set and S1 held at 1.0 V until the supply ramp
-ends. The rows reading, model_agreement, noise_reading, logic_failures,
-logic_checks, logic_reset, flow_violations and flow_slack belong to parts
-that are not built yet (the counter, its flow and the model) and are listed
-as open items (section 4).
+ends. The stretch row noise_reading is not met, because readings lock to the
+clock where the conversion period is a whole number of clocks (doc/notes.rst,
+section 6). Three planted faults (a small hold capacitor, reset switches
+typed 15 um long, an unsynchronised vo1 in the counter) are each caught by
+their row in the same run, and a swapped DAC unit in the layout by LVS.
 
-The pulse width against the capacitance difference at tt, with its
-nonlinearity, is shown below from the same CI run. The second plot shows the
-+0.4 pF point: both ramps, both trigger edges, the self-reset and the
-restart. Both are drawn by `doc/plot_sweep.py` (`make plots` after a whole
-run).
+The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions,
+counter timing and the trim procedure with these figures. The pulse width
+against the capacitance difference at tt, with its nonlinearity, is shown
+below from the same CI run, with the +0.4 pF conversion (both ramps, both
+trigger edges, the self-reset and the restart). The plots are drawn by the
+scripts in doc/ (`make plots` after a whole run).
 
 ![Pulse width and nonlinearity against CS1 - CS2 at tt](doc/sweep_pulse.png)
 
@@ -98,9 +109,11 @@ extracted frontend alone, and passed in the same CI run (SIGNOFF PASS).
 ## 3. Use
 
 The sign-off command `signoff` must be on PATH: it is the project's sign-off
-tool, and only a run whose last line reads SIGNOFF PASS is signed off. ngspice,
-Python 3 with NumPy and pytest, and GNU make are needed as well, and the
-SKY130 kit must lie under `$PDK_ROOT`.
+tool, and only a run whose last line reads SIGNOFF PASS is signed off. ngspice
+(with d_cosim), Icarus Verilog, Verilator, Yosys, OpenROAD with the stock
+OpenROAD-flow-scripts (in `$FLOW_HOME`), Magic,
+Netgen, KLayout, Python 3 with NumPy and pytest, and GNU make are needed as
+well, and the SKY130 kit must lie under `$PDK_ROOT`.
 
 The main job, the sweep at the typical corner, prints the pulse width against
 the capacitance difference:
@@ -114,10 +127,10 @@ open items):
 
 `make bench BENCH=period CORNER=ss_hot` runs any other bench at one corner,
 `make blocks` runs the block benches of benches/blocks at tt, `make crossings`
-runs the crossings beyond the locked corners, and `make jitter` repeats the
-trigger jitter record run of doc/notes.rst. A whole sign-off run took 12.3
-minutes on 8 shared cores in the last CI run, most of it in the 30 mismatch
-samples of the trim bench and the 30 of the drift bench.
+runs the crossings beyond the locked corners, and `make jitter` and
+`make dither` repeat the record runs of doc/notes.rst. A whole sign-off run
+took 21.8 minutes on 8 cores in the last CI run, most of it in the 30
+mismatch samples of the trim and drift benches and the four convert runs.
 Continuous integration runs `.ci/run`, which installs what it needs and then
 calls `make test`.
 
