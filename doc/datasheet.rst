@@ -278,9 +278,12 @@ Each part is trimmed at 27 C and 1.8 V in the following order
 
 On the host the reading is X of 64-conversion readings. A period of a whole
 number of clocks locks the clock phase from one conversion to the next, and
-a single reading then errs by several fF. Each search and tumble point is
-therefore the mean of readings at several clock frequencies, whose phases
-together cover the clock period. On transistors the same code reads the pulse
+on a noiseless model a search at one clock frequency then keeps a code
+3.95 fF from zero. Each search and tumble point is therefore the mean of four
+readings at each of four clock frequencies, 50 MHz times 1 + k/8320 for k
+from 1 to 4, so the phase walks over k whole clocks in a reading of about
+130 clocks a conversion. The test of this search on the model at a locked
+period requires a true offset within 2 fF (``tests/test_production.py``). On transistors the same code reads the pulse
 width of single conversions (trim and drift benches).
 
 The trim bench trims each sample at RTRIM 8 and then measures its offset at
