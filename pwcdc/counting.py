@@ -274,12 +274,13 @@ def input_changes(conversions, vo_fall=VO_FALL):
     return changes
 
 
-def reading(conversions, period, phase=0.0, conversions_per_reading=CONVERSIONS_PER_READING):
-    """(n1, n2) of the first whole reading that pwcdc_counter reports for a
-    list of conversions (start, edge1, edge2, end) in seconds.
+def readings(conversions, period, phase, count, conversions_per_reading=CONVERSIONS_PER_READING):
+    """(n1, n2) of the first count whole readings that pwcdc_counter reports
+    for a list of conversions (start, edge1, edge2, end) in seconds, the
+    clock phase running on from one reading into the next.
 
     The counter is out of reset with RST seen high before the first start,
-    so the first conversion is discarded and the reading holds the next
+    so the first conversion is discarded and each reading holds the next
     conversions_per_reading. Clock edges lie at phase + k * period."""
     if not 0 <= phase < period:
         raise ValueError(f"phase {phase:g} s outside 0 to the period {period:g} s")
@@ -292,7 +293,14 @@ def reading(conversions, period, phase=0.0, conversions_per_reading=CONVERSIONS_
     levels = {"rst_n": 1, "conv_rst": 1, "vo1": 0, "vo2": 0}
     found = simulate(changes, period, phase, clocks, levels, settled=True,
                      conversions_per_reading=conversions_per_reading)
-    for event in found:
-        if event.kind == "reading":
-            return event.n1, event.n2
-    raise ValueError("no whole reading in the conversion list (a stall or short RST pulses)")
+    values = [(event.n1, event.n2) for event in found if event.kind == "reading"]
+    if not values:
+        raise ValueError("no whole reading in the conversion list (a stall or short RST pulses)")
+    if len(values) < count:
+        raise ValueError(f"{len(values)} of {count} readings reported")
+    return values[:count]
+
+
+def reading(conversions, period, phase=0.0, conversions_per_reading=CONVERSIONS_PER_READING):
+    """(n1, n2) of the first whole reading of a list of conversions."""
+    return readings(conversions, period, phase, 1, conversions_per_reading)[0]

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .counting import first_edge_at, input_changes, simulate
+from .counting import readings as count_readings
 from .model import CLOCK, READING, SPARE
 from .model import REST as REST_CS
 from .search import TrimSearch
@@ -58,8 +58,7 @@ class Production:
         return code
 
     def tumble(self, otrim):
-        """Sensitivity from a +-1 g tumble at the chosen codes, and the offset
-        at rest in fF through it."""
+        """Sensitivity from a +-1 g tumble at the chosen codes."""
         up = self.read(self.rtrim, otrim, +1.0)
         down = self.read(self.rtrim, otrim, -1.0)
         sensitivity = (up - down) / (2 * TUMBLE_FF)
@@ -86,21 +85,6 @@ class Production:
 # Counter readings on the model
 # ----------------------------------------------------------------------------
 
-def readings_in_a_row(model, cs1, cs2, period, phase, count, rng):
-    """(N1, N2) of count readings in continuous conversion, so the clock
-    phase runs on from one reading into the next."""
-    sequence = model.conversions(cs1, cs2, count * READING + SPARE, rng=rng)
-    changes = input_changes(sequence)
-    stop = max(time for time, _, _ in changes)
-    levels = {"rst_n": 1, "conv_rst": 1, "vo1": 0, "vo2": 0}
-    found = simulate(changes, period, phase, first_edge_at(stop, period, phase) + 4, levels,
-                     settled=True)
-    values = [(event.n1, event.n2) for event in found if event.kind == "reading"]
-    if len(values) < count:
-        raise ValueError(f"{len(values)} of {count} readings reported")
-    return values[:count]
-
-
 def counter_reading(part, clocks=CLOCKS, readings=4, seed=1):
     """read(rtrim, otrim, g) of a model part: the mean X = (N1 - N2) / (N1 + N2)
     of 64-conversion readings in a row at each clock frequency, each run
@@ -115,8 +99,10 @@ def counter_reading(part, clocks=CLOCKS, readings=4, seed=1):
         ratios = []
         for frequency in clocks:
             period = 1 / frequency
-            for n1, n2 in readings_in_a_row(model, REST_CS + half, REST_CS - half, period,
-                                            rng.uniform(0, period), readings, rng):
+            phase = rng.uniform(0, period)
+            sequence = model.conversions(REST_CS + half, REST_CS - half,
+                                         readings * READING + SPARE, rng=rng)
+            for n1, n2 in count_readings(sequence, period, phase, readings):
                 ratios.append((n1 - n2) / (n1 + n2))
         return float(np.mean(ratios))
 
