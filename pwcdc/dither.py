@@ -8,12 +8,9 @@ import sys
 import numpy as np
 
 from .counting import reading as count_reading
-from .model import CLOCK, FULL_SCALE, READING, REST, SPARE, Model
+from .model import CLOCK, READING, REST, SPARE, Model
+from .modelbench import worst_point
 
-SWEEP_STEP = 0.5e-15
-SCREEN_TRIALS = 4
-WORST_POINTS = 20
-CONFIRM_TRIALS = 64
 SEED = 20261224
 
 # clock period that resolves an edge, and the widest extra hold drawn
@@ -42,20 +39,11 @@ def reading_noise(model, delta, trials, resolution, dither, rng):
     return float(np.sqrt(np.mean(np.square(errors))))
 
 
-def worst(model, resolution, dither):
-    deltas = np.arange(-FULL_SCALE, FULL_SCALE + SWEEP_STEP / 2, SWEEP_STEP)
-    rng = np.random.default_rng(SEED)
-    screened = sorted(((reading_noise(model, delta, SCREEN_TRIALS, resolution, dither, rng), delta)
-                       for delta in deltas), reverse=True)[:WORST_POINTS]
-    rng = np.random.default_rng(SEED + 1)
-    return max((reading_noise(model, delta, CONFIRM_TRIALS, resolution, dither, rng), delta)
-               for _, delta in screened)
-
-
 def main():
     model = Model.typical()
     for name, resolution, dither in CASES:
-        value, delta = worst(model, resolution, dither)
+        value, delta = worst_point(lambda delta, trials, rng:
+                                   reading_noise(model, delta, trials, resolution, dither, rng), SEED)
         print(f"{name:38s} worst {value:6.3f} fF rms at CS1 - CS2 = {delta * 1e15:+7.1f} fF")
     return 0
 

@@ -286,15 +286,3 @@ class Model:
             n1, n2 = self.reading(cs1, cs2, clock, phase, rng)
             errors.append(self.reading_error_ff(cs1, cs2, n1, n2))
         return float(np.sqrt(np.mean(np.square(errors))))
-
-    def worst_reading_noise(self, deltas, trials, seed, rest=REST, clock=CLOCK):
-        """Largest reading noise over a sensor sweep, and its CS1 - CS2."""
-        rng = np.random.default_rng(seed)
-        worst = None
-        for delta in deltas:
-            value = self.reading_noise_ff(rest + delta / 2, rest - delta / 2, trials, rng, clock)
-            if worst is None or value > worst[0]:
-                worst = (value, float(delta))
-        if worst is None:
-            raise ValueError("a sweep needs one or more points")
-        return worst

@@ -128,15 +128,25 @@ def model_gain(model):
     return fit.line(deltas, pulses)[0]
 
 
-def reading_noise(model):
-    """Worst reading noise over a sweep of the full scale, screened with few
-    trials and the worst points confirmed with many."""
+def worst_point(noise, seed):
+    """Largest noise(delta, trials, rng) over a sweep of the full scale and
+    its CS1 - CS2, screened with few trials and the worst points confirmed
+    with many."""
     deltas = np.arange(-FULL_SCALE, FULL_SCALE + SWEEP_STEP / 2, SWEEP_STEP)
-    rng = np.random.default_rng(SEED)
-    screened = [(model.reading_noise_ff(REST + delta / 2, REST - delta / 2, SCREEN_TRIALS, rng), delta)
-                for delta in deltas]
-    worst = sorted(screened, reverse=True)[:WORST_POINTS]
-    return model.worst_reading_noise([delta for _, delta in worst], CONFIRM_TRIALS, SEED + 1)
+    rng = np.random.default_rng(seed)
+    screened = [(noise(delta, SCREEN_TRIALS, rng), delta) for delta in deltas]
+    rng = np.random.default_rng(seed + 1)
+    worst = None
+    for _, delta in sorted(screened, reverse=True)[:WORST_POINTS]:
+        value = noise(delta, CONFIRM_TRIALS, rng)
+        if worst is None or value > worst[0]:
+            worst = (value, float(delta))
+    return worst
+
+
+def reading_noise(model):
+    return worst_point(lambda delta, trials, rng:
+                       model.reading_noise_ff(REST + delta / 2, REST - delta / 2, trials, rng), SEED)
 
 
 def build(converter):
