@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from .conversion import Conversion
+from .conversion import conversions as run_conversions
 from .counting import reading as cycle_reading
-from .waveform import WaveformError, column, crossings, first_crossing, read_wrdata
+from .waveform import WaveformError, column, crossings, read_wrdata
 
 CONVERSIONS_PER_READING = 64
 BITS = 16
@@ -129,30 +129,15 @@ def counted_conversions(wave, vdd, per_reading=CONVERSIONS_PER_READING):
     so the partial ramp from the start has no fall and is never counted; the
     conversion from the first RST fall is dropped, and the next per_reading
     make the reading."""
-    time = column(wave, "time")
-    half = vdd / 2
     rst = column(wave, "v(rst)")
-    vo1 = column(wave, "v(vo1)")
-    vo2 = column(wave, "v(vo2)")
-    falls = crossings(time, rst, half, -1)
-    rises = crossings(time, rst, half, +1)
-    if rst[0] >= half:
+    falls = crossings(column(wave, "time"), rst, vdd / 2, -1)
+    if rst[0] >= vdd / 2:
         raise WaveformError("the run does not start with RST low")
     if len(falls) and falls[0] < QUIET_START:
         raise WaveformError(f"RST falls at {falls[0]:g} s, before the counter is surely "
                             "out of reset")
 
-    found = []
-    for start in falls[:per_reading + 1]:
-        later = rises[rises > start]
-        if not len(later):
-            break
-        end = float(later[0])
-        edge1 = first_crossing(time, vo1, half, +1, after=start, before=end)
-        edge2 = first_crossing(time, vo2, half, +1, after=start, before=end)
-        if edge1 is None or edge2 is None:
-            raise WaveformError(f"RST rose at {end:g} s before both trigger edges")
-        found.append(Conversion(float(start), edge1, edge2, end))
+    found = [item for item in run_conversions(wave, vdd) if item.end is not None][:per_reading + 1]
     if len(found) < per_reading + 1:
         raise WaveformError(f"{len(found)} whole conversions, a reading needs "
                             f"{per_reading + 1} with the discarded one")
