@@ -62,30 +62,21 @@ def test_too_few_conversions():
         reading(HAND[:2], PERIOD, 0.0, conversions_per_reading=2)
 
 
-def test_garbled_edges_fail():
-    garbled = list(HAND)
-    garbled[1] = conversion(900, 1540, 1300, 1530)
-    with pytest.raises(ValueError, match="outside"):
-        reading(garbled, PERIOD, 0.0, conversions_per_reading=2)
-
-
-def test_overlapping_conversions_fail():
-    garbled = list(HAND)
-    garbled[2] = conversion(1500, 2230, 2290, 2310)
-    with pytest.raises(ValueError, match="before"):
-        reading(garbled, PERIOD, 0.0, conversions_per_reading=2)
+@pytest.mark.parametrize("index, replaced, message", [
+    (1, (900, 1540, 1300, 1530), "outside"),             # an edge after the end
+    (2, (1500, 2230, 2290, 2310), "before"),             # overlaps the one before
+    (2, (22000, 22530, 22590, 22610), "no whole reading"),   # a stall before it
+], ids=["garbled_edges", "overlapping", "stall"])
+def test_bad_conversion_lists_fail(index, replaced, message):
+    items = list(HAND)
+    items[index] = conversion(*replaced)
+    with pytest.raises(ValueError, match=message):
+        reading(items, PERIOD, 0.0, conversions_per_reading=2)
 
 
 def test_phase_outside_the_period():
     with pytest.raises(ValueError, match="phase"):
         reading(HAND, PERIOD, PERIOD, conversions_per_reading=2)
-
-
-def test_stall_leaves_no_reading():
-    items = list(HAND)
-    items[2] = conversion(22000, 22530, 22590, 22610)
-    with pytest.raises(ValueError, match="no whole reading"):
-        reading(items, PERIOD, 0.0, conversions_per_reading=2)
 
 
 # ----------------------------------------------------------------------------
