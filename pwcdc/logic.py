@@ -234,8 +234,8 @@ def tool(name):
 
 
 def compile_bench(bench, output):
-    command = [tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-o", str(output),
-               str(RTL), str(bench)]
+    command = [tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-I", str(bench.parent),
+               "-o", str(output), str(RTL), str(bench)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed on {bench.name}:\n{result.stdout}{result.stderr}")

@@ -9,22 +9,7 @@ module pwcdc_counter_reset_tb;
     localparam longint PERIOD = 20000;
     localparam int     WIDTH  = 34;
 
-    logic        clk = 1'b0;
-    logic        rst_n, vo1, vo2, conv_rst;
-    logic [15:0] n1, n2;
-    logic        valid, stalled;
-
-    pwcdc_counter dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .vo1      (vo1),
-        .vo2      (vo2),
-        .conv_rst (conv_rst),
-        .n1       (n1),
-        .n2       (n2),
-        .valid    (valid),
-        .stalled  (stalled)
-    );
+    `include "pwcdc_counter_dut.svh"
 
     logic [WIDTH-1:0] unknown = '0;
     logic             checking = 1'b0;

@@ -9,22 +9,7 @@ module pwcdc_counter_tb;
     localparam int READING = 0, STALLED = 1, CLEARED = 2;
     localparam int SHOWN   = 10;
 
-    logic        clk = 1'b0;
-    logic        rst_n, vo1, vo2, conv_rst;
-    logic [15:0] n1, n2;
-    logic        valid, stalled;
-
-    pwcdc_counter dut (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .vo1      (vo1),
-        .vo2      (vo2),
-        .conv_rst (conv_rst),
-        .n1       (n1),
-        .n2       (n2),
-        .valid    (valid),
-        .stalled  (stalled)
-    );
+    `include "pwcdc_counter_dut.svh"
 
     longint period, phase, clocks;
     int     stimulus, expected;
