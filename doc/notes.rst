@@ -449,6 +449,11 @@ the sum is its CPU time plus any wait for a core.
      - 7,054
      -
 
+A second ``.ci/run`` in a fresh clone, on commit f595f70 after shared code
+replaced repeated code in the counter reference, the convert figures and the
+model bench, gave the same figure at every corner and sample as the run of
+d25865d, in 21.7 minutes and 126.7 CPU minutes.
+
 The planted faults took 156 s of the run (their rows alone, with the layout
 rebuilt for the reset switch fault), and the configuration of the drawn
 frontend (layout, DRC, LVS, extraction, the row frontend_function at four
