@@ -1,5 +1,5 @@
 # ============================================================================
-# counting.py          cycle-accurate reference of pwcdc_counter
+# counting.py          cycle-accurate reference of pwcdc_readout
 # ============================================================================
 
 import math
@@ -7,25 +7,93 @@ from dataclasses import dataclass
 
 CONVERSIONS_PER_READING = 64
 COUNT_MASK = (1 << 10) - 1
-SUM_MASK = (1 << 16) - 1
+SUM_MASK = (1 << 17) - 1
 IDLE_LIMIT = 1023
 VO_FALL = 20e-9          # trigger outputs fall this long after RST rises
-SIGNALS = ("rst_n", "conv_rst", "vo1", "vo2")
+DUTY = 0.5
+SIGNALS = ("rst_n", "conv_rst", "vo1", "vo2", "dither_en")
+REQUIRED = SIGNALS[:4]
+
+# dither LFSR, x^16 + x^15 + x^13 + x^4 + 1, shifted left
+LFSR_MASK = (1 << 16) - 1
+LFSR_TAPS = (15, 14, 12, 3)
+RESET_STATE = 0xACE1
+LFSR_STEPS = 3           # steps a conversion
+CODE_MASK = 7
+
+# ratio
+X_MAX = (1 << 15) - 1
+X_SCALE = 1 << 15
+QUOTIENT_BITS = 17
+RATIO_LATENCY = QUOTIENT_BITS + 2    # valid rise to x_valid rise, clocks
 
 
 @dataclass(frozen=True)
 class Event:
-    """A change of the counter's outputs, seen after rising clock edge
-    `clock` (0 at the first edge).
+    """A change of the outputs, seen after rising clock edge `clock` (0 at
+    the first edge).
 
     kind is "reading" (valid pulses and n1, n2 load), "stalled" (stalled
-    takes `level`) or "cleared" (rst_n asserted before this edge cleared
-    every output)."""
+    takes `level`), "dither" (dth loads `code`, the LFSR holding `state`),
+    "ratio" (x_valid pulses and x, x_flag load `x` and `flag`) or "cleared"
+    (rst_n asserted before this edge cleared every output)."""
     clock: int
     kind: str
     n1: int = 0
     n2: int = 0
     level: int = 0
+    code: int = 0
+    state: int = 0
+    x: int = 0
+    flag: int = 0
+
+
+# ----------------------------------------------------------------------------
+# Dither LFSR
+# ----------------------------------------------------------------------------
+
+def lfsr_step(state):
+    feedback = 0
+    for tap in LFSR_TAPS:
+        feedback ^= (state >> tap) & 1
+    return ((state << 1) & LFSR_MASK) | feedback
+
+
+def dither_codes(count, state=RESET_STATE):
+    """dth codes of `count` consecutive conversions from LFSR state `state`.
+    Conversion k gets lfsr[2:0] after 3 (k + 1) steps."""
+    if not 0 < state <= LFSR_MASK:
+        raise ValueError(f"LFSR state {state:#x} outside 1 to {LFSR_MASK:#x}")
+    if count < 0:
+        raise ValueError("a negative number of conversions")
+    codes = []
+    for _ in range(count):
+        for _ in range(LFSR_STEPS):
+            state = lfsr_step(state)
+        codes.append(state & CODE_MASK)
+    return codes
+
+
+# ----------------------------------------------------------------------------
+# Ratio
+# ----------------------------------------------------------------------------
+
+def ratio(n1, n2):
+    """(x, flag) of pwcdc_ratio: x = round(2^15 (n1 - n2) / (n1 + n2)) with
+    halves away from zero, held at +32767 at the top; flag where either
+    count is zero (x = 0 where both are)."""
+    for value in (n1, n2):
+        if not 0 <= value <= SUM_MASK:
+            raise ValueError(f"count {value} outside 0 to {SUM_MASK}")
+    flag = int(n1 == 0 or n2 == 0)
+    total = n1 + n2
+    if total == 0:
+        return 0, flag
+    # round(a / b) = floor((floor(2 a / b) + 1) / 2) for a, b > 0
+    magnitude = ((2 * X_SCALE * abs(n1 - n2)) // total + 1) >> 1
+    if n1 >= n2:
+        return min(magnitude, X_MAX), flag
+    return -magnitude, flag
 
 
 # ----------------------------------------------------------------------------
@@ -33,91 +101,118 @@ class Event:
 # ----------------------------------------------------------------------------
 
 class Counter:
-    """The registers of pwcdc_counter, updated one rising clock edge at a
-    time. Inputs are sampled at the edge, and a change exactly at the edge
-    counts as seen."""
+    """The registers of pwcdc_readout, updated one clock edge at a time.
+    Inputs are sampled at the edge, and a change exactly at the edge counts
+    as seen."""
 
     def __init__(self, conversions_per_reading=CONVERSIONS_PER_READING):
         if conversions_per_reading < 1:
             raise ValueError("a reading needs at least one conversion")
         self.last = conversions_per_reading - 1
-        self.reset_meta = self.reset_sync = 0
         self.clear()
 
     def clear(self):
+        self.reset_meta = self.reset_sync = self.reset_fall = 0
         self.conv_meta = self.conv_sync = self.conv_last = 0
         self.vo1_meta = self.vo1_sync = 0
         self.vo2_meta = self.vo2_sync = 0
+        self.dither_meta = self.dither_sync = 0
         self.count1 = self.count2 = 0
-        self.running = 0
+        self.held1 = self.held2 = 0
+        self.late1 = self.late2 = 0
+        self.running = self.add = 0
         self.sum1 = self.sum2 = self.number = 0
         self.discard = 1
         self.idle = 0
         self.stalled = 0
         self.n1 = self.n2 = 0
         self.valid = 0
+        self.lfsr = RESET_STATE
+        self.steps = self.load = 0
+        self.dth = 0
+        self.operands = (0, 0)
+        self.divide = self.done = 0
+        self.x = self.flag = 0
+        # falling-edge registers
+        self.conv_half = 0
+        self.vo1_fall_meta = self.vo1_fall_sync = 0
+        self.vo2_fall_meta = self.vo2_fall_sync = 0
+        self.fall1 = self.fall2 = 0
 
     def settle(self, level):
         """Out of reset, with every synchroniser holding its input's level."""
-        self.reset_meta = self.reset_sync = 1
         self.clear()
-        self.conv_meta = self.conv_sync = self.conv_last = level["conv_rst"]
-        self.vo1_meta = self.vo1_sync = level["vo1"]
-        self.vo2_meta = self.vo2_sync = level["vo2"]
+        self.reset_meta = self.reset_sync = self.reset_fall = 1
+        conv = level["conv_rst"]
+        self.conv_meta = self.conv_sync = self.conv_last = self.conv_half = conv
+        self.vo1_meta = self.vo1_sync = self.vo1_fall_meta = self.vo1_fall_sync = level["vo1"]
+        self.vo2_meta = self.vo2_sync = self.vo2_fall_meta = self.vo2_fall_sync = level["vo2"]
+        self.dither_meta = self.dither_sync = level.get("dither_en", 0)
 
     def outputs(self):
-        return self.n1, self.n2, self.stalled
+        return self.n1, self.n2, self.stalled, self.dth, self.x, self.flag
+
+    def reset(self, clock, found):
+        if any(self.outputs()):
+            found.append(Event(clock, "cleared"))
+        self.clear()
 
     # ------------------------------------------------------------------------
-    # One rising edge
+    # Rising edge
     # ------------------------------------------------------------------------
 
-    def edge(self, clock, level, reset_seen, found):
-        before = self.outputs()
-        if reset_seen:
-            self.reset_meta = self.reset_sync = 0
-            self.clear()
-            if any(before):
-                found.append(Event(clock, "cleared"))
-            before = self.outputs()
-
+    def rise(self, clock, level, found):
         active = self.reset_sync
         self.reset_sync = self.reset_meta
         self.reset_meta = level["rst_n"]
         if not active:
             return
 
-        fall = self.conv_last and not self.conv_sync
-        rise = self.conv_sync and not self.conv_last
-        finish = rise and self.running
+        conv_sync, conv_last = self.conv_sync, self.conv_last
+        started = conv_last and not conv_sync
+        ended = conv_sync and not conv_last
+        finish = ended and self.running
         timeout = self.idle == IDLE_LIMIT and not finish
-        count1, count2 = self.count1, self.count2
+        stalled = self.stalled
+        valid = self.valid
+        operands = self.n1, self.n2
 
-        if self.conv_sync:
+        # ramp counts
+        count1, count2 = self.count1, self.count2
+        if conv_sync:
             self.count1 = self.count2 = 0
         else:
             self.count1 = (count1 + (not self.vo1_sync)) & COUNT_MASK
             self.count2 = (count2 + (not self.vo2_sync)) & COUNT_MASK
-        if fall:
+        late1, late2 = self.late1, self.late2
+        self.late1, self.late2 = self.fall1, self.fall2
+        if started:
             self.running = 1
-        elif rise:
+        elif ended:
             self.running = 0
 
-        self.valid = 0
+        # reading
+        held1, held2 = self.held1, self.held2
+        add = self.add
+        self.add = finish
         if finish:
-            self.idle = 0
-            self.stalled = 0
+            self.held1, self.held2 = count1, count2
+        self.valid = 0
+        if add:
             if self.discard:
                 self.discard = 0
             elif self.number == self.last:
-                self.n1 = (self.sum1 + count1) & SUM_MASK
-                self.n2 = (self.sum2 + count2) & SUM_MASK
+                self.n1 = (self.sum1 + held1 + late1) & SUM_MASK
+                self.n2 = (self.sum2 + held2 + late2) & SUM_MASK
                 self.valid = 1
                 self.sum1 = self.sum2 = self.number = 0
             else:
-                self.sum1 = (self.sum1 + count1) & SUM_MASK
-                self.sum2 = (self.sum2 + count2) & SUM_MASK
+                self.sum1 = (self.sum1 + held1 + late1) & SUM_MASK
+                self.sum2 = (self.sum2 + held2 + late2) & SUM_MASK
                 self.number += 1
+        if finish:
+            self.idle = 0
+            self.stalled = 0
         elif timeout:
             self.stalled = 1
             self.discard = 1
@@ -125,16 +220,64 @@ class Counter:
         else:
             self.idle += 1
 
-        self.conv_last = self.conv_sync
+        # dither
+        steps, load, lfsr = self.steps, self.load, self.lfsr
+        if steps:
+            self.lfsr = lfsr_step(lfsr)
+            self.steps = steps - 1
+        if started:
+            self.steps = LFSR_STEPS
+        self.load = int(steps == 1)
+        if load:
+            self.dth = lfsr & CODE_MASK if self.dither_sync else 0
+
+        # ratio
+        divide, done = self.divide, self.done
+        if valid:
+            self.operands = operands
+            self.divide = QUOTIENT_BITS
+            self.done = 0
+        elif divide:
+            self.divide = divide - 1
+            self.done = int(divide == 1)
+        elif done:
+            self.x, self.flag = ratio(*self.operands)
+            self.done = 0
+
+        # synchronisers
+        self.conv_last = conv_sync
         self.conv_sync = self.conv_meta
         self.conv_meta = level["conv_rst"]
         self.vo1_sync, self.vo1_meta = self.vo1_meta, level["vo1"]
         self.vo2_sync, self.vo2_meta = self.vo2_meta, level["vo2"]
+        self.dither_sync, self.dither_meta = self.dither_meta, level["dither_en"]
 
         if self.valid:
             found.append(Event(clock, "reading", self.n1, self.n2))
-        if self.stalled != before[2]:
+        if self.stalled != stalled:
             found.append(Event(clock, "stalled", level=self.stalled))
+        if load:
+            found.append(Event(clock, "dither", code=self.dth, state=self.lfsr))
+        if done and not valid and not divide:
+            found.append(Event(clock, "ratio", x=self.x, flag=self.flag))
+
+    # ------------------------------------------------------------------------
+    # Falling edge
+    # ------------------------------------------------------------------------
+
+    def fall(self, level):
+        active = self.reset_fall
+        self.reset_fall = self.reset_sync
+        if not active:
+            return
+        if self.conv_half:
+            self.fall1 = self.fall2 = 0
+        else:
+            self.fall1 = (self.fall1 + (not self.vo1_fall_sync)) & COUNT_MASK
+            self.fall2 = (self.fall2 + (not self.vo2_fall_sync)) & COUNT_MASK
+        self.conv_half = self.conv_sync
+        self.vo1_fall_sync, self.vo1_fall_meta = self.vo1_fall_meta, level["vo1"]
+        self.vo2_fall_sync, self.vo2_fall_meta = self.vo2_fall_meta, level["vo2"]
 
     # ------------------------------------------------------------------------
     # Quiet stretches
@@ -142,31 +285,51 @@ class Counter:
 
     def quiet(self, level):
         """True once every input has stood long enough that no edge can be
-        detected, so the next edges only count and time out."""
+        detected and no pipeline holds work, so the next clocks only count
+        and time out."""
         rst_n = level["rst_n"]
-        if self.reset_meta != rst_n or self.reset_sync != rst_n:
+        if self.reset_meta != rst_n or self.reset_sync != rst_n or self.reset_fall != rst_n:
             return False
         if not rst_n:
             return True
-        conv = level["conv_rst"]
+        conv, vo1, vo2 = level["conv_rst"], level["vo1"], level["vo2"]
         return (self.conv_meta == conv and self.conv_sync == conv and self.conv_last == conv
-                and self.vo1_meta == level["vo1"] and self.vo1_sync == level["vo1"]
-                and self.vo2_meta == level["vo2"] and self.vo2_sync == level["vo2"])
+                and self.conv_half == conv
+                and self.vo1_meta == vo1 and self.vo1_sync == vo1
+                and self.vo2_meta == vo2 and self.vo2_sync == vo2
+                and self.vo1_fall_meta == vo1 and self.vo1_fall_sync == vo1
+                and self.vo2_fall_meta == vo2 and self.vo2_fall_sync == vo2
+                and self.dither_meta == level["dither_en"]
+                and self.dither_sync == level["dither_en"]
+                and not (self.add or self.valid or self.steps or self.load
+                         or self.divide or self.done))
 
-    def skip(self, clock, edges, found):
-        """Advance over `edges` quiet edges, the first of them at `clock`."""
-        if edges <= 0 or not self.reset_sync:
+    def skip(self, clock, clocks, found):
+        """Advance over `clocks` quiet clock periods, the first rising edge
+        at `clock`."""
+        if clocks <= 0 or not self.reset_sync:
             return
-        self.valid = 0
         if self.conv_sync:
             self.count1 = self.count2 = 0
         else:
-            self.count1 = (self.count1 + edges * (not self.vo1_sync)) & COUNT_MASK
-            self.count2 = (self.count2 + edges * (not self.vo2_sync)) & COUNT_MASK
+            self.count1 = (self.count1 + clocks * (not self.vo1_sync)) & COUNT_MASK
+            self.count2 = (self.count2 + clocks * (not self.vo2_sync)) & COUNT_MASK
+        if self.conv_half:
+            if clocks > 1:
+                self.late1 = self.late2 = 0
+            else:
+                self.late1, self.late2 = self.fall1, self.fall2
+            self.fall1 = self.fall2 = 0
+        else:
+            step1, step2 = not self.vo1_fall_sync, not self.vo2_fall_sync
+            self.late1 = (self.fall1 + (clocks - 1) * step1) & COUNT_MASK
+            self.late2 = (self.fall2 + (clocks - 1) * step2) & COUNT_MASK
+            self.fall1 = (self.fall1 + clocks * step1) & COUNT_MASK
+            self.fall2 = (self.fall2 + clocks * step2) & COUNT_MASK
 
         counting = IDLE_LIMIT - self.idle
-        if edges <= counting:
-            self.idle += edges
+        if clocks <= counting:
+            self.idle += clocks
             return
         self.idle = IDLE_LIMIT
         self.discard = 1
@@ -191,23 +354,28 @@ def first_edge_at(time, period, phase):
 
 
 def simulate(changes, period, phase, clocks, levels, settled=False,
-             conversions_per_reading=CONVERSIONS_PER_READING, skip=True):
-    """Output events of pwcdc_counter over rising clock edges 0 to clocks-1,
-    edge k at phase + k * period.
+             conversions_per_reading=CONVERSIONS_PER_READING, skip=True, duty=DUTY):
+    """Output events of pwcdc_readout over clock periods 0 to clocks-1, the
+    rising edge of period k at phase + k * period and its falling edge
+    duty * period later.
 
-    changes holds (time, signal, level) for the signals rst_n, conv_rst, vo1
-    and vo2, and levels their values before the first change. With settled
-    set, the counter starts out of reset with its synchronisers full."""
+    changes holds (time, signal, level) for the signals rst_n, conv_rst,
+    vo1, vo2 and dither_en, and levels their values before the first change
+    (dither_en 0 if not given). With settled set, the counter starts out of
+    reset with its synchronisers full."""
     if period <= 0:
         raise ValueError("the clock period must be positive")
-    if set(levels) != set(SIGNALS):
-        raise ValueError(f"levels must give exactly {', '.join(SIGNALS)}")
+    if not 0 < duty < 1:
+        raise ValueError(f"clock duty {duty:g} outside 0 to 1")
+    if not set(REQUIRED) <= set(levels) <= set(SIGNALS):
+        raise ValueError(f"levels must give {', '.join(REQUIRED)} and may give dither_en")
     changes = sorted(changes, key=lambda change: change[0])
     for _, name, value in changes:
         if name not in SIGNALS or value not in (0, 1):
             raise ValueError(f"bad input change {name} = {value}")
 
-    level = dict(levels)
+    level = {"dither_en": 0}
+    level.update(levels)
     counter = Counter(conversions_per_reading)
     if settled:
         if not level["rst_n"]:
@@ -216,22 +384,43 @@ def simulate(changes, period, phase, clocks, levels, settled=False,
     found = []
     reset_seen = not level["rst_n"]
     position = 0
+    count = len(changes)
+    high = duty * period
+    falling = phase + high
     clock = 0
     while clock < clocks:
+        # rising edge
         time = phase + clock * period
-        while position < len(changes) and changes[position][0] <= time:
+        while position < count and changes[position][0] <= time:
             _, name, value = changes[position]
             level[name] = value
             if name == "rst_n" and not value:
                 reset_seen = True
             position += 1
-        counter.edge(clock, level, reset_seen, found)
+        if reset_seen:
+            counter.reset(clock, found)
+        counter.rise(clock, level, found)
+        reset_seen = not level["rst_n"]
+
+        # falling edge
+        time += high
+        while position < count and changes[position][0] <= time:
+            _, name, value = changes[position]
+            level[name] = value
+            if name == "rst_n" and not value:
+                reset_seen = True
+            position += 1
+        if reset_seen:
+            counter.reset(clock, found)
+        counter.fall(level)
         reset_seen = not level["rst_n"]
         clock += 1
 
-        if skip and counter.quiet(level):
-            if position < len(changes):
-                limit = min(clocks, first_edge_at(changes[position][0], period, phase))
+        if skip and not reset_seen and counter.quiet(level):
+            if position < count:
+                upcoming = changes[position][0]
+                limit = min(clocks, first_edge_at(upcoming, period, phase),
+                            first_edge_at(upcoming, period, falling))
             else:
                 limit = clocks
             if limit > clock:
@@ -274,14 +463,17 @@ def input_changes(conversions, vo_fall=VO_FALL):
     return changes
 
 
-def readings(conversions, period, phase, count, conversions_per_reading=CONVERSIONS_PER_READING):
+def readings(conversions, period, phase, count, conversions_per_reading=CONVERSIONS_PER_READING,
+             duty=DUTY):
     """(n1, n2) of the first count whole readings that pwcdc_counter reports
     for a list of conversions (start, edge1, edge2, end) in seconds, the
-    clock phase running on from one reading into the next.
+    clock phase running on from one reading into the next. Both clock edges
+    count, so the values are in half clocks.
 
     The counter is out of reset with RST seen high before the first start,
     so the first conversion is discarded and each reading holds the next
-    conversions_per_reading. Clock edges lie at phase + k * period."""
+    conversions_per_reading. Rising clock edges lie at phase + k * period
+    and falling edges duty * period after them."""
     if not 0 <= phase < period:
         raise ValueError(f"phase {phase:g} s outside 0 to the period {period:g} s")
     if len(conversions) < conversions_per_reading + 1:
@@ -289,10 +481,10 @@ def readings(conversions, period, phase, count, conversions_per_reading=CONVERSI
                          f"{conversions_per_reading + 1} after reset")
     changes = input_changes(conversions)
     stop = max(time for time, _, _ in changes)
-    clocks = first_edge_at(stop, period, phase) + 4
+    clocks = first_edge_at(stop, period, phase) + 8
     levels = {"rst_n": 1, "conv_rst": 1, "vo1": 0, "vo2": 0}
     found = simulate(changes, period, phase, clocks, levels, settled=True,
-                     conversions_per_reading=conversions_per_reading)
+                     conversions_per_reading=conversions_per_reading, duty=duty)
     values = [(event.n1, event.n2) for event in found if event.kind == "reading"]
     if not values:
         raise ValueError("no whole reading in the conversion list (a stall or short RST pulses)")
@@ -301,6 +493,7 @@ def readings(conversions, period, phase, count, conversions_per_reading=CONVERSI
     return values[:count]
 
 
-def reading(conversions, period, phase=0.0, conversions_per_reading=CONVERSIONS_PER_READING):
+def reading(conversions, period, phase=0.0, conversions_per_reading=CONVERSIONS_PER_READING,
+            duty=DUTY):
     """(n1, n2) of the first whole reading of a list of conversions."""
-    return readings(conversions, period, phase, 1, conversions_per_reading)[0]
+    return readings(conversions, period, phase, 1, conversions_per_reading, duty)[0]

@@ -20,10 +20,14 @@ def conversion(start, edge1, edge2, end):
 # ----------------------------------------------------------------------------
 # Hand-computed readings
 # ----------------------------------------------------------------------------
-# Clock edges at 5 + 20 k ns. The first conversion is discarded. The second
-# counts the edges from 905 to 1505 ns while VO1 is low (31) and from 905 to
-# 1285 ns while VO2 is low (20), the third from 1705 to 2225 ns (27) and to
-# 2285 ns (30).
+# Rising clock edges at 5 + 20 k ns, falling edges 10 ns later. The first
+# conversion is discarded. A falling edge counts where the rising edge
+# before it lies in the ramp. The second conversion counts the rising edges
+# from 905 to 1505 ns while VO1 is low (31) and the falling edges from 915
+# to 1495 ns (30), and for VO2 the rising edges to 1285 ns (20) and the
+# falling edges to 1295 ns (20). The third counts rising edges from 1705
+# to 2225 ns (27) and falling edges to 2215 ns (26) for VO1, and to 2285 ns
+# (30) and 2275 ns (29) for VO2.
 
 HAND = [conversion(100, 700, 500, 720),
         conversion(900, 1510, 1300, 1530),
@@ -31,26 +35,27 @@ HAND = [conversion(100, 700, 500, 720),
 
 
 def test_hand_computed_reading():
-    assert reading(HAND, PERIOD, 5 * NS, conversions_per_reading=2) == (58, 50)
+    assert reading(HAND, PERIOD, 5 * NS, conversions_per_reading=2) == (114, 99)
 
 
 def test_channels_swap_with_the_edges():
     swapped = [(start, edge2, edge1, end) for start, edge1, edge2, end in HAND]
-    assert reading(swapped, PERIOD, 5 * NS, conversions_per_reading=2) == (50, 58)
+    assert reading(swapped, PERIOD, 5 * NS, conversions_per_reading=2) == (99, 114)
 
 
 def test_phase_moves_a_count():
-    # edges at 15 + 20 k ns: 915 to 1495 (30) and 1295 (20), then 1715 to
-    # 2215 (26) and 2275 (29)
-    assert reading(HAND, PERIOD, 15 * NS, conversions_per_reading=2) == (56, 49)
+    # rising edges at 15 + 20 k ns: 915 to 1495 (30 + 30) and 1295 (20 + 19),
+    # then 1715 to 2215 (26 + 26) and 2275 (29 + 29)
+    assert reading(HAND, PERIOD, 15 * NS, conversions_per_reading=2) == (112, 97)
 
 
 def test_locked_period_repeats_one_count():
     # 200 clocks a conversion, so every conversion sees the same phase:
-    # edges 20 to 2980 ns (149) and to 2500 ns (125)
+    # rising edges 20 to 2980 ns (149) and to 2500 ns (125), falling edges
+    # 30 to 2990 ns (149) and to 2490 ns (124)
     items = [conversion(4000 * i + 3, 4000 * i + 2990.5, 4000 * i + 2500.5, 4000 * i + 3100)
              for i in range(66)]
-    assert reading(items, PERIOD, 0.0) == (64 * 149, 64 * 125)
+    assert reading(items, PERIOD, 0.0) == (64 * 298, 64 * 249)
 
 
 # ----------------------------------------------------------------------------
@@ -140,5 +145,7 @@ def test_stall_boundary():
                  conversion(800 + gap, 1200 + gap, 1250 + gap, 1400 + gap)]
         changes = [(round(time / NS), name, level) for time, name, level in input_changes(items)]
         return simulate(changes, 20, 3, 2000, SETTLED, settled=True)
-    assert not any(event.kind == "stalled" for event in ends(1024 * 20))
-    assert [event.kind for event in ends(1025 * 20)] == ["stalled", "stalled"]
+    def stalls(gap):
+        return [event for event in ends(gap) if event.kind == "stalled"]
+    assert not stalls(1024 * 20)
+    assert [event.level for event in stalls(1025 * 20)] == [1, 0]
