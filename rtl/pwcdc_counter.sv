@@ -1,5 +1,5 @@
 // ============================================================================
-// pwcdc_counter.sv     ramp-time counter pair of the pwcdc macro
+// pwcdc_counter.sv     ramp-time counter pair and hold dither of pwcdc
 // ============================================================================
 
 module pwcdc_counter (
@@ -8,26 +8,38 @@ module pwcdc_counter (
     input  logic        vo1,
     input  logic        vo2,
     input  logic        conv_rst,
-    output logic [15:0] n1,
-    output logic [15:0] n2,
+    input  logic        dither_en,
+    output logic [16:0] n1,
+    output logic [16:0] n2,
     output logic        valid,
-    output logic        stalled
+    output logic        stalled,
+    output logic [2:0]  dth
 );
 
     localparam int          COUNT_BITS = 10;
-    localparam int          SUM_BITS   = 16;
+    localparam int          SUM_BITS   = 17;
     localparam logic [5:0]  LAST       = 6'd63;
     localparam logic [9:0]  IDLE_LIMIT = 10'd1023;
+    localparam logic [15:0] SEED       = 16'hACE1;
 
     // ------------------------------------------------------------------------
-    // Reset synchroniser
+    // Reset synchronisers
     // ------------------------------------------------------------------------
+    // The falling-edge registers leave reset half a clock after the rest,
+    // from a copy of reset_sync taken on the falling edge. Verilator flags
+    // a reset that is also data, which is intended here.
 
-    logic reset_meta, reset_sync;
+    /* verilator lint_off SYNCASYNCNET */
+    logic reset_meta, reset_sync, reset_fall;
+    /* verilator lint_on SYNCASYNCNET */
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) {reset_sync, reset_meta} <= 2'b00;
         else        {reset_sync, reset_meta} <= {reset_meta, 1'b1};
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) reset_fall <= 1'b0;
+        else        reset_fall <= reset_sync;
 
     // ------------------------------------------------------------------------
     // Input synchronisers
@@ -36,32 +48,50 @@ module pwcdc_counter (
     logic conv_meta, conv_sync, conv_last;
     logic vo1_meta, vo1_sync;
     logic vo2_meta, vo2_sync;
+    logic dither_meta, dither_sync;
 
     always_ff @(posedge clk or negedge reset_sync)
         if (!reset_sync) begin
             {conv_last, conv_sync, conv_meta} <= 3'b000;
             {vo1_sync, vo1_meta}              <= 2'b00;
             {vo2_sync, vo2_meta}              <= 2'b00;
+            {dither_sync, dither_meta}        <= 2'b00;
         end else begin
             {conv_last, conv_sync, conv_meta} <= {conv_sync, conv_meta, conv_rst};
             {vo1_sync, vo1_meta}              <= {vo1_meta, vo1};
             {vo2_sync, vo2_meta}              <= {vo2_meta, vo2};
+            {dither_sync, dither_meta}        <= {dither_meta, dither_en};
+        end
+
+    logic conv_half;
+    logic vo1_fall_meta, vo1_fall_sync;
+    logic vo2_fall_meta, vo2_fall_sync;
+
+    always_ff @(negedge clk or negedge reset_fall)
+        if (!reset_fall) begin
+            conv_half                        <= 1'b0;
+            {vo1_fall_sync, vo1_fall_meta}   <= 2'b00;
+            {vo2_fall_sync, vo2_fall_meta}   <= 2'b00;
+        end else begin
+            conv_half                        <= conv_sync;
+            {vo1_fall_sync, vo1_fall_meta}   <= {vo1_fall_meta, vo1};
+            {vo2_fall_sync, vo2_fall_meta}   <= {vo2_fall_meta, vo2};
         end
 
     // ------------------------------------------------------------------------
     // Conversion edges
     // ------------------------------------------------------------------------
 
-    logic fall, rise, running, finish, timeout;
+    logic started, ended, running, finish, add, timeout;
     logic [9:0] idle;
 
-    assign fall    = conv_last & ~conv_sync;
-    assign rise    = ~conv_last & conv_sync;
-    assign finish  = rise & running;
+    assign started = conv_last & ~conv_sync;
+    assign ended   = ~conv_last & conv_sync;
+    assign finish  = ended & running;
     assign timeout = (idle == IDLE_LIMIT) & ~finish;
 
     // ------------------------------------------------------------------------
-    // Ramp counts of one conversion
+    // Ramp counts on the rising edge
     // ------------------------------------------------------------------------
     // The counts clear while conv_rst is high. A whole conversion is at most
     // 1023 clocks long, or the stall timer has already marked it for discard,
@@ -81,8 +111,58 @@ module pwcdc_counter (
         end else begin
             count1 <= conv_sync ? '0 : count1 + COUNT_BITS'(ramp1);
             count2 <= conv_sync ? '0 : count2 + COUNT_BITS'(ramp2);
-            if (fall)      running <= 1'b1;
-            else if (rise) running <= 1'b0;
+            if (started)    running <= 1'b1;
+            else if (ended) running <= 1'b0;
+        end
+
+    // ------------------------------------------------------------------------
+    // Ramp counts on the falling edge
+    // ------------------------------------------------------------------------
+    // conv_half is conv_sync half a clock later, so both counts frame a
+    // conversion alike. A falling edge counts where the rising edge before
+    // it saw the ramp running.
+
+    logic [COUNT_BITS-1:0] fall1, fall2;
+    logic                  ramp1_fall, ramp2_fall;
+
+    assign ramp1_fall = ~vo1_fall_sync;
+    assign ramp2_fall = ~vo2_fall_sync;
+
+    always_ff @(negedge clk or negedge reset_fall)
+        if (!reset_fall) begin
+            fall1 <= '0;
+            fall2 <= '0;
+        end else begin
+            fall1 <= conv_half ? '0 : fall1 + COUNT_BITS'(ramp1_fall);
+            fall2 <= conv_half ? '0 : fall2 + COUNT_BITS'(ramp2_fall);
+        end
+
+    // ------------------------------------------------------------------------
+    // Held counts
+    // ------------------------------------------------------------------------
+    // The falling-edge counts are copied to the rising edge with no logic in
+    // between, so the sum below sees a whole clock from every register. They
+    // stand from one falling edge before finish until one falling edge
+    // after it, so late1 and late2 take the final counts at finish and the
+    // sum follows one clock later.
+
+    logic [COUNT_BITS-1:0] late1, late2, held1, held2;
+
+    always_ff @(posedge clk or negedge reset_sync)
+        if (!reset_sync) begin
+            late1 <= '0;
+            late2 <= '0;
+            held1 <= '0;
+            held2 <= '0;
+            add   <= 1'b0;
+        end else begin
+            late1 <= fall1;
+            late2 <= fall2;
+            add   <= finish;
+            if (finish) begin
+                held1 <= count1;
+                held2 <= count2;
+            end
         end
 
     // ------------------------------------------------------------------------
@@ -94,9 +174,12 @@ module pwcdc_counter (
     // conversions. n1 and n2 hold the last reading, and valid is high for
     // the one clock in which a new reading is loaded.
 
-    logic [SUM_BITS-1:0] sum1, sum2;
+    logic [SUM_BITS-1:0] sum1, sum2, total1, total2;
     logic [5:0]          number;
     logic                discard;
+
+    assign total1 = sum1 + SUM_BITS'(held1) + SUM_BITS'(late1);
+    assign total2 = sum2 + SUM_BITS'(held2) + SUM_BITS'(late2);
 
     always_ff @(posedge clk or negedge reset_sync)
         if (!reset_sync) begin
@@ -112,23 +195,26 @@ module pwcdc_counter (
         end else begin
             valid <= 1'b0;
 
-            if (finish) begin
-                idle    <= '0;
-                stalled <= 1'b0;
+            if (add) begin
                 if (discard) begin
                     discard <= 1'b0;
                 end else if (number == LAST) begin
-                    n1     <= sum1 + SUM_BITS'(count1);
-                    n2     <= sum2 + SUM_BITS'(count2);
+                    n1     <= total1;
+                    n2     <= total2;
                     valid  <= 1'b1;
                     sum1   <= '0;
                     sum2   <= '0;
                     number <= '0;
                 end else begin
-                    sum1   <= sum1 + SUM_BITS'(count1);
-                    sum2   <= sum2 + SUM_BITS'(count2);
+                    sum1   <= total1;
+                    sum2   <= total2;
                     number <= number + 6'd1;
                 end
+            end
+
+            if (finish) begin
+                idle    <= '0;
+                stalled <= 1'b0;
             end else if (timeout) begin
                 stalled <= 1'b1;
                 discard <= 1'b1;
@@ -138,6 +224,32 @@ module pwcdc_counter (
             end else begin
                 idle <= idle + 10'd1;
             end
+        end
+
+    // ------------------------------------------------------------------------
+    // Hold dither
+    // ------------------------------------------------------------------------
+    // Three steps a conversion, so no LFSR bit serves two draws. dth loads
+    // early in the ramp, never during the hold that it sets.
+
+    logic [15:0] lfsr;
+    logic [1:0]  steps;
+    logic        load;
+
+    always_ff @(posedge clk or negedge reset_sync)
+        if (!reset_sync) begin
+            lfsr  <= SEED;
+            steps <= '0;
+            load  <= 1'b0;
+            dth   <= '0;
+        end else begin
+            if (steps != 2'd0) begin
+                lfsr  <= {lfsr[14:0], lfsr[15] ^ lfsr[14] ^ lfsr[12] ^ lfsr[3]};
+                steps <= steps - 2'd1;
+            end
+            if (started) steps <= 2'd3;
+            load <= (steps == 2'd1);
+            if (load) dth <= dither_sync ? lfsr[2:0] : 3'b000;
         end
 
 endmodule

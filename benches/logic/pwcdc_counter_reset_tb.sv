@@ -7,13 +7,14 @@
 module pwcdc_counter_reset_tb;
 
     localparam longint PERIOD = 20000;
-    localparam int     WIDTH  = 34;
+    localparam int     WIDTH  = 57;
 
-    `include "pwcdc_counter_dut.svh"
+    `include "pwcdc_readout_dut.svh"
 
     logic [WIDTH-1:0] unknown = '0;
     logic             checking = 1'b0;
-    int               samples = 0, readings = 0;
+    logic [7:0]       codes = '0;
+    int               samples = 0, readings = 0, ratios = 0;
 
     // ------------------------------------------------------------------------
     // Output check
@@ -21,7 +22,7 @@ module pwcdc_counter_reset_tb;
 
     task automatic look();
         logic [WIDTH-1:0] outputs;
-        outputs = {n1, n2, valid, stalled};
+        outputs = {n1, n2, valid, stalled, dth, x, x_valid, x_flag};
         for (int bit_index = 0; bit_index < WIDTH; bit_index++)
             if ($isunknown(outputs[bit_index])) unknown[bit_index] = 1'b1;
         samples = samples + 1;
@@ -31,6 +32,8 @@ module pwcdc_counter_reset_tb;
         if (checking) begin
             look();
             if (valid === 1'b1) readings = readings + 1;
+            if (x_valid === 1'b1) ratios = ratios + 1;
+            if (!$isunknown(dth)) codes[dth] = 1'b1;
         end
 
     // ------------------------------------------------------------------------
@@ -47,11 +50,11 @@ module pwcdc_counter_reset_tb;
             vo2 = 1'b1;
             #(24 * PERIOD);
             vo1 = 1'b1;
-            #(PERIOD / 2);
+            #(PERIOD / 4);
             conv_rst = 1'b1;
             #(PERIOD);
             {vo1, vo2} = 2'b00;
-            #(12 * PERIOD - 7777 - PERIOD / 2);
+            #(12 * PERIOD - 7777 - PERIOD / 4);
         end
     endtask
 
@@ -62,7 +65,7 @@ module pwcdc_counter_reset_tb;
     // the analog supply ramps.
 
     initial begin
-        {rst_n, vo1, vo2, conv_rst} = 4'bxxxx;
+        {rst_n, vo1, vo2, conv_rst, dither_en} = 5'bxxxxx;
         #(1000);
         rst_n = 1'b0;
         #(1000);
@@ -76,7 +79,7 @@ module pwcdc_counter_reset_tb;
         join_none
 
         #(10 * PERIOD + 3001);
-        {vo1, vo2, conv_rst} = 3'b001;
+        {vo1, vo2, conv_rst, dither_en} = 4'b0011;
         #(5 * PERIOD);
         rst_n = 1'b1;
         convert(70);
@@ -85,9 +88,9 @@ module pwcdc_counter_reset_tb;
         rst_n = 1'b0;
         #(1);
         look();
-        {vo1, vo2, conv_rst} = 3'bxxx;
+        {vo1, vo2, conv_rst, dither_en} = 4'bxxxx;
         #(20 * PERIOD);
-        {vo1, vo2, conv_rst} = 3'b001;
+        {vo1, vo2, conv_rst, dither_en} = 4'b0011;
         #(2 * PERIOD + 9000);
         rst_n = 1'b1;
         convert(70);
@@ -96,6 +99,8 @@ module pwcdc_counter_reset_tb;
         look();
         $display("samples = %0d", samples);
         $display("readings = %0d", readings);
+        $display("ratios = %0d", ratios);
+        $display("dither_codes = %0d", $countones(codes));
         $display("stalled_at_end = %0d", stalled);
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish;
