@@ -6,7 +6,7 @@
 .include cells/pwcdc_core.spice
 .include benches/fixture.spice
 
-.param cs1=1p cs2=1p rtrim=8 otrim=16
+.param cs1=1p cs2=1p rtrim=8 otrim=16 dth=0
 
 VDD VDD 0 {vdd}
 

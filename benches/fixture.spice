@@ -1,7 +1,7 @@
 * ============================================================================
 * fixture.spice        sensor, bias source and pin drivers for pwcdc_core
 * ============================================================================
-* Expects .param cs1 cs2 rtrim otrim and a VDD net from the deck.
+* Expects .param cs1 cs2 rtrim otrim dth and a VDD net from the deck.
 
 .include pins.spice
 
@@ -9,9 +9,22 @@
 * Macro
 * ----------------------------------------------------------------------------
 XDUT VDD 0 IBIAS S1 S2 RTRIM0 RTRIM1 RTRIM2 RTRIM3
-+    OTRIM0 OTRIM1 OTRIM2 OTRIM3 OTRIM4 VO1 VO2 RST pwcdc_core
++    OTRIM0 OTRIM1 OTRIM2 OTRIM3 OTRIM4 DTH0 DTH1 DTH2 VO1 VO2 RST pwcdc_core
 
 * counter synchroniser inputs and their wiring
 CVO1 VO1 0 10f
 CVO2 VO2 0 10f
 CRST RST 0 10f
+
+* ----------------------------------------------------------------------------
+* Dither pins from the host rail, 5 kOhm source and pad load
+* ----------------------------------------------------------------------------
+VDTH0 DD0 0 {vddd*(floor(dth/1)-2*floor(dth/2))}
+VDTH1 DD1 0 {vddd*(floor(dth/2)-2*floor(dth/4))}
+VDTH2 DD2 0 {vddd*(floor(dth/4)-2*floor(dth/8))}
+RDTH0 DD0 DTH0 5k
+RDTH1 DD1 DTH1 5k
+RDTH2 DD2 DTH2 5k
+CDTH0 DTH0 0 50f
+CDTH1 DTH1 0 50f
+CDTH2 DTH2 0 50f

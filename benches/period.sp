@@ -6,7 +6,7 @@
 .include cells/pwcdc_core.spice
 .include benches/fixture.spice
 
-.param cs1=1.4p cs2=1.4p rtrim=0 otrim=16
+.param cs1=1.4p cs2=1.4p rtrim=0 otrim=16 dth=0
 
 VDD VDD 0 {vdd}
 

@@ -2,7 +2,7 @@
 * pwcdc_reset.spice : self-reset latch, RC hold and RST driver
 * ============================================================================
 
-.subckt pwcdc_reset VDD VSS VO1 VO2 RST
+.subckt pwcdc_reset VDD VSS VO1 VO2 DTH0 DTH1 DTH2 RST
 
 * ----------------------------------------------------------------------------
 * Muller C-element
@@ -48,6 +48,26 @@ XR4  rc_3    decay   VSS sky130_fd_pr__res_high_po w=0.35 l=90   $ as XR1
 XC1  VSS     hold    VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58         $ about 0.8 pF, 250 ns hold with 360 kOhm
 
 * ----------------------------------------------------------------------------
+* Hold dither
+* ----------------------------------------------------------------------------
+* Each DTH bit grounds the plate of one more gate capacitor on the hold node.
+* The capacitors charge with the hold node while the latch is set, so a code
+* change lengthens only the holds that follow and does not kick the node.
+* The weights run about 1 : 2.2 : 3.6 rather than 1 : 2 : 4. Binary weights
+* would put all eight holds on one step, and where that step is half a
+* counting step the conversions start at only two clock phases.
+* The switch gates take the pins directly. Their sources sit at VSS, so a
+* pin driven from a host rail 0.18 V above or below VDD still turns them
+* fully on or off.
+
+XN12 dither_0 DTH0    VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.5, a floating plate must not leak to VSS at ff_hot
+XN13 dither_1 DTH1    VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN12
+XN14 dither_2 DTH2    VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN12
+XC2  dither_0 hold    dither_0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ weight 1
+XC3  dither_1 hold    dither_1 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2 ad=0.957 as=0.957 pd=7.18 ps=7.18     $ weight 2.2
+XC4  dither_2 hold    dither_2 VSS sky130_fd_pr__nfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ weight 3.6
+
+* ----------------------------------------------------------------------------
 * Schmitt trigger on the hold node
 * ----------------------------------------------------------------------------
 * The falling trip sits near 0.75 V at tt and higher at ff_hot, which
@@ -60,6 +80,14 @@ XN10 VDD     trip_n  trip_a VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 a
 XP8  trip_b  hold    VDD    VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ strong against XN8, raises the falling trip
 XP9  trip_n  hold    trip_b VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ as XP8
 XP10 VSS     trip_n  trip_b VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, a strong one pulls the falling trip down
+
+* Once the trigger has fallen, XN15 and XN16 empty the hold node, so the node
+* is at 0 V before the DTH code changes early in the next ramp. A plate
+* switched off while the node still held a few hundred mV would carry a
+* charge into the next hold. XN16 opens as the latch sets, so XP7 charges the
+* node without a fight.
+XN15 hold    trip_n  empty  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the node within about 20 ns
+XN16 empty   latch_n VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN15
 
 * ----------------------------------------------------------------------------
 * RST driver

@@ -20,7 +20,7 @@ DECK = """* pwcdc single conversions of one mismatch sample
 .include {netlist}
 .include {root}/cells/pwcdc_core.spice
 .include {root}/benches/fixture.spice
-.param cs1=1p cs2=1p rtrim=8 otrim=16
+.param cs1=1p cs2=1p rtrim=8 otrim=16 dth=0
 VDD VDD 0 {{vdd}}
 .ic v(s1)=0 v(s2)=0
 .save v(s1) v(s2) v(vo1) v(vo2) v(rst)

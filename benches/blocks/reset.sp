@@ -42,7 +42,7 @@ VO2   vo2_src  0 PWL(0 0 1.300u 0 1.305u {vdd} 1.340u {vdd} 1.345u 0)
 RVO1  vo1_src  vo1 1k
 RVO2  vo2_src  vo2 1k
 
-XDUT  vdd_main 0 vo1 vo2 rst pwcdc_reset
+XDUT  vdd_main 0 vo1 vo2 0 0 0 rst pwcdc_reset
 XLOAD rst 0 s1 s2 rst_load
 XS1   s1 0 c1 sensor_node
 XS2   s2 0 c2 sensor_node
@@ -59,7 +59,7 @@ XS2   s2 0 c2 sensor_node
 VRAMPL low_vdd  0 PWL(0 0 10u {vdd})
 RLOW1  0 low_vo1 1k
 RLOW2  0 low_vo2 1k
-XLOW   low_vdd 0 low_vo1 low_vo2 low_rst pwcdc_reset
+XLOW   low_vdd 0 low_vo1 low_vo2 0 0 0 low_rst pwcdc_reset
 XLOWL  low_rst 0 0 0 rst_load
 
 * both follow the supply, fall at 11 us
@@ -67,7 +67,7 @@ VRAMPS set_vdd  0 PWL(0 0 10u {vdd})
 BSET   set_src  0 V = {v(set_vdd) * (time < 11u ? 1 : max(0, 1 - (time - 11u) / 5n))}
 RSET1  set_src  set_vo1 1k
 RSET2  set_src  set_vo2 1k
-XSET   set_vdd 0 set_vo1 set_vo2 set_rst pwcdc_reset
+XSET   set_vdd 0 set_vo1 set_vo2 0 0 0 set_rst pwcdc_reset
 XSETL  set_rst 0 0 0 rst_load
 
 * VO1 alone follows the supply, falls at 11 us
@@ -75,7 +75,7 @@ VRAMPO one_vdd  0 PWL(0 0 10u {vdd})
 BONE   one_src  0 V = {v(one_vdd) * (time < 11u ? 1 : max(0, 1 - (time - 11u) / 5n))}
 RONE1  one_src  one_vo1 1k
 RONE2  0 one_vo2 1k
-XONE   one_vdd 0 one_vo1 one_vo2 one_rst pwcdc_reset
+XONE   one_vdd 0 one_vo1 one_vo2 0 0 0 one_rst pwcdc_reset
 XONEL  one_rst 0 0 0 rst_load
 
 * ----------------------------------------------------------------------------
