@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all cells deps test pytest signoff pending sweep bench blocks clean jitter dither plots layout layout-png
+.PHONY: all cells deps test pytest signoff pending sweep bench blocks holds clean jitter dither plots layout layout-png
 
 all: cells
 
@@ -76,6 +76,19 @@ blocks: $(REPEATED)
 	    echo "== block bench $$block"; \
 	    (cd benches/blocks && ngspice -b $$block.sp > ../../build/blocks_$$block.log 2>&1) || exit 1; \
 	    grep -E "^[a-z_0-9]+ *= *[-0-9.eE+]+" build/blocks_$$block.log | head -40; \
+	done
+
+# The hold bench of pwcdc_reset runs at every locked corner, each in its own
+# folder, where corner.spice selects the section of corners.lib.
+HOLD_CORNERS := tt ss_cold ss_hot ff_hot
+
+holds:
+	@for corner in $(HOLD_CORNERS); do \
+	    echo "== hold bench $$corner"; \
+	    mkdir -p build/holds/$$corner; \
+	    echo ".lib $(CURDIR)/benches/blocks/corners.lib $$corner" > build/holds/$$corner/corner.spice; \
+	    (cd build/holds/$$corner && ngspice -b $(CURDIR)/benches/blocks/hold.sp > hold.log 2>&1) || exit 1; \
+	    grep -E "^[a-z_0-9]+ = " build/holds/$$corner/hold.log; \
 	done
 
 # Record run: trigger edge jitter from a seeded input noise against the noise
