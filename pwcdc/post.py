@@ -48,16 +48,17 @@ def sweep_figures(folder, vdd):
 # Period and reset residue
 # ----------------------------------------------------------------------------
 
-def period_figures(folder, vdd):
-    wave = read_wrdata(folder / "period.data")
+def period_and_residue(wave, vdd):
+    """Longest RST release to release time and the largest node voltage left
+    at the end of any reset of one run."""
     time = column(wave, "time")
-    releases = crossings(time, column(wave, "v(rst)"), vdd / 2, -1)
+    rst = column(wave, "v(rst)")
+    releases = crossings(time, rst, vdd / 2, -1)
     if len(releases) < 2:
         raise WaveformError("fewer than two RST releases, so no whole period")
 
     # Nodes are read at the last time point with RST still fully high, because
     # the ramp current returns while the switches are still turning off.
-    rst = column(wave, "v(rst)")
     residue = 0.0
     for when in releases:
         held = np.nonzero((time < when) & (rst >= RELEASE_LEVEL * vdd))[0]
@@ -65,7 +66,16 @@ def period_figures(folder, vdd):
             raise WaveformError(f"RST was never fully high before the release at {when:g} s")
         residue = max([residue] + [abs(column(wave, node)[held[-1]])
                                    for node in ("v(s1)", "v(s2)", "v(xs1.plate)", "v(xs2.plate)")])
-    return {"period_us": float(np.max(np.diff(releases))) * 1e6, "residue_mv": residue * 1e3}
+    return float(np.max(np.diff(releases))), residue
+
+
+def period_figures(folder, vdd):
+    """The period at the longest hold (DTH 7) and the residue at the shortest
+    (DTH 0), with the other pair for the record."""
+    longest = period_and_residue(read_wrdata(folder / "period_dth7.data"), vdd)
+    shortest = period_and_residue(read_wrdata(folder / "period_dth0.data"), vdd)
+    return {"period_us": longest[0] * 1e6, "residue_mv": shortest[1] * 1e3,
+            "period_dth0_us": shortest[0] * 1e6, "residue_dth7_mv": longest[1] * 1e3}
 
 
 # ----------------------------------------------------------------------------

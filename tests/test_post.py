@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+import synth
 from pwcdc import post
 from pwcdc.waveform import WaveformError
 from synth import ideal_run, power_up, slow_ramp, write_wrdata
@@ -22,15 +23,62 @@ def with_plates(wave, residue1, residue2):
     return wave
 
 
-@pytest.mark.parametrize("residue1, residue2", [(0.4e-3, 0.1e-3), (0.1e-3, 0.4e-3)])
-def test_period_and_larger_residue(tmp_path, residue1, residue2):
+def period_run(monkeypatch, hold, residue1, residue2):
+    """Three conversions of 1.7 and 1.6 pF with the given RST hold."""
+    monkeypatch.setattr(synth, "HOLD", hold)
     wave = ideal_run(1.7e-12, 1.6e-12, IC, UTP, VDD, conversions=3)
-    write_wrdata(tmp_path / "period.data", with_plates(wave, residue1, residue2))
+    return with_plates(wave, residue1, residue2)
+
+
+def ideal_period(hold):
+    return 1.7e-12 * UTP / IC + synth.LATCH_DELAY + synth.TAU * np.log(UTP / synth.LTP) + hold
+
+
+@pytest.mark.parametrize("residue1, residue2", [(0.4e-3, 0.1e-3), (0.1e-3, 0.4e-3)])
+def test_period_and_larger_residue(tmp_path, monkeypatch, residue1, residue2):
+    write_wrdata(tmp_path / "period_dth7.data", period_run(monkeypatch, 290e-9, 0.05e-3, 0.05e-3))
+    write_wrdata(tmp_path / "period_dth0.data", period_run(monkeypatch, 250e-9, residue1, residue2))
     figures = post.period_figures(tmp_path, VDD)
-    width = 1.7e-12 * UTP / IC
-    assert figures["period_us"] * 1e-6 == pytest.approx(width + 20e-9 + 10e-9 * np.log(2.4) + 250e-9,
-                                                        rel=0.01)
+    assert figures["period_us"] * 1e-6 == pytest.approx(ideal_period(290e-9), rel=0.01)
+    assert figures["period_dth0_us"] * 1e-6 == pytest.approx(ideal_period(250e-9), rel=0.01)
     assert figures["residue_mv"] == pytest.approx(0.4, rel=0.02)
+    assert figures["residue_dth7_mv"] == pytest.approx(0.05, rel=0.02)
+
+
+@pytest.mark.parametrize("hold7, hold0", [(290e-9, 250e-9), (250e-9, 290e-9)])
+def test_period_and_residue_each_from_their_own_code(tmp_path, monkeypatch, hold7, hold0):
+    # The period comes from DTH 7 and the residue from DTH 0, never the worse
+    # of the two runs.
+    write_wrdata(tmp_path / "period_dth7.data", period_run(monkeypatch, hold7, 0.6e-3, 0.6e-3))
+    write_wrdata(tmp_path / "period_dth0.data", period_run(monkeypatch, hold0, 0.2e-3, 0.2e-3))
+    figures = post.period_figures(tmp_path, VDD)
+    assert figures["period_us"] * 1e-6 == pytest.approx(ideal_period(hold7), rel=0.01)
+    assert figures["period_dth0_us"] * 1e-6 == pytest.approx(ideal_period(hold0), rel=0.01)
+    assert figures["residue_mv"] == pytest.approx(0.2, rel=0.02)
+    assert figures["residue_dth7_mv"] == pytest.approx(0.6, rel=0.02)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda folder: (folder / "period_dth0.data").unlink(), "no such waveform file"),
+    (lambda folder: (folder / "period_dth7.data").unlink(), "no such waveform file"),
+    (lambda folder: (folder / "period_dth0.data").write_text(
+        (folder / "period_dth0.data").read_text().replace("e-0", "e-x", 1)), "unreadable number"),
+])
+def test_period_with_missing_or_bad_run_fails(tmp_path, monkeypatch, damage, message):
+    for code in (7, 0):
+        write_wrdata(tmp_path / f"period_dth{code}.data", period_run(monkeypatch, 250e-9, 0.1e-3, 0.1e-3))
+    damage(tmp_path)
+    with pytest.raises(WaveformError, match=message):
+        post.period_figures(tmp_path, VDD)
+
+
+def test_period_needs_two_releases(tmp_path, monkeypatch):
+    write_wrdata(tmp_path / "period_dth7.data", period_run(monkeypatch, 250e-9, 0.1e-3, 0.1e-3))
+    wave = period_run(monkeypatch, 250e-9, 0.1e-3, 0.1e-3)
+    last = wave["time"] < 4.0e-6
+    write_wrdata(tmp_path / "period_dth0.data", {name: values[last] for name, values in wave.items()})
+    with pytest.raises(WaveformError, match="fewer than two RST releases"):
+        post.period_figures(tmp_path, VDD)
 
 
 def test_current_is_mean_over_whole_conversions(tmp_path):
