@@ -1,12 +1,14 @@
 # ============================================================================
-# config.mk            stock flow settings of pwcdc_counter
+# config.mk            stock flow settings of pwcdc_readout
 # ============================================================================
 
-export DESIGN_NAME     = pwcdc_counter
-export DESIGN_NICKNAME = pwcdc_counter
+export DESIGN_NAME     = pwcdc_readout
+export DESIGN_NICKNAME = pwcdc_readout
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES      = $(PWCDC_ROOT)/rtl/pwcdc_counter.sv
+export VERILOG_FILES      = $(PWCDC_ROOT)/rtl/pwcdc_counter.sv \
+                            $(PWCDC_ROOT)/rtl/pwcdc_ratio.sv \
+                            $(PWCDC_ROOT)/rtl/pwcdc_readout.sv
 export SDC_FILE           = $(PWCDC_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

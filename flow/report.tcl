@@ -1,5 +1,5 @@
 # ============================================================================
-# report.tcl           slack and antenna check of the routed counter
+# report.tcl           slack and antenna check of the routed readout
 # ============================================================================
 
 read_db $::env(RESULTS)/6_final.odb

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# run.py               stock OpenROAD flow of pwcdc_counter
+# run.py               stock OpenROAD flow of pwcdc_readout
 # ============================================================================
 
 import json
@@ -12,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
-DESIGN = "pwcdc_counter"
+DESIGN = "pwcdc_readout"
 PLATFORM = "sky130hd"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
@@ -71,6 +71,21 @@ def route_violations(work):
     return values[key]
 
 
+def design_counts(work):
+    """Instance and flip-flop count of the finished design."""
+    metrics = work / "logs" / PLATFORM / DESIGN / "base" / "6_report.json"
+    if not metrics.is_file():
+        raise FlowError(f"{metrics}: no final metrics")
+    values = json.loads(metrics.read_text())
+    counts = []
+    for key in ("finish__design__instance__count",
+                "finish__design__instance__count__class:sequential_cell"):
+        if not isinstance(values.get(key), int):
+            raise FlowError(f"{metrics}: no integer {key}")
+        counts.append(values[key])
+    return counts
+
+
 def report(work):
     results = work / "results" / PLATFORM / DESIGN / "base"
     for name in ("6_final.odb", "6_final.sdc", "6_final.spef"):
@@ -109,6 +124,7 @@ def main():
     try:
         flow(work)
         drc = route_violations(work)
+        instances, registers = design_counts(work)
         slacks, antenna = report(work)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
@@ -120,6 +136,8 @@ def main():
     print(f"route_violations = {drc}")
     print(f"antenna_violations = {antenna}")
     print(f"slack_ns = {min(slacks.values()):.4f}")
+    print(f"instances = {instances}")
+    print(f"registers = {registers}")
     return 0
 
 

@@ -2,11 +2,15 @@
 # test_counting.py     known answers of the counter reference
 # ============================================================================
 
+import math
 import random
+from fractions import Fraction
 
 import pytest
 
-from pwcdc.counting import Event, first_edge_at, input_changes, reading, simulate
+from pwcdc.counting import (LFSR_TAPS, RATIO_LATENCY, RESET_STATE, Event, dither_codes,
+                            first_edge_at, input_changes, lfsr_step, ratio, reading, readings,
+                            sampled_counts, simulate, simulated_readings)
 
 NS = 1e-9
 PERIOD = 20 * NS
@@ -149,3 +153,169 @@ def test_stall_boundary():
         return [event for event in ends(gap) if event.kind == "stalled"]
     assert not stalls(1024 * 20)
     assert [event.level for event in stalls(1025 * 20)] == [1, 0]
+
+
+# ----------------------------------------------------------------------------
+# Clock duty and the direct sum
+# ----------------------------------------------------------------------------
+
+def test_duty_moves_the_falling_edges():
+    # falling edges 16 ns after the rising ones: VO2 loses the falling edge
+    # at 1281 ns (19 in the second conversion), VO1 keeps its counts; at
+    # 6 ns the counts are those of a half duty
+    assert reading(HAND, PERIOD, 5 * NS, conversions_per_reading=2, duty=0.8) == (114, 98)
+    assert reading(HAND, PERIOD, 5 * NS, conversions_per_reading=2, duty=0.3) == (114, 99)
+
+
+def outcome(function, *arguments):
+    try:
+        return function(*arguments)
+    except ValueError as error:
+        return str(error)
+
+
+def test_direct_sum_matches_the_simulation():
+    rng = random.Random(11)
+    direct = 0
+    for _ in range(300):
+        period = rng.choice([20 * NS, 20 * NS * (1 + 1 / 8320), 40 * NS])
+        phase = rng.uniform(0, period)
+        duty = rng.choice([0.5, 0.45, 0.7])
+        start, items = rng.uniform(0, 100 * NS), []
+        for _ in range(9):
+            ramp = rng.uniform(40 * NS, 3000 * NS)
+            edge1, edge2 = start + rng.uniform(0.2, 1) * ramp, start + rng.uniform(0.2, 1) * ramp
+            if rng.random() < 0.3:
+                # an edge exactly on a falling clock edge
+                edge1 = max(start + NS, (phase + round((edge1 - phase) / period) * period)
+                            + duty * period)
+            end = max(edge1, edge2) + 8.4 * NS
+            items.append((start, edge1, edge2, end))
+            short = rng.random() < 0.05
+            start = end + (rng.uniform(10 * NS, 30 * NS) if short else rng.uniform(150 * NS, 300 * NS))
+        direct += sampled_counts(items, period, phase, duty) is not None
+        assert outcome(readings, items, period, phase, 4, 2, duty) \
+            == outcome(simulated_readings, input_changes(items), period, phase, 4, 2, duty)
+    assert 50 < direct < 300
+
+
+def test_direct_sum_refuses_a_short_rst():
+    items = [conversion(100, 700, 500, 720), conversion(725, 1510, 1300, 1530)]
+    assert sampled_counts(items, PERIOD, 5 * NS, 0.5) is None
+
+
+# ----------------------------------------------------------------------------
+# Dither LFSR
+# ----------------------------------------------------------------------------
+
+def test_lfsr_steps_from_reset():
+    # 0xACE1: taps 15, 14, 12, 3 give 1, 0, 0 into bit 0
+    assert [hex(state) for state in (lfsr_step(0xACE1), lfsr_step(0x59C3), lfsr_step(0xB386))] \
+        == ["0x59c3", "0xb386", "0x670c"]
+    assert RESET_STATE == 0xACE1 and LFSR_TAPS == (15, 14, 12, 3)
+    assert dither_codes(1) == [0x670C & 7]
+
+
+def test_lfsr_is_maximal():
+    state, steps = lfsr_step(RESET_STATE), 1
+    while state != RESET_STATE:
+        state, steps = lfsr_step(state), steps + 1
+    assert steps == (1 << 16) - 1
+
+
+def test_dither_codes_run_on_from_a_state():
+    codes = dither_codes(20)
+    state = RESET_STATE
+    for _ in range(3 * 12):
+        state = lfsr_step(state)
+    assert dither_codes(8, state) == codes[12:]
+    assert set(dither_codes(500)) == set(range(8))
+
+
+@pytest.mark.parametrize("state", [0, 1 << 16, -5])
+def test_dither_codes_refuse_a_dead_state(state):
+    with pytest.raises(ValueError, match="LFSR state"):
+        dither_codes(4, state)
+
+
+# ----------------------------------------------------------------------------
+# Ratio
+# ----------------------------------------------------------------------------
+
+def rounded(n1, n2):
+    value = Fraction(1 << 15) * (n1 - n2) / (n1 + n2)
+    magnitude = math.floor(abs(value) + Fraction(1, 2))
+    return min(magnitude, 32767) if value >= 0 else -magnitude
+
+
+@pytest.mark.parametrize("n1, n2, x, flag", [
+    (65539, 65533, 2, 0), (65533, 65539, -2, 0),       # 1.5
+    (65537, 65535, 1, 0), (65535, 65537, -1, 0),       # 0.5
+    (3000, 1000, 16384, 0), (1000, 3000, -16384, 0),
+    (131071, 0, 32767, 1), (0, 131071, -32768, 1),
+    (131071, 1, 32767, 0), (1, 131071, -32768, 0),
+    (0, 0, 0, 1), (131071, 131071, 0, 0),
+])
+def test_ratio_known_answers(n1, n2, x, flag):
+    assert ratio(n1, n2) == (x, flag)
+
+
+def test_ratio_matches_exact_rounding():
+    rng = random.Random(5)
+    for _ in range(20000):
+        n1 = rng.randrange(1 << 17)
+        n2 = max(0, min((1 << 17) - 1, n1 + rng.randrange(-50, 51))) if rng.random() < 0.3 \
+            else rng.randrange(1 << 17)
+        if n1 + n2:
+            assert ratio(n1, n2)[0] == rounded(n1, n2), (n1, n2)
+
+
+@pytest.mark.parametrize("n1, n2", [(-1, 5), (5, 1 << 17)])
+def test_ratio_refuses_counts_beyond_17_bits(n1, n2):
+    with pytest.raises(ValueError, match="count"):
+        ratio(n1, n2)
+
+
+# ----------------------------------------------------------------------------
+# Dither loads and ratio timing
+# ----------------------------------------------------------------------------
+# Rising edges every 20 ns from 0. conv_rst falls at 105 ns: sampled at
+# edge 6 (120 ns), seen as a fall at edge 8, the LFSR steps at edges 9 to
+# 11 and dth loads at edge 12.
+
+def dither_run(dither_en, extra=()):
+    levels = dict(SETTLED, dither_en=dither_en)
+    changes = [(105, "conv_rst", 0), (3005, "conv_rst", 1), (3205, "conv_rst", 0)] + list(extra)
+    return [event for event in simulate(changes, 20, 0, 300, levels, settled=True)
+            if event.kind == "dither"]
+
+
+def test_dither_loads_early_in_the_ramp():
+    codes = dither_codes(2)
+    found = dither_run(1)
+    assert [(event.clock, event.code) for event in found] == [(12, codes[0]), (167, codes[1])]
+    assert found[0].state == 0x670C
+
+
+def test_dither_off_loads_zero_and_steps_on():
+    found = dither_run(0, [(3100, "dither_en", 1)])
+    assert [(event.clock, event.code) for event in found] == [(12, 0), (167, dither_codes(2)[1])]
+
+
+def test_ratio_follows_each_reading():
+    items = [conversion(4000 * i + 3, 4000 * i + 2990.5, 4000 * i + 2500.5, 4000 * i + 3100)
+             for i in range(66)]
+    changes = [(round(time / NS), name, level) for time, name, level in input_changes(items)]
+    found = simulate(changes, 20, 0, 14000, SETTLED, settled=True)
+    reading_event = next(event for event in found if event.kind == "reading")
+    result = next(event for event in found if event.kind == "ratio")
+    assert result.clock - reading_event.clock == RATIO_LATENCY == 19
+    assert (result.x, result.flag) == ratio(reading_event.n1, reading_event.n2)
+
+
+def test_reset_clears_dth():
+    levels = dict(SETTLED, dither_en=1)
+    changes = [(105, "conv_rst", 0), (515, "rst_n", 0), (530, "rst_n", 1)]
+    found = simulate(changes, 20, 0, 60, levels, settled=True)
+    assert [event.kind for event in found] == ["dither", "cleared"]
+    assert found[1].clock == 26

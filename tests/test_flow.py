@@ -3,6 +3,8 @@
 # ============================================================================
 
 import importlib.util
+import json
+import re
 from pathlib import Path
 
 import pytest
@@ -57,3 +59,53 @@ def test_garbled_report_fails(values):
 def test_empty_report_fails():
     with pytest.raises(flow_run.FlowError):
         flow_run.parse_report("")
+
+
+# ----------------------------------------------------------------------------
+# Design and constraints
+# ----------------------------------------------------------------------------
+
+ROOT = SCRIPT.parent.parent
+CONFIG = (ROOT / "flow" / "config.mk").read_text()
+SDC = (ROOT / "flow" / "constraint.sdc").read_text()
+
+
+def readout_ports():
+    text = (ROOT / "rtl" / "pwcdc_readout.sv").read_text()
+    header = text[text.index("module pwcdc_readout"):text.index(");")]
+    found = re.findall(r"^\s*(input|output)\s+logic\s*(?:signed\s*)?(?:\[[^]]+\]\s*)?(\w+)",
+                       header, re.MULTILINE)
+    return {name: direction for direction, name in found}
+
+
+def test_config_builds_the_readout():
+    assert re.search(rf"^export DESIGN_NAME\s*=\s*{flow_run.DESIGN}$", CONFIG, re.MULTILINE)
+    assert flow_run.DESIGN == "pwcdc_readout"
+    assert re.search(r"^current_design pwcdc_readout$", SDC, re.MULTILINE)
+    sources = re.findall(r"\$\(PWCDC_ROOT\)/(rtl/\S+\.sv)", CONFIG)
+    assert sorted(sources) == ["rtl/pwcdc_counter.sv", "rtl/pwcdc_ratio.sv", "rtl/pwcdc_readout.sv"]
+    assert all((ROOT / source).is_file() for source in sources)
+
+
+def test_every_asynchronous_input_is_cut():
+    ports = readout_ports()
+    inputs = {name for name, direction in ports.items() if direction == "input"} - {"clk"}
+    assert inputs == {"rst_n", "vo1", "vo2", "conv_rst", "dither_en"}
+    cut = re.search(r"^set_false_path -from \[get_ports \{([^}]*)\}\]$", SDC, re.MULTILINE)
+    assert cut and set(cut[1].split()) == inputs
+    outputs = {name for name, direction in ports.items() if direction == "output"}
+    assert {"n1", "n2", "valid", "stalled", "dth", "x", "x_valid", "x_flag"} == outputs
+
+
+def test_design_counts_need_the_metrics(tmp_path):
+    with pytest.raises(flow_run.FlowError, match="final metrics"):
+        flow_run.design_counts(tmp_path)
+    folder = tmp_path / "logs" / "sky130hd" / "pwcdc_readout" / "base"
+    folder.mkdir(parents=True)
+    (folder / "6_report.json").write_text(json.dumps({
+        "finish__design__instance__count": 2419,
+        "finish__design__instance__count__class:sequential_cell": 290}))
+    assert flow_run.design_counts(tmp_path) == [2419, 290]
+    (folder / "6_report.json").write_text(json.dumps({"finish__design__instance__count": "n/a"}))
+    with pytest.raises(flow_run.FlowError, match="no integer"):
+        flow_run.design_counts(tmp_path)

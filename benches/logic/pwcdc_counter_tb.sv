@@ -196,7 +196,9 @@ module pwcdc_counter_tb;
 
         if (dth !== seen_dth && !reset_pulse && rst_n === 1'b1) begin
             window_checks = window_checks + 1;
-            if (conv_rst !== 1'b0 || last_fall < 0 || $time - last_fall > WINDOW)
+            if (last_fall < 0)
+                fail($sformatf("dth changed to %0d before conv_rst first fell", dth));
+            else if (conv_rst !== 1'b0 || $time - last_fall > WINDOW)
                 fail($sformatf("dth changed to %0d with conv_rst %b, %0d ps after it fell",
                                dth, conv_rst, $time - last_fall));
         end
