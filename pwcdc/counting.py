@@ -353,6 +353,17 @@ def first_edge_at(time, period, phase):
     return index
 
 
+def first_fall_at(time, period, phase, high):
+    """Index of the first falling clock edge at or after `time`, the edges
+    computed exactly as the simulation does."""
+    index = max(0, math.ceil((time - phase - high) / period))
+    while index > 0 and (phase + (index - 1) * period) + high >= time:
+        index -= 1
+    while (phase + index * period) + high < time:
+        index += 1
+    return index
+
+
 def simulate(changes, period, phase, clocks, levels, settled=False,
              conversions_per_reading=CONVERSIONS_PER_READING, skip=True, duty=DUTY):
     """Output events of pwcdc_readout over clock periods 0 to clocks-1, the
@@ -386,7 +397,6 @@ def simulate(changes, period, phase, clocks, levels, settled=False,
     position = 0
     count = len(changes)
     high = duty * period
-    falling = phase + high
     clock = 0
     while clock < clocks:
         # rising edge
@@ -420,7 +430,7 @@ def simulate(changes, period, phase, clocks, levels, settled=False,
             if position < count:
                 upcoming = changes[position][0]
                 limit = min(clocks, first_edge_at(upcoming, period, phase),
-                            first_edge_at(upcoming, period, falling))
+                            first_fall_at(upcoming, period, phase, high))
             else:
                 limit = clocks
             if limit > clock:
@@ -463,6 +473,39 @@ def input_changes(conversions, vo_fall=VO_FALL):
     return changes
 
 
+def sampled_counts(items, period, phase, duty):
+    """(n1, n2) of every conversion where each is plain sampling of the
+    inputs, or None where a conversion is too short for the synchronisers
+    to frame, stalls, or sees VO fall within the clock high time.
+
+    A rising edge counts while conv_rst and the VO are low at it. A falling
+    edge counts while the VO is low at it and conv_rst was low at the rising
+    edge before it."""
+    high = duty * period
+    counts = []
+    finished = -1
+    for index, (start, edge1, edge2, end) in enumerate(items):
+        following = items[index + 1][0] if index + 1 < len(items) else math.inf
+        first = first_edge_at(start, period, phase)
+        stop = first_edge_at(end, period, phase)
+        if stop <= first:
+            return None
+        if following < math.inf and first_edge_at(following, period, phase) <= stop:
+            return None
+        if stop + 2 - finished > IDLE_LIMIT + 1:
+            return None
+        if not end + high < end + min(VO_FALL, (following - end) / 2):
+            return None
+        finished = stop + 2
+        channels = []
+        for edge in (edge1, edge2):
+            rising = first_edge_at(edge, period, phase) - first
+            falling = max(0, first_fall_at(edge, period, phase, high) - first)
+            channels.append(rising + falling)
+        counts.append(channels)
+    return counts
+
+
 def readings(conversions, period, phase, count, conversions_per_reading=CONVERSIONS_PER_READING,
              duty=DUTY):
     """(n1, n2) of the first count whole readings that pwcdc_counter reports
@@ -473,13 +516,31 @@ def readings(conversions, period, phase, count, conversions_per_reading=CONVERSI
     The counter is out of reset with RST seen high before the first start,
     so the first conversion is discarded and each reading holds the next
     conversions_per_reading. Rising clock edges lie at phase + k * period
-    and falling edges duty * period after them."""
+    and falling edges duty * period after them. Conversion lists that the
+    counter samples plainly are summed directly, the rest simulated."""
     if not 0 <= phase < period:
         raise ValueError(f"phase {phase:g} s outside 0 to the period {period:g} s")
+    if not 0 < duty < 1:
+        raise ValueError(f"clock duty {duty:g} outside 0 to 1")
     if len(conversions) < conversions_per_reading + 1:
         raise ValueError(f"{len(conversions)} conversions, a reading needs "
                          f"{conversions_per_reading + 1} after reset")
     changes = input_changes(conversions)
+    counts = sampled_counts([unpack(item) for item in conversions], period, phase, duty)
+    if counts is not None:
+        whole = (len(counts) - 1) // conversions_per_reading
+        values = []
+        for number in range(min(whole, count)):
+            group = counts[1 + number * conversions_per_reading:
+                           1 + (number + 1) * conversions_per_reading]
+            values.append((sum(item[0] for item in group), sum(item[1] for item in group)))
+        if len(values) < count:
+            raise ValueError(f"{len(values)} of {count} readings reported")
+        return values
+    return simulated_readings(changes, period, phase, count, conversions_per_reading, duty)
+
+
+def simulated_readings(changes, period, phase, count, conversions_per_reading, duty):
     stop = max(time for time, _, _ in changes)
     clocks = first_edge_at(stop, period, phase) + 8
     levels = {"rst_n": 1, "conv_rst": 1, "vo1": 0, "vo2": 0}
