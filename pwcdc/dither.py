@@ -1,50 +1,79 @@
 # ============================================================================
-# dither.py            reading noise against counter resolution and dither
+# dither.py            reading noise against counter edges and hold dither
 # ============================================================================
-# A record run on the model, kept out of CI: run it with `make dither`.
+# A record run on the typical model, kept out of CI: run it with `make dither`.
 
+import math
 import sys
+import time
+from dataclasses import replace
 
-import numpy as np
-
-from .counting import reading as count_reading
-from .model import CLOCK, READING, REST, SPARE, Model
-from .modelbench import worst_point
+from .model import DITHER_CODES, REST, Model, counter_codes
+from .modelbench import CONFIRM_TRIALS, worst_point
 
 SEED = 20261224
 
-# clock period that resolves an edge, and the widest extra hold drawn
-# afresh for each conversion
-CASES = (
-    ("rising edges, no dither",             CLOCK,     0.0),
-    ("both edges, no dither",               CLOCK / 2, 0.0),
-    ("rising edges, hold dither of 20 ns",  CLOCK,     20e-9),
-    ("both edges, hold dither of 10 ns",    CLOCK / 2, 10e-9),
-)
+# Every hold of the lattice is a multiple of 5 ns, half a counting step.
+LATTICE_STEP = 5e-9
+PERIOD_SHIFTS = (1e-9, 3e-9)
+
+# A falling edge 20 ps after each rising one doubles the rising-edge counts
+# of the first release. Against the first release's counter reference, 179
+# of 200 readings on the typical model matched exactly and the rest by one
+# count.
+RISING_ONLY_DUTY = 0.001
 
 
-def dithered_reading(model, cs1, cs2, resolution, dither, rng):
-    """(N1, N2) of one reading from a fresh clock phase, each conversion
-    delayed by a uniform draw from 0 to dither on top of the ones before."""
-    sequence = model.conversions(cs1, cs2, READING + SPARE, rng=rng)
-    delay = np.cumsum(rng.uniform(0, dither, len(sequence))) if dither else np.zeros(len(sequence))
-    sequence = [tuple(time + shift for time in conversion) for conversion, shift in zip(sequence, delay)]
-    return count_reading(sequence, resolution, rng.uniform(0, resolution), READING)
+def cases(model):
+    """(name, model, DTH sequence) of every case."""
+    lattice = replace(model, dither_steps=(LATTICE_STEP,) * (DITHER_CODES - 1))
+    found = [
+        ("Rising edges, no dither", replace(model, duty=RISING_ONLY_DUTY), None),
+        ("Both edges, no dither", model, None),
+        ("Both edges, built dither", model, counter_codes),
+        ("Both edges, lattice dither of 5 ns steps", lattice, counter_codes),
+    ]
+    for shift in PERIOD_SHIFTS:
+        moved = replace(model, hold=model.hold + shift)
+        found.append((f"Both edges, no dither, period {shift * 1e9:+.0f} ns", moved, None))
+        found.append((f"Both edges, built dither, period {shift * 1e9:+.0f} ns", moved, counter_codes))
+    return found
 
 
-def reading_noise(model, delta, trials, resolution, dither, rng):
-    cs1, cs2 = REST + delta / 2, REST - delta / 2
-    errors = [model.reading_error_ff(cs1, cs2, *dithered_reading(model, cs1, cs2, resolution, dither, rng))
-              for _ in range(trials)]
-    return float(np.sqrt(np.mean(np.square(errors))))
+def worst(model, sequence, centred):
+    return worst_point(lambda delta, trials, rng:
+                       model.reading_errors_ff(REST + delta / 2, REST - delta / 2, trials, rng,
+                                               sequence=sequence), SEED, centred)
 
 
 def main():
     model = Model.typical()
-    for name, resolution, dither in CASES:
-        value, delta = worst_point(lambda delta, trials, rng:
-                                   reading_noise(model, delta, trials, resolution, dither, rng), SEED)
-        print(f"{name:38s} worst {value:6.3f} fF rms at CS1 - CS2 = {delta * 1e15:+7.1f} fF")
+    print("typical model, holds " + " ".join(f"{hold * 1e9:.2f}" for hold in model.holds()) + " ns")
+    rows = []
+    for name, part, sequence in cases(model):
+        start = time.process_time()
+        value, delta, mean = worst(part, sequence, False)
+        spread, spread_delta, _ = worst(part, sequence, True)
+        seconds = time.process_time() - start
+        print(f"{name:44s} worst {value:6.3f} fF rms at {delta * 1e15:+7.1f} fF, mean error {mean:+6.3f} fF; "
+              f"spread {spread:6.3f} fF at {spread_delta * 1e15:+7.1f} fF ({seconds:.0f} s)")
+        rows.append((name, value, mean, delta, spread))
+
+    print()
+    print(".. list-table::")
+    print("   :header-rows: 1")
+    print()
+    for heading in ("Counter and hold", "Worst rms error", "Mean error there", "At CS1 - CS2",
+                    "Worst spread about the mean"):
+        print(f"   {'*' if heading == 'Counter and hold' else ' '} - {heading}")
+    for name, value, mean, delta, spread in rows:
+        print(f"   * - {name}")
+        for cell in (f"{value:.2f} fF", f"{mean:+.2f} fF", f"{delta * 1e15:+.1f} fF", f"{spread:.2f} fF"):
+            print(f"     - {cell}")
+    print()
+    print(f"{CONFIRM_TRIALS} readings at each confirmed point, standard error about "
+          f"{100 / math.sqrt(2 * CONFIRM_TRIALS):.0f}% of each figure")
+    print(f"CPU time {time.process_time():.0f} s")
     return 0
 
 

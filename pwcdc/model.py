@@ -8,9 +8,13 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 from . import noise as spectra
+from .counting import dither_codes
 from .counting import reading as count_reading
 
-CLOCK = 20e-9                  # 50 MHz counter clock
+CLOCK = 20e-9                  # 50 MHz counter clock, counted on both edges
+DUTY = 0.5
+DITHER_CODES = 8
+LFSR_STATES = 1 << 16
 READING = 64                   # conversions per reading
 SPARE = 3                      # conversions beyond a reading, for the discarded one
 REST = 1e-12
@@ -41,8 +45,10 @@ class Model:
     utp: float                          # static upper trip point, V
     delay: float                        # trip point to trigger edge, s
     c_extra: float                      # node capacitance beyond the sensor half, F
-    hold: float                         # later trigger edge to the next ramp, s
+    hold: float                         # later trigger edge to the next ramp at DTH 0, s
     latch: float = 8.4e-9               # later trigger edge to RST rise, s
+    dither_steps: tuple = ()            # hold at DTH k + 1 less the hold at DTH k, s
+    duty: float = DUTY                  # clock high time over the period
     utp_split: float = 0.0              # UTP of channel 1 less channel 2, V
     dac_unit: float = 0.0               # one OTRIM unit current, A
     code: int = MIDDLE_CODE
@@ -57,15 +63,17 @@ class Model:
     # ------------------------------------------------------------------------
     @classmethod
     def typical(cls):
-        """tt, 1.8 V, 27 C, RTRIM 8, extracted frontend."""
+        """tt, 1.8 V, 27 C, RTRIM 8, extracted frontend, 50% clock duty."""
         return cls(
             ic1=0.715e-6,               # sweep bench, ic_ua 0.714983
             ic2=0.715e-6,
             utp=1.254,                  # sweep bench, utp_v 1.25433
             delay=30.9e-9,              # sweep bench rest point, trip point to VO edge
             c_extra=0.31e-12,           # 0.25 pF stray plus node_extra_pf 0.0605 of the sweep
-            hold=273.9e-9,              # sweep bench rest point, 8.4 ns latch and 265.5 ns RST high
-            latch=8.4e-9,
+            hold=285.23e-9,             # model bench at tt on the cells of 917455d, hold_dth0_ns
+            latch=9.08e-9,              # same run, latch_ns
+            # same run, pwcdc_reset alone in the hold fixture
+            dither_steps=(5.535e-9, 6.711e-9, 5.527e-9, 2.358e-9, 5.524e-9, 6.697e-9, 5.515e-9),
             dac_unit=0.787e-9,          # trim bench step_ff 2.89 fF, two units a code
             source_noise=half_decades(1.0, [   # noise bench, differential source current
                 9.44e-12, 5.32e-12, 3.02e-12, 1.74e-12, 1.06e-12, 7.11e-13, 5.60e-13,
@@ -127,6 +135,17 @@ class Model:
 
     def period(self, cs1, cs2):
         return max(self.ramp_times(cs1, cs2)) + self.hold
+
+    def holds(self):
+        """Hold at every DTH code, s. A model without dither steps has only
+        the hold at DTH 0."""
+        if not self.dither_steps:
+            return (self.hold,)
+        if len(self.dither_steps) != DITHER_CODES - 1:
+            raise ValueError(f"{len(self.dither_steps)} dither steps, expected {DITHER_CODES - 1}")
+        if not np.all(np.isfinite(self.dither_steps)):
+            raise ValueError("a dither step is not a number")
+        return tuple(self.hold + float(np.sum(self.dither_steps[:code])) for code in range(DITHER_CODES))
 
     def gain(self):
         """d(t1 - t2) / d(CS1 - CS2) with the halves moving in opposition, s/F."""
@@ -241,34 +260,41 @@ class Model:
             errors.append(-charge / ic + fresh * rng.standard_normal(count))
         return errors
 
-    def conversions(self, cs1, cs2, count, start=0.0, rng=None):
+    def conversions(self, cs1, cs2, count, start=0.0, rng=None, codes=None):
         """(start, edge1, edge2, end) of count conversions in a row, s. end is
-        the RST rise and the next ramp starts hold after the later edge."""
+        the RST rise, and the next ramp starts after the later edge by the
+        hold of that conversion's DTH code (codes, DTH 0 throughout if None)."""
         if count < 1:
             raise ValueError("count must be one or more")
-        if self.hold <= self.latch:
+        holds = self.holds()
+        if min(holds) <= self.latch:
             raise ValueError("the hold must outlast the latch delay")
+        codes = np.zeros(count, int) if codes is None else np.asarray(codes)
+        if len(codes) != count:
+            raise ValueError(f"{len(codes)} DTH codes for {count} conversions")
+        if np.any(codes < 0) or np.any(codes >= len(holds)):
+            raise ValueError(f"DTH codes outside 0 to {len(holds) - 1}")
         t1, t2 = self.ramp_times(cs1, cs2)
         jitter1, jitter2 = (np.zeros(count), np.zeros(count)) if rng is None \
             else self.jitter(cs1, cs2, count, rng)
 
         found = []
-        for error1, error2 in zip(jitter1, jitter2):
+        for error1, error2, code in zip(jitter1, jitter2, codes):
             edge1 = start + t1 + float(error1)
             edge2 = start + t2 + float(error2)
             later = max(edge1, edge2)
             found.append((start, edge1, edge2, later + self.latch))
-            start = later + self.hold
+            start = later + holds[code]
         return found
 
     # ------------------------------------------------------------------------
     # Counter reading
     # ------------------------------------------------------------------------
-    def reading(self, cs1, cs2, clock=CLOCK, phase=0.0, rng=None, count=READING):
-        """N1 and N2 of one reading, the clock phase carried through every
-        conversion of it."""
-        sequence = self.conversions(cs1, cs2, count + SPARE, rng=rng)
-        return count_reading(sequence, clock, phase, count)
+    def reading(self, cs1, cs2, clock=CLOCK, phase=0.0, rng=None, count=READING, codes=None):
+        """N1 and N2 of one reading in half-clock counts, the clock phase
+        carried through every conversion of it."""
+        sequence = self.conversions(cs1, cs2, count + SPARE, rng=rng, codes=codes)
+        return count_reading(sequence, clock, phase, count, duty=self.duty)
 
     def reading_error_ff(self, cs1, cs2, n1, n2):
         """Error of a reading's X against the model's own, referred to CS1 - CS2."""
@@ -277,12 +303,33 @@ class Model:
         measured = (n1 - n2) / (n1 + n2)
         return (measured - self.ratio(cs1, cs2)) / self.ratio_slope(cs1, cs2) * 1e15
 
-    def reading_noise_ff(self, cs1, cs2, trials, rng, clock=CLOCK):
-        """rms error of readings over trials, each with a fresh clock phase
-        and fresh noise, fF."""
+    def reading_errors_ff(self, cs1, cs2, trials, rng, clock=CLOCK, sequence=None):
+        """Errors of readings over trials, each with a fresh clock phase and
+        fresh noise, fF. sequence(count, rng) gives the DTH codes of a
+        trial's conversions (DTH 0 throughout if None)."""
         errors = []
         for _ in range(trials):
+            codes = None if sequence is None else sequence(READING + SPARE, rng)
             phase = rng.uniform(0, clock)
-            n1, n2 = self.reading(cs1, cs2, clock, phase, rng)
+            n1, n2 = self.reading(cs1, cs2, clock, phase, rng, codes=codes)
             errors.append(self.reading_error_ff(cs1, cs2, n1, n2))
+        return np.array(errors)
+
+    def reading_noise_ff(self, cs1, cs2, trials, rng, clock=CLOCK, sequence=None):
+        """rms error of readings over trials, fF."""
+        errors = self.reading_errors_ff(cs1, cs2, trials, rng, clock, sequence)
         return float(np.sqrt(np.mean(np.square(errors))))
+
+
+# ----------------------------------------------------------------------------
+# DTH sequences
+# ----------------------------------------------------------------------------
+
+def counter_codes(count, rng):
+    """DTH codes of the counter's LFSR from a random non-zero state."""
+    return dither_codes(count, int(rng.integers(1, LFSR_STATES)))
+
+
+def independent_codes(count, rng):
+    """DTH codes drawn afresh for every conversion, for contrast."""
+    return rng.integers(0, DITHER_CODES, count)

@@ -2,6 +2,7 @@
 # modelbench.py        model built from the blocks and held against them
 # ============================================================================
 
+import math
 import os
 from pathlib import Path
 
@@ -9,12 +10,12 @@ import numpy as np
 
 from . import fit
 from .conversion import conversions, ramp_slope
-from .model import FULL_SCALE, REST, Model
-from .ngspice import SimulationError
+from .model import DITHER_CODES, FULL_SCALE, REST, Model, counter_codes
+from .ngspice import Session, SimulationError
 from .noisebench import source_noise, trigger_noise
-from .single import TUMBLE, Converter
+from .single import ROOT, TUMBLE, Converter
 from .sweep import SLOPE_HIGH, SLOPE_LOW
-from .waveform import WaveformError, column, crossings, first_crossing
+from .waveform import WaveformError, column, crossings, first_crossing, read_wrdata
 
 STRAY = 0.25e-12
 TILTS = (-2, 0, +2)                 # g, so CS1 - CS2 spans the full scale
@@ -26,6 +27,17 @@ SCREEN_TRIALS = 4
 WORST_POINTS = 20
 CONFIRM_TRIALS = 64
 SEED = 20240611
+
+HOLD_DECK = """* pwcdc_reset alone at every DTH code
+.include {header}
+.include {netlist}
+.param dth=0
+.include {root}/benches/hold_fixture.spice
+.save v(vo2) v(rst)
+.end
+"""
+HOLD_RUN = "tran 1n 9u 0 2n"
+HELD_CONVERSION = 2                 # the fixture's conversion that holds at code dth
 
 
 def show(figures):
@@ -105,6 +117,35 @@ def ramp_currents(runs, utp):
     return figures
 
 
+def fixture_hold(wave, vdd, conversion=HELD_CONVERSION):
+    """The hold fixture's hold of one conversion: the RST fall less the
+    VO2 fall before it, which clears the latch."""
+    time = column(wave, "time")
+    vo2 = crossings(time, column(wave, "v(vo2)"), vdd / 2, -1)
+    if len(vo2) < conversion:
+        raise WaveformError(f"hold run: {len(vo2)} VO2 falls, conversion {conversion} needs its own")
+    cleared = float(vo2[conversion - 1])
+    following = float(vo2[conversion]) if len(vo2) > conversion else math.inf
+    rst = first_crossing(time, column(wave, "v(rst)"), vdd / 2, -1, after=cleared, before=following)
+    if rst is None:
+        raise WaveformError(f"hold run: RST does not fall after VO2 in conversion {conversion}")
+    return rst - cleared
+
+
+def reset_holds(folder, vdd):
+    """Hold of pwcdc_reset alone at every DTH code, s."""
+    deck = folder / "hold.sp"
+    deck.write_text(HOLD_DECK.format(header=os.environ["SIGNOFF_HEADER"],
+                                     netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT))
+    holds = []
+    with Session(deck, folder, "hold_session.log") as session:
+        for code in range(DITHER_CODES):
+            session.command(f"alterparam dth={code}", "reset", HOLD_RUN,
+                            f"wrdata hold_{code}.data v(vo2) v(rst)")
+            holds.append(fixture_hold(read_wrdata(folder / f"hold_{code}.data"), vdd))
+    return holds
+
+
 # ----------------------------------------------------------------------------
 # Model and comparison
 # ----------------------------------------------------------------------------
@@ -128,25 +169,31 @@ def model_gain(model):
     return fit.line(deltas, pulses)[0]
 
 
-def worst_point(noise, seed):
-    """Largest noise(delta, trials, rng) over a sweep of the full scale and
-    its CS1 - CS2, screened with few trials and the worst points confirmed
-    with many."""
+def worst_point(errors, seed, centred=False):
+    """Largest rms of errors(delta, trials, rng) over a sweep of the full
+    scale, screened with few trials and the worst points confirmed with
+    many: (rms, CS1 - CS2, mean error) of the worst. Centred, the rms is
+    taken about the mean error of each point."""
+    def spread(values):
+        values = np.asarray(values) - (np.mean(values) if centred else 0.0)
+        return float(np.sqrt(np.mean(np.square(values))))
+
     deltas = np.arange(-FULL_SCALE, FULL_SCALE + SWEEP_STEP / 2, SWEEP_STEP)
     rng = np.random.default_rng(seed)
-    screened = [(noise(delta, SCREEN_TRIALS, rng), delta) for delta in deltas]
+    screened = [(spread(errors(delta, SCREEN_TRIALS, rng)), delta) for delta in deltas]
     rng = np.random.default_rng(seed + 1)
     worst = None
     for _, delta in sorted(screened, reverse=True)[:WORST_POINTS]:
-        value = noise(delta, CONFIRM_TRIALS, rng)
-        if worst is None or value > worst[0]:
-            worst = (value, float(delta))
+        found = errors(delta, CONFIRM_TRIALS, rng)
+        if worst is None or spread(found) > worst[0]:
+            worst = (spread(found), float(delta), float(np.mean(found)))
     return worst
 
 
-def reading_noise(model):
+def reading_noise(model, sequence=None, centred=False):
     return worst_point(lambda delta, trials, rng:
-                       model.reading_noise_ff(REST + delta / 2, REST - delta / 2, trials, rng), SEED)
+                       model.reading_errors_ff(REST + delta / 2, REST - delta / 2, trials, rng,
+                                               sequence=sequence), SEED, centred)
 
 
 def build(converter):
@@ -162,30 +209,46 @@ def build(converter):
     latch, hold = cycle_times(first, wave, vdd)
     delays = trigger_delay(rest, wave, utp)
     (ic1, extra1), (ic2, extra2) = ramp_currents(runs, utp)
+    alone = reset_holds(folder, vdd)
 
     model = Model(ic1=ic1, ic2=ic2, utp=utp, delay=float(np.mean(delays)),
                   c_extra=(extra1 + extra2) / 2, hold=hold, latch=latch,
+                  dither_steps=tuple(float(step) for step in np.diff(alone)),
                   source_noise=(source["frequency"], source["noise1.onoise_spectrum"]),
                   trigger_noise=(trigger["frequency"], trigger["noise1.inoise_spectrum"]),
                   kelvin=kelvin)
-    return model, runs, held_ic
+    return model, runs, held_ic, alone
 
 
 def bench(converter):
-    model, runs, held_ic = build(converter)
+    model, runs, held_ic, alone = build(converter)
     measured = transistor_gain(runs)
     predicted = model_gain(model)
-    worst, where = reading_noise(model)
+    dithered, where, mean = reading_noise(model, counter_codes)
+    undithered, where_undithered, mean_undithered = reading_noise(model)
+    spread, where_spread, _ = reading_noise(model, counter_codes, centred=True)
 
     print("figures from the whole macro with the extracted frontend; noise from .noise at "
           "fixed operating points, not a transient noise run")
     print(f"transistor gain {measured * 1e-6:.5f} ns/fF over {len(runs)} conversions after a self-reset, "
           f"model {predicted * 1e-6:.5f} ns/fF")
-    print(f"worst reading noise at CS1 - CS2 = {where * 1e15:+.1f} fF, "
-          f"period {model.period(REST + where / 2, REST - where / 2) * 1e9:.2f} ns")
-    show({
+    print("hold at DTH 0 to 7 of pwcdc_reset alone " + " ".join(f"{hold * 1e9:.2f}" for hold in alone)
+          + " ns; the model keeps its steps on the macro's hold at DTH 0")
+    for name, value, point, error in (("dither on", dithered, where, mean),
+                                      ("dither off", undithered, where_undithered, mean_undithered)):
+        print(f"worst reading noise, both edges, {name}: {value:.3f} fF rms at CS1 - CS2 = {point * 1e15:+.1f} fF "
+              f"(mean error {error:+.3f} fF), period at DTH 0 "
+              f"{model.period(REST + point / 2, REST - point / 2) * 1e9:.2f} ns")
+    print(f"worst reading spread about its own mean, dither on: {spread:.3f} fF rms at CS1 - CS2 = "
+          f"{where_spread * 1e15:+.1f} fF")
+    figures = {
         "gain_agreement_pct": fit.gain_error_pct(predicted, measured),
-        "noise_reading_ff": worst,
+        "noise_reading_ff": dithered,
+        "noise_reading_trials": CONFIRM_TRIALS,
+        "noise_reading_sigma_ff": dithered / math.sqrt(2 * CONFIRM_TRIALS),
+        "noise_reading_mean_ff": mean,
+        "noise_reading_spread_ff": spread,
+        "noise_reading_undithered_ff": undithered,
         "noise_ff": model.noise_ff(),
         "offset_ff": model.offset() * 1e15,
         "ic1_ua": model.ic1 * 1e6,
@@ -195,6 +258,8 @@ def bench(converter):
         "delay_ns": model.delay * 1e9,
         "c_extra_pf": model.c_extra * 1e12,
         "latch_ns": model.latch * 1e9,
-        "hold_ns": model.hold * 1e9,
         "period_rest_us": model.period(REST, REST) * 1e6,
-    })
+    }
+    for code, hold in enumerate(model.holds()):
+        figures[f"hold_dth{code}_ns"] = hold * 1e9
+    show(figures)

@@ -3,12 +3,14 @@
 # ============================================================================
 
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
 
-from pwcdc.model import CLOCK, Model
-from pwcdc.modelbench import cycle_times, ramp_currents
+from pwcdc.counting import dither_codes, lfsr_step
+from pwcdc.model import CLOCK, READING, REST, Model, counter_codes, independent_codes
+from pwcdc.modelbench import cycle_times, fixture_hold, ramp_currents, worst_point
 from pwcdc.conversion import conversions
 from pwcdc.waveform import WaveformError
 from synth import HOLD, LATCH_DELAY, LTP, TAU, ideal_run
@@ -132,10 +134,10 @@ def worst_error(model, phases=16):
 
 def fresh_phase_sigma(model):
     """What a model drawing a fresh phase each conversion predicts: each edge
-    errs by a uniform count, independently."""
+    errs by a uniform count of half a clock, independently."""
     counts = math.sqrt(64 * 2 / 12)
     t1, t2 = model.ramp_times(C1, C2)
-    total = 64 * (t1 + t2) / CLOCK
+    total = 64 * (t1 + t2) / (CLOCK / 2)
     return counts / total / model.ratio_slope(C1, C2) * 1e15
 
 
@@ -145,14 +147,122 @@ def test_period_of_whole_clocks_locks():
     assert worst_error(model) > 5 * fresh_phase_sigma(model)
 
 
+def test_period_of_half_clocks_locks_on_both_edges():
+    model = locked(120, 0.5)
+    assert worst_error(model) > 5 * fresh_phase_sigma(model)
+
+
 def test_walking_phase_averages():
     model = locked(120, (math.sqrt(5) - 1) / 2)
     assert worst_error(model) < 2 * fresh_phase_sigma(model)
 
 
-def test_reading_needs_counts():
-    with pytest.raises(ValueError):
-        simple().reading_error_ff(1e-12, 1e-12, 0, 0)
+def test_counts_are_half_clocks():
+    model = simple()
+    n1, n2 = model.reading(C1, C2, phase=0.37 * CLOCK)
+    t1, t2 = model.ramp_times(C1, C2)
+    assert n1 == pytest.approx(READING * t1 / (CLOCK / 2), abs=READING)
+    assert n2 == pytest.approx(READING * t2 / (CLOCK / 2), abs=READING)
+
+
+def test_duty_sets_the_falling_samples():
+    # Over 120.5 clocks a 50% duty puts every conversion's samples on the
+    # same two phases, a 25% duty on four.
+    model = locked(120, 0.5)
+    assert worst_error(model) > 1.5 * worst_error(replace(model, duty=0.25))
+
+
+# ----------------------------------------------------------------------------
+# Hold dither
+# ----------------------------------------------------------------------------
+# Holds from three bit weights, in ns
+SPAN_20NS = (3.0, 6.5, 10.5)      # the span of the shortest corner, two counting steps
+
+
+def steps_of(weights):
+    holds = [sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) for code in range(8)]
+    return tuple(np.diff(holds) * 1e-9)
+
+
+def once_shifted_codes(count, rng):
+    """Three adjacent bits of an LFSR that shifts once a conversion."""
+    state = int(rng.integers(1, 1 << 16))
+    codes = []
+    for _ in range(count):
+        state = lfsr_step(state)
+        codes.append(state & 7)
+    return codes
+
+
+def locked_noise(model, sequence, trials, seed=11):
+    return model.reading_noise_ff(C1, C2, trials, np.random.default_rng(seed), sequence=sequence)
+
+
+def test_holds_from_steps():
+    model = simple(dither_steps=steps_of((5.0, 11.0, 18.0)))
+    holds = np.array(model.holds()) - model.hold
+    assert holds * 1e9 == pytest.approx([0, 5, 11, 16, 18, 23, 29, 34])
+
+
+@pytest.mark.parametrize("codes, held", [((7, 0, 0), 7), ((0, 7, 0), 0)])
+def test_hold_after_a_conversion_takes_its_code(codes, held):
+    model = simple(dither_steps=steps_of((5.0, 11.0, 18.0)))
+    found = model.conversions(C1, C2, 3, codes=codes)
+    later = max(found[0][1], found[0][2])
+    assert found[1][0] - later == pytest.approx(model.holds()[held], rel=1e-12)
+
+
+def test_counter_codes_replay_the_lfsr():
+    state = int(np.random.default_rng(5).integers(1, 1 << 16))
+    expected = []
+    for _ in range(12):
+        for _ in range(3):
+            state = lfsr_step(state)
+        expected.append(state & 7)
+    assert list(counter_codes(12, np.random.default_rng(5))) == expected
+
+
+def test_lattice_dither_reads_worse_than_built_weights():
+    # a period of whole clocks, where an undithered reading locks
+    built = replace(locked(120, 0.0), dither_steps=Model.typical().dither_steps)
+    lattice = replace(built, dither_steps=(5e-9,) * 7)
+    assert locked_noise(lattice, counter_codes, 200) > 2 * locked_noise(built, counter_codes, 200)
+
+
+# At 400 trials an rms carries a standard error of 3.5%, so 15% between two
+# of them is three standard errors.
+SEQUENCE_TOLERANCE = 0.15
+
+
+@pytest.mark.parametrize("steps", [steps_of(SPAN_20NS),
+                                   tuple(np.array(Model.typical().dither_steps) * 20e-9
+                                         / sum(Model.typical().dither_steps))],
+                         ids=["weights 3, 6.5, 10.5 ns", "built weights scaled to 20 ns"])
+def test_counter_sequence_reads_like_independent_draws(steps):
+    model = replace(locked(120, 0.0), dither_steps=steps)
+    independent = locked_noise(model, independent_codes, 400)
+    assert locked_noise(model, counter_codes, 400) == pytest.approx(independent, rel=SEQUENCE_TOLERANCE)
+    # three adjacent bits of a once-shifted LFSR fall back onto a lattice
+    assert locked_noise(model, once_shifted_codes, 400) > 2 * independent
+
+
+# worst point of both edges without dither on the typical model, `make dither`
+ZERO_SPAN_POINT = 395.0e-15
+ZERO_SPAN_NOISE = 1.46
+
+
+def test_zero_span_reads_as_the_undithered_counter():
+    model = replace(Model.typical(), dither_steps=(0.0,) * 7)
+    cs1, cs2 = REST + ZERO_SPAN_POINT / 2, REST - ZERO_SPAN_POINT / 2
+    for seed in range(4):
+        phase = (0.1 + 0.2 * seed) * CLOCK
+        undithered = model.reading(cs1, cs2, phase=phase, rng=np.random.default_rng(seed))
+        dithered = model.reading(cs1, cs2, phase=phase, rng=np.random.default_rng(seed),
+                                 codes=dither_codes(READING + 3, 0xACE1 + seed))
+        assert dithered == undithered
+    noise = model.reading_noise_ff(cs1, cs2, 64, np.random.default_rng(3),
+                                   sequence=lambda count, rng: dither_codes(count))
+    assert noise == pytest.approx(ZERO_SPAN_NOISE, rel=0.25)
 
 
 # ----------------------------------------------------------------------------
@@ -180,6 +290,18 @@ def test_garbled_spectrum_fails(spectrum):
 def test_hold_shorter_than_latch_fails():
     with pytest.raises(ValueError):
         simple(hold=5e-9).conversions(1e-12, 1e-12, 3)
+
+
+@pytest.mark.parametrize("steps, codes", [
+    ((), (0, 1, 0)),                            # no dither steps
+    ((1e-9,) * 6, (0, 0, 0)),                   # six steps
+    ((1e-9,) * 7, (0, 8, 0)),                   # code out of range
+    ((1e-9,) * 7, (0, 1)),                      # a code short
+    ((1e-9, math.nan) + (1e-9,) * 5, (0, 0, 0)),
+])
+def test_bad_dither_fails(steps, codes):
+    with pytest.raises(ValueError):
+        simple(dither_steps=steps).conversions(1e-12, 1e-12, 3, codes=codes)
 
 
 # ----------------------------------------------------------------------------
@@ -217,3 +339,57 @@ def test_ramp_currents_from_slopes(ic1, ic2):
     assert found2 == pytest.approx(ic2, rel=1e-3)
     assert extra1 == pytest.approx(0.31e-12, rel=1e-2)
     assert extra2 == pytest.approx(0.29e-12, rel=1e-2)
+
+
+# ----------------------------------------------------------------------------
+# Hold of pwcdc_reset alone
+# ----------------------------------------------------------------------------
+
+def hold_wave(vo2_falls, rst_falls, vdd=1.8, stop=9e-6, step=0.1e-9):
+    """VO2 high for 40 ns before each of its falls and RST high from 20 ns
+    after each VO2 rise to each of its falls, 1 ns edges."""
+    time = np.arange(0, stop, step)
+
+    def pulses(edges):
+        level = np.zeros_like(time)
+        for rise, fall in edges:
+            level = np.maximum(level, np.clip(np.minimum(time - rise, fall - time) / 1e-9, 0, 1))
+        return vdd * level
+
+    vo2 = pulses([(fall - 40e-9, fall) for fall in vo2_falls])
+    rst = pulses([(vo2_fall - 20e-9, rst_fall) for vo2_fall, rst_fall in zip(vo2_falls, rst_falls)])
+    return {"time": time, "v(vo2)": vo2, "v(rst)": rst}
+
+
+@pytest.mark.parametrize("holds", [(270e-9, 290e-9, 280e-9), (290e-9, 270e-9, 300e-9)])
+def test_fixture_hold_of_the_second_conversion(holds):
+    vo2 = (2.1e-6, 5.1e-6, 8.1e-6)
+    wave = hold_wave(vo2, [fall + hold for fall, hold in zip(vo2, holds)])
+    assert fixture_hold(wave, 1.8) == pytest.approx(holds[1], abs=0.05e-9)
+
+
+def test_fixture_hold_needs_its_rst_fall():
+    vo2 = (2.1e-6, 5.1e-6, 8.1e-6)
+    wave = hold_wave(vo2, [2.4e-6, 5.4e-6, 8.4e-6])
+    cut = wave["time"] < 5.2e-6
+    with pytest.raises(WaveformError):
+        fixture_hold({name: values[cut] for name, values in wave.items()}, 1.8)
+    with pytest.raises(WaveformError):
+        fixture_hold(hold_wave(vo2[:1], [2.4e-6]), 1.8)
+
+
+# ----------------------------------------------------------------------------
+# Worst point of a sweep
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("where", [-0.3e-12, 0.25e-12])
+def test_worst_point_finds_the_planted_point(where):
+    def errors(delta, trials, rng):
+        level = 3.0 if abs(delta - where) < 1e-16 else 1.0
+        return level * np.where(np.arange(trials) % 2, 1.0, -1.0) + 0.5
+
+    value, delta, mean = worst_point(errors, 1)
+    assert delta == pytest.approx(where, abs=1e-18)
+    assert value == pytest.approx(math.sqrt(3.0 ** 2 + 0.5 ** 2))
+    assert mean == pytest.approx(0.5)
+    assert worst_point(errors, 1, centred=True)[0] == pytest.approx(3.0)
