@@ -52,20 +52,22 @@ XC1  VSS     hold    VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=
 * ----------------------------------------------------------------------------
 * Each DTH bit grounds the plate of one more gate capacitor on the hold node.
 * The capacitors charge with the hold node while the latch is set, so a code
-* change lengthens only the holds that follow and does not kick the node.
+* change lengthens only the holds that follow. An open plate follows the
+* hold node and still loads it by about a quarter of its capacitance, which
+* the hold at DTH 0 includes.
 * The weights run about 1 : 2.2 : 3.6 rather than 1 : 2 : 4. Binary weights
-* would put all eight holds on one step, and where that step is half a
-* counting step the conversions start at only two clock phases.
+* put all eight holds on one step, and where that step is half a counting
+* step the conversions start at only two clock phases.
 * The switch gates take the pins directly. Their sources sit at VSS, so a
 * pin driven from a host rail 0.18 V above or below VDD still turns them
 * fully on or off.
 
-XN12 dither_0 DTH0    VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=0.5, a floating plate must not leak to VSS at ff_hot
-XN13 dither_1 DTH1    VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN12
-XN14 dither_2 DTH2    VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN12
-XC2  dither_0 hold    dither_0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ weight 1
-XC3  dither_1 hold    dither_1 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2 ad=0.957 as=0.957 pd=7.18 ps=7.18     $ weight 2.2
-XC4  dither_2 hold    dither_2 VSS sky130_fd_pr__nfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ weight 3.6
+XN12 dither_0 DTH0    VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, below 1 ns with the largest plate
+XN13 dither_1 DTH1    VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN12
+XN14 dither_2 DTH2    VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN12
+XC2  dither_0 hold    dither_0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58     $ weight 1, 4.3 ns at ss_hot keeps the span 45% over 20 ns
+XC3  dither_1 hold    dither_1 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2 ad=0.957 as=0.957 pd=7.18 ps=7.18     $ weight 2.2, off the binary step
+XC4  dither_2 hold    dither_2 VSS sky130_fd_pr__nfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38   $ weight 3.6, off the binary step
 
 * ----------------------------------------------------------------------------
 * Schmitt trigger on the hold node
