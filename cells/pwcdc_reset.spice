@@ -65,7 +65,7 @@ XC1  VSS     hold    VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=
 XN12 dither_0 DTH0    VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, below 1 ns with the largest plate
 XN13 dither_1 DTH1    VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN12
 XN14 dither_2 DTH2    VSS      VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XN12
-XC2  dither_0 hold    dither_0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58     $ weight 1, 4.3 ns at ss_hot keeps the span 45% over 20 ns
+XC2  dither_0 hold    dither_0 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58     $ weight 1, 4.3 ns at ss_hot keeps the span 47% over 20 ns
 XC3  dither_1 hold    dither_1 VSS sky130_fd_pr__nfet_01v8 w=3.3 l=2 ad=0.957 as=0.957 pd=7.18 ps=7.18     $ weight 2.2, off the binary step
 XC4  dither_2 hold    dither_2 VSS sky130_fd_pr__nfet_01v8 w=5.4 l=2 ad=1.566 as=1.566 pd=11.38 ps=11.38   $ weight 3.6, off the binary step
 
