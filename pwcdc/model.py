@@ -70,10 +70,10 @@ class Model:
             utp=1.254,                  # sweep bench, utp_v 1.25433
             delay=30.9e-9,              # sweep bench rest point, trip point to VO edge
             c_extra=0.31e-12,           # 0.25 pF stray plus node_extra_pf 0.0605 of the sweep
-            hold=285.23e-9,             # model bench at tt on the cells of 917455d, hold_dth0_ns
+            hold=285.23e-9,             # model bench at tt on the cells of e1db8a0, hold_dth0_ns
             latch=9.08e-9,              # same run, latch_ns
             # same run, pwcdc_reset alone in the hold fixture
-            dither_steps=(5.535e-9, 6.711e-9, 5.527e-9, 2.358e-9, 5.524e-9, 6.697e-9, 5.515e-9),
+            dither_steps=(5.543e-9, 6.712e-9, 5.538e-9, 2.355e-9, 5.531e-9, 6.702e-9, 5.523e-9),
             dac_unit=0.787e-9,          # trim bench step_ff 2.89 fF, two units a code
             source_noise=half_decades(1.0, [   # noise bench, differential source current
                 9.44e-12, 5.32e-12, 3.02e-12, 1.74e-12, 1.06e-12, 7.11e-13, 5.60e-13,
