@@ -17,8 +17,8 @@ set_timing_derate -late  1.05
 # Clock edges
 # ----------------------------------------------------------------------------
 # The falling-edge registers exchange data with the rest only through plain
-# copies (reset, conv_rst and the falling-edge counts), so the half-cycle
-# paths are timed as they are, with no exception.
+# copies (the reset and the falling-edge counts), so the half-cycle paths
+# are timed as they are, with no exception.
 
 # ----------------------------------------------------------------------------
 # Inputs

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 CONVERSIONS_PER_READING = 64
 COUNT_MASK = (1 << 10) - 1
+FALL_MASK = (1 << 11) - 1
 SUM_MASK = (1 << 17) - 1
 IDLE_LIMIT = 1023
 VO_FALL = 20e-9          # trigger outputs fall this long after RST rises
@@ -120,6 +121,7 @@ class Counter:
         self.count1 = self.count2 = 0
         self.held1 = self.held2 = 0
         self.late1 = self.late2 = 0
+        self.base1 = self.base2 = 0
         self.running = self.add = 0
         self.sum1 = self.sum2 = self.number = 0
         self.discard = 1
@@ -134,7 +136,7 @@ class Counter:
         self.divide = self.done = 0
         self.x = self.flag = 0
         # falling-edge registers
-        self.conv_half = 0
+        self.conv_fall_meta = self.conv_fall_sync = 0
         self.vo1_fall_meta = self.vo1_fall_sync = 0
         self.vo2_fall_meta = self.vo2_fall_sync = 0
         self.fall1 = self.fall2 = 0
@@ -144,7 +146,8 @@ class Counter:
         self.clear()
         self.reset_meta = self.reset_sync = self.reset_fall = 1
         conv = level["conv_rst"]
-        self.conv_meta = self.conv_sync = self.conv_last = self.conv_half = conv
+        self.conv_meta = self.conv_sync = self.conv_last = conv
+        self.conv_fall_meta = self.conv_fall_sync = conv
         self.vo1_meta = self.vo1_sync = self.vo1_fall_meta = self.vo1_fall_sync = level["vo1"]
         self.vo2_meta = self.vo2_sync = self.vo2_fall_meta = self.vo2_fall_sync = level["vo2"]
         self.dither_meta = self.dither_sync = level.get("dither_en", 0)
@@ -185,7 +188,11 @@ class Counter:
             self.count1 = (count1 + (not self.vo1_sync)) & COUNT_MASK
             self.count2 = (count2 + (not self.vo2_sync)) & COUNT_MASK
         late1, late2 = self.late1, self.late2
+        span1 = (late1 - self.base1) & FALL_MASK
+        span2 = (late2 - self.base2) & FALL_MASK
         self.late1, self.late2 = self.fall1, self.fall2
+        if conv_last:
+            self.base1, self.base2 = late1, late2
         if started:
             self.running = 1
         elif ended:
@@ -202,13 +209,13 @@ class Counter:
             if self.discard:
                 self.discard = 0
             elif self.number == self.last:
-                self.n1 = (self.sum1 + held1 + late1) & SUM_MASK
-                self.n2 = (self.sum2 + held2 + late2) & SUM_MASK
+                self.n1 = (self.sum1 + held1 + span1) & SUM_MASK
+                self.n2 = (self.sum2 + held2 + span2) & SUM_MASK
                 self.valid = 1
                 self.sum1 = self.sum2 = self.number = 0
             else:
-                self.sum1 = (self.sum1 + held1 + late1) & SUM_MASK
-                self.sum2 = (self.sum2 + held2 + late2) & SUM_MASK
+                self.sum1 = (self.sum1 + held1 + span1) & SUM_MASK
+                self.sum2 = (self.sum2 + held2 + span2) & SUM_MASK
                 self.number += 1
         if finish:
             self.idle = 0
@@ -270,12 +277,10 @@ class Counter:
         self.reset_fall = self.reset_sync
         if not active:
             return
-        if self.conv_half:
-            self.fall1 = self.fall2 = 0
-        else:
-            self.fall1 = (self.fall1 + (not self.vo1_fall_sync)) & COUNT_MASK
-            self.fall2 = (self.fall2 + (not self.vo2_fall_sync)) & COUNT_MASK
-        self.conv_half = self.conv_sync
+        if not self.conv_fall_sync:
+            self.fall1 = (self.fall1 + (not self.vo1_fall_sync)) & FALL_MASK
+            self.fall2 = (self.fall2 + (not self.vo2_fall_sync)) & FALL_MASK
+        self.conv_fall_sync, self.conv_fall_meta = self.conv_fall_meta, level["conv_rst"]
         self.vo1_fall_sync, self.vo1_fall_meta = self.vo1_fall_meta, level["vo1"]
         self.vo2_fall_sync, self.vo2_fall_meta = self.vo2_fall_meta, level["vo2"]
 
@@ -294,7 +299,7 @@ class Counter:
             return True
         conv, vo1, vo2 = level["conv_rst"], level["vo1"], level["vo2"]
         return (self.conv_meta == conv and self.conv_sync == conv and self.conv_last == conv
-                and self.conv_half == conv
+                and self.conv_fall_meta == conv and self.conv_fall_sync == conv
                 and self.vo1_meta == vo1 and self.vo1_sync == vo1
                 and self.vo2_meta == vo2 and self.vo2_sync == vo2
                 and self.vo1_fall_meta == vo1 and self.vo1_fall_sync == vo1
@@ -314,18 +319,19 @@ class Counter:
         else:
             self.count1 = (self.count1 + clocks * (not self.vo1_sync)) & COUNT_MASK
             self.count2 = (self.count2 + clocks * (not self.vo2_sync)) & COUNT_MASK
-        if self.conv_half:
+        ramp = not self.conv_fall_sync
+        step1 = ramp and not self.vo1_fall_sync
+        step2 = ramp and not self.vo2_fall_sync
+        if self.conv_last:
             if clocks > 1:
-                self.late1 = self.late2 = 0
+                self.base1 = (self.fall1 + (clocks - 2) * step1) & FALL_MASK
+                self.base2 = (self.fall2 + (clocks - 2) * step2) & FALL_MASK
             else:
-                self.late1, self.late2 = self.fall1, self.fall2
-            self.fall1 = self.fall2 = 0
-        else:
-            step1, step2 = not self.vo1_fall_sync, not self.vo2_fall_sync
-            self.late1 = (self.fall1 + (clocks - 1) * step1) & COUNT_MASK
-            self.late2 = (self.fall2 + (clocks - 1) * step2) & COUNT_MASK
-            self.fall1 = (self.fall1 + clocks * step1) & COUNT_MASK
-            self.fall2 = (self.fall2 + clocks * step2) & COUNT_MASK
+                self.base1, self.base2 = self.late1, self.late2
+        self.late1 = (self.fall1 + (clocks - 1) * step1) & FALL_MASK
+        self.late2 = (self.fall2 + (clocks - 1) * step2) & FALL_MASK
+        self.fall1 = (self.fall1 + clocks * step1) & FALL_MASK
+        self.fall2 = (self.fall2 + clocks * step2) & FALL_MASK
 
         counting = IDLE_LIMIT - self.idle
         if clocks <= counting:
@@ -475,34 +481,29 @@ def input_changes(conversions, vo_fall=VO_FALL):
 
 def sampled_counts(items, period, phase, duty):
     """(n1, n2) of every conversion where each is plain sampling of the
-    inputs, or None where a conversion is too short for the synchronisers
-    to frame, stalls, or sees VO fall within the clock high time.
+    inputs, or None where a ramp or an RST time holds no rising clock edge
+    or a conversion stalls.
 
-    A rising edge counts while conv_rst and the VO are low at it. A falling
-    edge counts while the VO is low at it and conv_rst was low at the rising
-    edge before it."""
+    Each clock edge counts while conv_rst and the VO are both low at it, so
+    a channel counts the edges of both kinds from the start of its ramp up
+    to its VO edge."""
     high = duty * period
     counts = []
     finished = -1
     for index, (start, edge1, edge2, end) in enumerate(items):
-        following = items[index + 1][0] if index + 1 < len(items) else math.inf
         first = first_edge_at(start, period, phase)
         stop = first_edge_at(end, period, phase)
         if stop <= first:
             return None
-        if following < math.inf and first_edge_at(following, period, phase) <= stop:
+        if index + 1 < len(items) and first_edge_at(items[index + 1][0], period, phase) <= stop:
             return None
         if stop + 2 - finished > IDLE_LIMIT + 1:
             return None
-        if not end + high < end + min(VO_FALL, (following - end) / 2):
-            return None
         finished = stop + 2
-        channels = []
-        for edge in (edge1, edge2):
-            rising = first_edge_at(edge, period, phase) - first
-            falling = max(0, first_fall_at(edge, period, phase, high) - first)
-            channels.append(rising + falling)
-        counts.append(channels)
+        opening = first_fall_at(start, period, phase, high)
+        counts.append([first_edge_at(edge, period, phase) - first
+                       + first_fall_at(edge, period, phase, high) - opening
+                       for edge in (edge1, edge2)])
     return counts
 
 

@@ -17,6 +17,7 @@ module pwcdc_counter (
 );
 
     localparam int          COUNT_BITS = 10;
+    localparam int          FALL_BITS  = 11;
     localparam int          SUM_BITS   = 17;
     localparam logic [5:0]  LAST       = 6'd63;
     localparam logic [9:0]  IDLE_LIMIT = 10'd1023;
@@ -63,17 +64,17 @@ module pwcdc_counter (
             {dither_sync, dither_meta}        <= {dither_meta, dither_en};
         end
 
-    logic conv_half;
+    logic conv_fall_meta, conv_fall_sync;
     logic vo1_fall_meta, vo1_fall_sync;
     logic vo2_fall_meta, vo2_fall_sync;
 
     always_ff @(negedge clk or negedge reset_fall)
         if (!reset_fall) begin
-            conv_half                        <= 1'b0;
+            {conv_fall_sync, conv_fall_meta} <= 2'b00;
             {vo1_fall_sync, vo1_fall_meta}   <= 2'b00;
             {vo2_fall_sync, vo2_fall_meta}   <= 2'b00;
         end else begin
-            conv_half                        <= conv_sync;
+            {conv_fall_sync, conv_fall_meta} <= {conv_fall_meta, conv_rst};
             {vo1_fall_sync, vo1_fall_meta}   <= {vo1_fall_meta, vo1};
             {vo2_fall_sync, vo2_fall_meta}   <= {vo2_fall_meta, vo2};
         end
@@ -118,40 +119,51 @@ module pwcdc_counter (
     // ------------------------------------------------------------------------
     // Ramp counts on the falling edge
     // ------------------------------------------------------------------------
-    // conv_half is conv_sync half a clock later, so both counts frame a
-    // conversion alike. A falling edge counts where the rising edge before
-    // it saw the ramp running.
+    // A falling edge counts where conv_rst and the VO were both low at it,
+    // as seen by the falling-edge synchronisers. The counts run on and are
+    // never cleared, so the rising-edge side takes each conversion as a
+    // difference and cannot read a count that has just been cleared. A kept
+    // conversion can hold up to 1024 falling edges against 1023 rising
+    // ones, so these counts have eleven bits.
 
-    logic [COUNT_BITS-1:0] fall1, fall2;
-    logic                  ramp1_fall, ramp2_fall;
+    logic [FALL_BITS-1:0] fall1, fall2;
+    logic                 ramp1_fall, ramp2_fall;
 
-    assign ramp1_fall = ~vo1_fall_sync;
-    assign ramp2_fall = ~vo2_fall_sync;
+    assign ramp1_fall = ~conv_fall_sync & ~vo1_fall_sync;
+    assign ramp2_fall = ~conv_fall_sync & ~vo2_fall_sync;
 
     always_ff @(negedge clk or negedge reset_fall)
         if (!reset_fall) begin
             fall1 <= '0;
             fall2 <= '0;
         end else begin
-            fall1 <= conv_half ? '0 : fall1 + COUNT_BITS'(ramp1_fall);
-            fall2 <= conv_half ? '0 : fall2 + COUNT_BITS'(ramp2_fall);
+            fall1 <= fall1 + FALL_BITS'(ramp1_fall);
+            fall2 <= fall2 + FALL_BITS'(ramp2_fall);
         end
 
     // ------------------------------------------------------------------------
     // Held counts
     // ------------------------------------------------------------------------
-    // The falling-edge counts are copied to the rising edge with no logic in
-    // between, so the sum below sees a whole clock from every register. They
-    // stand from one falling edge before finish until one falling edge
-    // after it, so late1 and late2 take the final counts at finish and the
-    // sum follows one clock later.
+    // late1 and late2 copy the falling-edge counts every clock with no logic
+    // in between, so the sum below sees a whole clock from every register.
+    // base1 and base2 follow them while conv_last is high, which is the
+    // rising-edge view of the RST time between two ramps, so late - base at
+    // the clock after finish is the falling-edge count of that conversion.
+    // Both sides then split conversions at the same place even where an RST
+    // pulse shorter than a clock is seen by one edge only.
 
-    logic [COUNT_BITS-1:0] late1, late2, held1, held2;
+    logic [COUNT_BITS-1:0] held1, held2;
+    logic [FALL_BITS-1:0]  late1, late2, base1, base2, span1, span2;
+
+    assign span1 = late1 - base1;
+    assign span2 = late2 - base2;
 
     always_ff @(posedge clk or negedge reset_sync)
         if (!reset_sync) begin
             late1 <= '0;
             late2 <= '0;
+            base1 <= '0;
+            base2 <= '0;
             held1 <= '0;
             held2 <= '0;
             add   <= 1'b0;
@@ -159,6 +171,10 @@ module pwcdc_counter (
             late1 <= fall1;
             late2 <= fall2;
             add   <= finish;
+            if (conv_last) begin
+                base1 <= late1;
+                base2 <= late2;
+            end
             if (finish) begin
                 held1 <= count1;
                 held2 <= count2;
@@ -178,8 +194,8 @@ module pwcdc_counter (
     logic [5:0]          number;
     logic                discard;
 
-    assign total1 = sum1 + SUM_BITS'(held1) + SUM_BITS'(late1);
-    assign total2 = sum2 + SUM_BITS'(held2) + SUM_BITS'(late2);
+    assign total1 = sum1 + SUM_BITS'(held1) + SUM_BITS'(span1);
+    assign total2 = sum2 + SUM_BITS'(held2) + SUM_BITS'(span2);
 
     always_ff @(posedge clk or negedge reset_sync)
         if (!reset_sync) begin

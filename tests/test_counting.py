@@ -25,13 +25,13 @@ def conversion(start, edge1, edge2, end):
 # Hand-computed readings
 # ----------------------------------------------------------------------------
 # Rising clock edges at 5 + 20 k ns, falling edges 10 ns later. The first
-# conversion is discarded. A falling edge counts where the rising edge
-# before it lies in the ramp. The second conversion counts the rising edges
-# from 905 to 1505 ns while VO1 is low (31) and the falling edges from 915
-# to 1495 ns (30), and for VO2 the rising edges to 1285 ns (20) and the
-# falling edges to 1295 ns (20). The third counts rising edges from 1705
-# to 2225 ns (27) and falling edges to 2215 ns (26) for VO1, and to 2285 ns
-# (30) and 2275 ns (29) for VO2.
+# conversion is discarded. Every edge from the start of a ramp to the VO
+# edge counts. The second conversion counts the rising edges from 905 to
+# 1505 ns while VO1 is low (31) and the falling edges from 915 to 1495 ns
+# (30), and for VO2 the rising edges to 1285 ns (20) and the falling edges
+# to 1295 ns (20). The third counts rising edges from 1705 to 2225 ns (27)
+# and falling edges to 2215 ns (26) for VO1, and to 2285 ns (30) and
+# 2275 ns (29) for VO2.
 
 HAND = [conversion(100, 700, 500, 720),
         conversion(900, 1510, 1300, 1530),
@@ -48,18 +48,23 @@ def test_channels_swap_with_the_edges():
 
 
 def test_phase_moves_a_count():
-    # rising edges at 15 + 20 k ns: 915 to 1495 (30 + 30) and 1295 (20 + 19),
-    # then 1715 to 2215 (26 + 26) and 2275 (29 + 29)
-    assert reading(HAND, PERIOD, 15 * NS, conversions_per_reading=2) == (112, 97)
+    # rising edges at 15 + 20 k ns, so a falling edge opens each ramp: VO1
+    # 915 to 1495 and 905 to 1505 (30 + 31), VO2 to 1295 and 1285 (20 + 20),
+    # then VO1 1715 to 2215 and 1705 to 2225 (26 + 27), VO2 to 2275 and
+    # 2285 (29 + 30); with a 20% duty the falling edges lie at 19 + 20 k ns
+    # and open no ramp, so VO1 counts 30 + 30 and 26 + 26, VO2 20 + 20 and
+    # 29 + 29
+    assert reading(HAND, PERIOD, 15 * NS, conversions_per_reading=2) == (114, 99)
+    assert reading(HAND, PERIOD, 15 * NS, conversions_per_reading=2, duty=0.2) == (112, 98)
 
 
 def test_locked_period_repeats_one_count():
     # 200 clocks a conversion, so every conversion sees the same phase:
     # rising edges 20 to 2980 ns (149) and to 2500 ns (125), falling edges
-    # 30 to 2990 ns (149) and to 2490 ns (124)
+    # 10 to 2990 ns (150) and to 2490 ns (125)
     items = [conversion(4000 * i + 3, 4000 * i + 2990.5, 4000 * i + 2500.5, 4000 * i + 3100)
              for i in range(66)]
-    assert reading(items, PERIOD, 0.0) == (64 * 298, 64 * 249)
+    assert reading(items, PERIOD, 0.0) == (64 * 299, 64 * 250)
 
 
 # ----------------------------------------------------------------------------
@@ -160,10 +165,10 @@ def test_stall_boundary():
 # ----------------------------------------------------------------------------
 
 def test_duty_moves_the_falling_edges():
-    # falling edges 16 ns after the rising ones: VO2 loses the falling edge
-    # at 1281 ns (19 in the second conversion), VO1 keeps its counts; at
-    # 6 ns the counts are those of a half duty
-    assert reading(HAND, PERIOD, 5 * NS, conversions_per_reading=2, duty=0.8) == (114, 98)
+    # falling edges 16 ns after the rising ones, at 1 + 20 k ns: each ramp
+    # opens on a falling edge, so VO1 counts 31 + 31 and 27 + 27, VO2 20 + 20
+    # and 30 + 30; at 6 ns the counts are those of a half duty
+    assert reading(HAND, PERIOD, 5 * NS, conversions_per_reading=2, duty=0.8) == (116, 100)
     assert reading(HAND, PERIOD, 5 * NS, conversions_per_reading=2, duty=0.3) == (114, 99)
 
 
@@ -200,8 +205,40 @@ def test_direct_sum_matches_the_simulation():
 
 
 def test_direct_sum_refuses_a_short_rst():
-    items = [conversion(100, 700, 500, 720), conversion(725, 1510, 1300, 1530)]
+    # RST high from 720 to 724 ns holds no clock edge
+    items = [conversion(100, 700, 500, 720), conversion(724, 1510, 1300, 1530)]
     assert sampled_counts(items, PERIOD, 5 * NS, 0.5) is None
+
+
+# ----------------------------------------------------------------------------
+# RST pulses shorter than a clock
+# ----------------------------------------------------------------------------
+# Rising edges at 5 + 20 k ns. The conversions are split where the rising
+# edges see RST, and each edge counts where conv_rst and the VO are low at
+# it, so a pulse seen by one edge kind only never loses or repeats a count.
+
+FIRST = conversion(100, 700, 500, 720)
+LAST = conversion(1800, 2230, 2290, 2310)
+
+
+def test_rst_seen_by_the_rising_edges_only():
+    # RST from 1318 to 1326 ns holds the rising edge at 1325 only. VO1
+    # counts 905 to 1305 and 915 to 1295 (21 + 20), then 1345 to 1605 and
+    # 1335 to 1595 (14 + 14); VO2 18 + 17, then 13 + 13
+    items = [FIRST, conversion(900, 1310, 1250, 1318), conversion(1326, 1610, 1590, 1630), LAST]
+    assert sampled_counts(items, PERIOD, 5 * NS, 0.5)[1:3] == [[41, 35], [28, 26]]
+    assert reading(items, PERIOD, 5 * NS, conversions_per_reading=2) == (69, 61)
+    assert simulated_readings(input_changes(items), PERIOD, 5 * NS, 1, 2, 0.5) == [(69, 61)]
+
+
+def test_rst_seen_by_the_falling_edges_only():
+    # RST from 1330 to 1338 ns holds the falling edge at 1335 only, so the
+    # second and third conversions count as one, and the edge at 1335 is
+    # not counted: VO1 21 + 20 and 14 + 13, VO2 18 + 17 and 13 + 12; the
+    # last conversion adds 22 + 21 and 25 + 24
+    items = [FIRST, conversion(900, 1310, 1250, 1330), conversion(1338, 1610, 1590, 1630), LAST]
+    assert sampled_counts(items, PERIOD, 5 * NS, 0.5) is None
+    assert reading(items, PERIOD, 5 * NS, conversions_per_reading=2) == (111, 109)
 
 
 # ----------------------------------------------------------------------------
@@ -319,3 +356,39 @@ def test_reset_clears_dth():
     found = simulate(changes, 20, 0, 60, levels, settled=True)
     assert [event.kind for event in found] == ["dither", "cleared"]
     assert found[1].clock == 26
+
+
+# ----------------------------------------------------------------------------
+# Mean count over the clock phase
+# ----------------------------------------------------------------------------
+
+def ramp_list(seed, count):
+    rng = random.Random(seed)
+    items, start = [], 150 * NS
+    for _ in range(count):
+        edge1 = start + rng.uniform(2000 * NS, 2600 * NS)
+        edge2 = start + rng.uniform(2000 * NS, 2600 * NS)
+        end = max(edge1, edge2) + 8.4 * NS
+        items.append((start, edge1, edge2, end))
+        start = end + rng.uniform(150 * NS, 250 * NS)
+    return items
+
+
+@pytest.mark.parametrize("duty", [0.5, 0.4])
+def test_mean_count_matches_the_edge_times(duty):
+    # Averaged over the clock phase, each edge kind counts (t_vo - t_start)
+    # / T, so n1 + n2 is the summed ramp time in half clocks
+    items = ramp_list(23, 65)
+    half = PERIOD / 2
+    want1 = sum(edge1 - start for start, edge1, _, _ in items[1:]) / half
+    want2 = sum(edge2 - start for start, _, edge2, _ in items[1:]) / half
+    rng = random.Random(29)
+    totals, first, second = [], [], []
+    for _ in range(200):
+        n1, n2 = reading(items, PERIOD, rng.uniform(0, PERIOD), duty=duty)
+        totals.append(n1 + n2)
+        first.append(n1)
+        second.append(n2)
+    assert abs(sum(totals) / len(totals) - (want1 + want2)) < 0.1 * 64
+    assert abs(sum(first) / len(first) - want1) < 0.1 * 64
+    assert abs(sum(second) / len(second) - want2) < 0.1 * 64
