@@ -247,8 +247,8 @@ def test_counter_sequence_reads_like_independent_draws(steps):
 
 
 # worst point of both edges without dither on the typical model, `make dither`
-ZERO_SPAN_POINT = 395.0e-15
-ZERO_SPAN_NOISE = 1.46
+ZERO_SPAN_POINT = 87.0e-15
+ZERO_SPAN_NOISE = 1.09
 
 
 def test_zero_span_reads_as_the_undithered_counter():
