@@ -106,6 +106,7 @@ plots:
 	$(PYTHON) doc/plot_sweep.py build/signoff/pwcdc/spec/sweep/tt
 	$(PYTHON) doc/plot_trim.py build/signoff/pwcdc/spec/trim
 	$(PYTHON) doc/plot_startup.py build/signoff/pwcdc/spec/startup/ss_cold
+	$(PYTHON) doc/plot_reading_noise.py
 
 # ----------------------------------------------------------------------------
 # Crossings beyond the locked corners, outside CI

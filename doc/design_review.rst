@@ -77,9 +77,8 @@ built yet.
      - Model tests ``test_period_of_whole_clocks_locks`` and
        ``test_walking_phase_averages``; logic bench cases locked_early,
        locked_late, locked_middle, walking and half_clock; stretch row
-       noise_reading (model bench), which is not met because the worst
-       sensor point locks to a whole number of clocks (pending row
-       ``stretch_noise_reading``).
+       noise_reading (model bench), met with the hold dither of section 7
+       and held by a goal at 1 fF.
    * - R9
      - A change of RTRIM undoes the offset trim.
      - moderate
@@ -336,3 +335,123 @@ gives each finding with its state in this release.
        net is 0.47 fF.
      - Row nonlinearity on the extracted frontend (0.021% at tt in a run
        of the sweep bench alone).
+
+7. Review of the plan for dithered readings
+===========================================
+
+The plan for the hold dither, the counter on both clock edges and the ratio
+was read against the built first release before any of it was built. The
+table gives the findings that this work covers. The findings on the drawn
+bias, reset and core belong to the drawing of those blocks, which has not
+started (pending rows ``pwcdc_bias_drawn``, ``pwcdc_reset_drawn`` and
+``pwcdc_core_drawn``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Three adjacent bits of an LFSR shifted once a conversion pass each
+       bit through all three weights, so the summed hold is the span times
+       the count of ones and a span of two counting steps leaves four start
+       phases.
+     - serious
+     - The LFSR (x^16 + x^15 + x^13 + x^4 + 1) steps three times a
+       conversion, so no bit is shared between two draws. The model
+       replays the counter's sequence from a random state of it.
+     - Model test ``test_counter_sequence_reads_like_independent_draws``
+       (at a span of exactly 20 ns the built sequence reads like
+       independent draws within 15%, and the once-shifted LFSR more than
+       twice as bad); logic bench (the LFSR state at every dth load
+       against the reference); tests ``test_lfsr_is_maximal`` and
+       ``test_counter_codes_replay_the_lfsr``; ``make dither``.
+   * - H5
+     - round(2^15 (n1 - n2)/(n1 + n2)) is +32768 for n2 = 0, which wraps to
+       -32768 in 16 bits, so a stuck vo2 reads full negative scale. Halves
+       round to even in Python.
+     - serious
+     - pwcdc_ratio holds x at +32767 for n2 = 0, gives 0 for n1 + n2 = 0,
+       and raises x_flag where either count is 0. Halves round away from
+       zero in the RTL and in the reference.
+     - Logic bench: 3,027 operand pairs of pwcdc_ratio against exact
+       rounding, with n1 = 0, n2 = 0, both 0, equal counts, ties and the
+       largest counts; test ``test_ratio_known_answers``.
+   * - L1
+     - The period at DTH 7 would move the residue row to the longest hold.
+     - minor
+     - The period bench reads period_us at DTH 7 and residue_mv at DTH 0.
+     - Rows conversion_period and reset_residue; period tests in
+       ``tests/test_post.py`` with the two runs swapped in both orders.
+   * - L2
+     - With both edges counted, a dither span of zero reads about 1.31 fF,
+       not the first release's figure.
+     - minor
+     - The known answer of a zero span is the undithered both-edge counter.
+     - Test ``test_zero_span_reads_as_the_undithered_counter`` (1.09 fF at
+       the worst point of ``make dither``).
+   * - L3
+     - A falling-edge count summed on the rising edge leaves a path of half
+       a clock.
+     - minor
+     - Each count is held until it is summed, and the falling-edge count is
+       copied to the rising edge by a plain register before the sum.
+     - Row flow_slack (stock flow of pwcdc_readout, 5% derate at the slow
+       and fast corners).
+   * - L4
+     - The ratio must finish before the next reading, which is shorter than
+       planned (about 5,000 clocks at ff_hot and RTRIM 15).
+     - minor
+     - x_valid follows valid by a fixed 19 clocks.
+     - Logic bench (x_valid exactly 19 clocks after valid).
+   * - L5
+     - The model must not take the hold at DTH 0 from the reset block
+       alone, whose VO edges differ from the macro's.
+     - minor
+     - The model bench takes the hold at DTH 0 from its own macro run and
+       only the seven code-to-code steps from pwcdc_reset alone.
+     - Row model_agreement and the model bench figures hold_dth0_ns to
+       hold_dth7_ns.
+
+8. Changes found in simulation, dithered readings
+=================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D5
+     - The counter changes DTH 120 to 140 ns after RST falls, when the hold
+       node was still at 0.2 to 0.56 V. A closing switch kicked it by up to
+       30 mV and moved the next hold by 0.1 to 0.4 ns.
+     - moderate
+     - Two NMOS in series empty the hold node once the trigger has fallen.
+       The second opens as the latch sets, so the charging PMOS never
+       fights it.
+     - ``make holds`` at every corner (hold node below 1 uV at every code
+       change, a repeated code within 3 ps); row reset_residue.
+   * - D6
+     - The first both-edge counter framed its falling-edge counts from the
+       rising edge's view of conv_rst, so the falling edge between the RST
+       fall and the next rising edge was never counted. n1 + n2 read about
+       1 count in 460 low and X about 0.22% high, 0.9 fF at the ends of full
+       scale, which set noise_reading at 0.96 to 1.05 fF.
+     - serious
+     - The falling edge has its own synchroniser of conv_rst. Its counts run
+       on, and the rising edge takes each conversion's share as the
+       difference of two copies.
+     - Test ``test_mean_count_matches_the_edge_times`` (the mean of n1 + n2
+       over the clock phase against the summed ramp times, within 0.1
+       count a conversion at duties of 0.5 and 0.4); row noise_reading
+       (0.41 to 0.43 fF over the four corners in runs of the model bench
+       alone).
+

@@ -5,8 +5,8 @@ pwcdc design notes
 1. Design failures
 ==================
 
-Each failure met while the first transistor cut was built is listed with its
-cause and fix, in the order it was found.
+Each failure met while the macro was built is listed with its cause and fix,
+in the order it was found.
 
 1.1 Reset switch too weak hot
 -----------------------------
@@ -323,6 +323,94 @@ the model has no term for. The model bench reads +5.1 to +85.9% over the four
 corners with the patch (extracted frontend, layout rebuilt from the patched
 script).
 
+1.25 Hold node not empty at the code change
+-------------------------------------------
+
+The first cut of the hold dither left the hold node to decay through the
+360 kOhm resistor after RST fell. The counter changes DTH about 120 to 140 ns
+later, and the node was then still at 0.2 V (ss_hot) to 0.56 V (ff_hot). A
+switch that closed kicked it by up to 30 mV, and a plate switched off while
+the node held charge kept a negative voltage, so the next hold at code 0 ran
+0.1 to 0.4 ns long. Two NMOS in series (XN15, XN16) now pull the node to VSS
+once the trigger has fallen, and the node is below 1 uV at every change. A
+single device gated by the trigger alone was still on when the latch set, so
+the charging PMOS fought it (0.15 uA more and RST 1.8 ns later at tt). The
+second device, gated by latch_n, opens as the latch sets.
+
+1.26 Holds measured from a state never reached in operation
+-----------------------------------------------------------
+
+The hold bench first measured each code in the second conversion after one
+change from code 0. A plate never switched off since the operating point sat
+at 0 V, while in continuous conversion an open plate carries the small
+charge that its switch leaves as it opens. The fixture now runs codes 7, dth
+and 7 - dth, so every open plate has been switched off once before the
+measured hold, and the third hold must equal the second hold of the
+complement code (within 3 ps at every corner).
+
+1.27 Hold capacitor fault no longer caught
+------------------------------------------
+
+With the dither built, the planted fault that types the hold capacitor as
+W/L 1/1 left residues of 0.13 to 0.66 mV and passed reset_residue at every
+corner. The three open dither plates load the hold node by about 33 fF at
+DTH 0, a quarter of their capacitance and four times the faulty capacitor.
+The fault now types the three dither capacitors as 1/1 as well, a slip of
+the whole capacitor group, and is caught at ss_hot (4.10 mV) and ff_hot
+(1.13 mV) in runs of the period bench on patched copies.
+
+1.28 Falling-edge count framed one sample late
+----------------------------------------------
+
+In the first cut of the counter reference the falling-edge copy of conv_rst
+was taken from the last stage of the rising-edge synchroniser. That delayed
+the falling-edge window by one clock at both ends, and the hand-computed
+reading of the counter tests read 112 and 97 instead of 114 and 99. The
+same slip as in 1.16 was made again in the new RTL (a size cast that widens
+before the inversion), and every reading failed until the increments were
+again taken from one-bit ramp wires.
+
+1.29 Falling-edge times rounded two ways
+----------------------------------------
+
+The reference placed a falling edge at (phase + k T) + duty T while it
+stepped, but computed the end of a skipped quiet stretch from
+(phase + duty T) + k T. Where a VO edge lay exactly on a falling clock edge
+the two sums differed by one unit in the last place, and the skip counted
+one half clock too many in 18 of 3,000 random conversion lists. One function
+now gives the falling-edge index for both.
+
+1.30 Falling-edge count framed by the rising edge
+-------------------------------------------------
+
+The first both-edge counter framed its falling-edge counts with a copy of
+the rising edge's view of conv_rst. Each ramp's start was therefore rounded
+to a rising edge for both counts, and the falling edge between the RST fall
+and the next rising edge (probability equal to the clock duty) was never
+counted. Both channels lost half a count a conversion on average, so
+n1 + n2 read about 1 count in 460 low and X about 0.22% high in magnitude.
+The model bench read noise_reading 0.96 to 1.05 fF with the dither on,
+although the spread of the readings about their own mean was only 0.38 to
+0.45 fF. The falling edge now has its own two-flop synchroniser of conv_rst.
+Its counts run on and never clear, and the rising edge takes each
+conversion's falling count as the difference of two copies, one taken while
+it sees RST high before the ramp and one at the clock after the conversion
+ends. Clearing the falling count at its own next start was rejected, because
+an RST pulse shorter than a clock that only the rising edges see would then
+carry a whole ramp into the next sum. noise_reading now reads 0.41 to 0.43 fF
+at the four corners (model bench alone on the fixed counter).
+
+1.31 Rising-edge counter emulated by a slower clock
+---------------------------------------------------
+
+The dither record run first emulated the first release's rising-edge
+counter by counting both edges of a 25 MHz clock. That case inherited the
+start loss of 1.30, 20 ns wide, and showed a mean error of -2.45 fF that the
+first release never had. A duty of 0.1% puts each falling edge 20 ps after a
+rising one and doubles the rising-edge counts. Against the first release's
+counter reference, 179 of 200 readings on the typical model matched exactly
+and the rest differed by one count.
+
 2. Waveforms of the sweep at tt
 ===============================
 
@@ -499,38 +587,154 @@ The ratio sits 2.2% above nominal at every code and moves by 0.75% from -40
 to 105 C. The DAC unit moves from 0.113% to 0.117% of IC over the same range,
 so the step stays between 2.93 and 3.06 fF at 1.3 pF.
 
-6. Reading noise and the counter clock
-======================================
+6. Reading noise, dither and the counter clock
+==============================================
 
-The stretch row noise_reading (at most 1 fF rms for a 64-conversion reading,
-on the model) is not met. Its worst point always lies where the conversion
-period is a whole number of 20 ns clocks. There every conversion samples the
-same clock phase, one count is about 12 fF of CS1 - CS2 in a single
-conversion, and the model's own noise of 0.52 fF a conversion (0.8 ns of edge
-time) is far too small to dither the phase. The record run ``make dither``
-(``pwcdc/dither.py``, typical model, 0.5 fF sweep over full scale, 4 trials a
-point, the 20 worst points again with 64 trials) compares three changes that
-would meet the row, none of which is built in this release.
+A 64-conversion reading of the first release read 1.45 to 4.12 fF rms on the
+model, because where the conversion period is a whole number of 20 ns clocks
+every conversion samples the same clock phase and one count is about 12 fF of
+CS1 - CS2 in a single conversion. The counter now counts on both clock edges
+and the RC hold is lengthened by a three-bit dither that an LFSR draws afresh
+for every conversion. The record run ``make dither`` (``pwcdc/dither.py``,
+typical model with the eight holds of the model bench at tt, 0.5 fF sweep
+over full scale with 4 readings a point and the 20 worst points again with 64
+readings, standard error about 9% of each figure) was made on commit 7fb6b02
+in 108 CPU s. Its cases are given in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Counter and hold
-     - Worst reading noise
+     - Worst rms error
+     - Mean error there
      - At CS1 - CS2
-   * - Rising edges, no dither (this release)
-     - 3.47 fF
-     - -271.0 fF
-   * - Both clock edges, no dither
-     - 1.31 fF
-     - -88.5 fF
-   * - Rising edges, hold dither uniform over 20 ns
-     - 0.85 fF
-     - -381.5 fF
-   * - Both edges, hold dither uniform over 10 ns
-     - 0.44 fF
-     - +150.5 fF
+     - Worst spread about the mean
+   * - Rising edges, no dither (first release)
+     - 3.84 fF
+     - +0.28 fF
+     - +30.0 fF
+     - 3.83 fF
+   * - Both edges, no dither
+     - 1.09 fF
+     - +0.19 fF
+     - +87.0 fF
+     - 1.11 fF
+   * - Both edges, built dither
+     - 0.43 fF
+     - +0.02 fF
+     - -43.5 fF
+     - 0.47 fF
+   * - Both edges, lattice dither of 5 ns steps
+     - 0.52 fF
+     - -0.05 fF
+     - +366.5 fF
+     - 0.51 fF
 
-A hold dither of one clock meets the row on the model, but the hold is an RC
-delay in the analog part with no clock or random source, so a dither needs a
-new input to pwcdc_reset and a new row of its own. The run took 49 CPU s.
+The figure of the first release turned on fractions of a nanosecond of the
+period (4.12 fF in CI and 4.09 fF in a fresh clone of the same commit). The
+same run moves the model's period through the hold at DTH 0, as shown in the
+next table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Period moved by
+     - Both edges, no dither
+     - Both edges, built dither
+   * - 0 ns
+     - 1.09 fF
+     - 0.43 fF
+   * - +1 ns
+     - 0.42 fF
+     - 0.41 fF
+   * - +3 ns
+     - 1.29 fF
+     - 0.45 fF
+
+Without the dither the worst reading moves between 0.42 and 1.29 fF over
+3 ns of period. With the dither it stays within 0.41 to 0.45 fF. The
+typical model's own noise of 0.52 fF a conversion already breaks part of the
+lock, so the lattice dither reads only about 20% worse than the built
+weights here. On the noiseless model of the known-answer test it reads 3.4
+times worse.
+
+7. Hold dither
+==============
+
+Each DTH bit grounds the plate of a gate capacitor on the hold node through a
+minimum NMOS switch. ``make holds`` (``benches/blocks/hold.sp`` with
+``benches/hold_fixture.spice``, pwcdc_reset alone on its schematic, corners
+from ``benches/blocks/corners.lib``, commit e1db8a0, 44 CPU s for the four
+corners) gives the eight holds below, in ns. The hold is the RST fall less
+the later VO fall of the second of three conversions with codes 7, DTH and
+7 - DTH.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - Span
+   * - tt
+     - 266.01
+     - 271.55
+     - 278.26
+     - 283.80
+     - 286.16
+     - 291.69
+     - 298.39
+     - 303.91
+     - 37.90
+   * - ss_cold
+     - 339.13
+     - 346.04
+     - 354.45
+     - 361.36
+     - 364.35
+     - 371.25
+     - 379.65
+     - 386.55
+     - 47.42
+   * - ss_hot
+     - 212.48
+     - 216.77
+     - 221.97
+     - 226.25
+     - 228.09
+     - 232.37
+     - 237.56
+     - 241.83
+     - 29.35
+   * - ff_hot
+     - 268.88
+     - 274.68
+     - 281.70
+     - 287.51
+     - 289.95
+     - 295.75
+     - 302.76
+     - 308.56
+     - 39.68
+
+The span is 29.35 ns at ss_hot, against at least 20 ns (two counting steps),
+and 47.42 ns at ss_cold, against at most 100 ns. The bit weights are
+1 : 2.21 : 3.64 at every corner, so the eight sums are distinct and
+unevenly spaced, and the closest two holds lie 1.84 ns apart (ss_hot). The
+open plates still load the hold node by about a quarter of their
+capacitance, which lengthens the hold at DTH 0 by about 10 ns against the
+first release. At every code change the hold node is below 1 uV, moves by at
+most 0.58 mV and settles within about 10 ns, and RST does not move. A code
+repeated after a change gives its hold again within 3 ps.
+
+In a copy of the period deck at ss_cold with the code changed from 7 to 2
+and from 2 to 5 during the ramps, the step between the two new holds was
+16.80 ns, the step of the table (371.25 - 354.45 ns). The macro's holds lie
+about 0.9 ns above the block's, because its VO edges differ from the
+fixture's, so the model takes only the code-to-code steps from the block.
