@@ -19,12 +19,17 @@ The ramp times differ by
 
     tS1 - tS2 = (CS1 - CS2) * UTP / IC
 
-and the counter pair pwcdc_counter, clocked at 50 MHz, sums the ramp times
-of 64 conversions into N1 and N2. The host forms
+and the readout pwcdc_readout, clocked at 50 MHz, counts the ramp times on
+both clock edges and sums 64 conversions into N1 and N2. Its divider
+pwcdc_ratio gives
 
     X = (N1 - N2) / (N1 + N2) = (CS1 - CS2) / (CS1 + CS2 + 2 * C_fixed)
 
-in which IC, UTP and the clock frequency cancel. C_fixed is the stray and
+as a signed 16-bit value x = round(2^15 X), in which IC, UTP and the clock
+frequency cancel. In dither mode the readout also draws a three-bit code DTH
+for every conversion, which lengthens the RC hold by one of eight unevenly
+spaced steps, so the clock phase at which each conversion starts walks over
+the counting step and the quantization of a reading averages. C_fixed is the stray and
 macro capacitance of one node (0.25 pF of bench stray plus about 0.06 pF of
 the macro). The macro is built for the sky130A PDK with 1.8 V devices only
 (nfet_01v8, pfet_01v8, res_high_po). The analog front end pwcdc_frontend is
@@ -49,9 +54,12 @@ and the synthesised counter.
                                   +-----------------------------------+
                                        VO1, VO2 --> pwcdc_reset --> RST
 
-       clk, rst_n --> pwcdc_counter <-- VO1, VO2, RST (as vo1, vo2, conv_rst)
-                           |
-                           +--> n1[15:0], n2[15:0], valid, stalled
+                        DTH0..2 --> pwcdc_reset (hold dither)
+
+  clk, rst_n, dither_en --> pwcdc_readout <-- VO1, VO2, RST (as vo1, vo2, conv_rst)
+                            | pwcdc_counter --> n1[16:0], n2[16:0], valid, stalled
+                            |               --> dth[2:0] to DTH0..2
+                            | pwcdc_ratio   --> x[15:0], x_valid, x_flag
 
 3. Pin description
 ==================
@@ -81,6 +89,9 @@ The pins of the analog top level pwcdc_core are listed in the following table.
      - input
      - Offset, about 3 fF a code, neutral between codes 15 and 16; drive 16
        after power-up
+   * - DTH0..DTH2
+     - input
+     - Hold dither code from the readout's dth; 0 gives the shortest hold
    * - VO1, VO2
      - output
      - Trigger outputs, high once the node has crossed UTP
@@ -89,8 +100,9 @@ The pins of the analog top level pwcdc_core are listed in the following table.
      - High while both nodes are discharged
 
 Every trim pin enters through an inverter on VDD, so it may be driven from a
-host rail within 0.18 V of VDD. The counter's ports are listed in the
-following table.
+host rail within 0.18 V of VDD. The DTH pins drive the gates of NMOS switches
+whose sources sit at VSS, so they may be driven from the same host rail. The
+ports of the readout pwcdc_readout are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -112,10 +124,15 @@ following table.
    * - conv_rst
      - input
      - RST of the macro, asynchronous
-   * - n1[15:0], n2[15:0]
+   * - dither_en
+     - input
+     - 1 selects dither mode, 0 holds dth at 0 (the first release's hold);
+       a change takes effect at the next conversion
+   * - n1[16:0], n2[16:0]
      - output
-     - Clock counts of ramp 1 and ramp 2 summed over the last reading of 64
-       conversions; held until the next reading
+     - Ramp times of vo1 and vo2 (conv_rst fall to VO rise) summed over the
+       last reading of 64 conversions, in half clocks; held until the next
+       reading
    * - valid
      - output
      - High for one clock when n1 and n2 take a new reading
@@ -123,6 +140,20 @@ following table.
      - output
      - High after 1024 clocks with no finished conversion; low again after
        the next whole conversion
+   * - dth[2:0]
+     - output
+     - Hold dither code, to DTH0..DTH2 of the macro
+   * - x[15:0]
+     - output
+     - round(2^15 (n1 - n2) / (n1 + n2)), signed, halves rounded away from
+       zero, held until the next result
+   * - x_valid
+     - output
+     - High for one clock when x and x_flag take a new value
+   * - x_flag
+     - output
+     - High where n1 or n2 is 0: x is +32767 for n2 = 0 (held at the top
+       instead of wrapping), -32768 for n1 = 0 and 0 for both
 
 4. Operating conditions
 =======================
@@ -190,12 +221,21 @@ pwcdc_reset as netlists with junction areas and estimated wires. Those two
 blocks are not drawn, so the sign-off labels each transistor row "on the
 schematic". Rows from the model take their block figures from transistor runs
 of the same corner. The worst value over the corners, or over the mismatch
-samples, is given in the following table, from the CI run of commit d25865d
-(``.ci/run`` in a fresh clone).
+samples, is given in the following table, from the CI run of commit 046cb9c
+(``.ci/run`` in a fresh clone). The transistor rows run with DTH at 0, the
+shortest hold, except the period row, which runs at DTH 7, the longest. The
+reading row runs the closed loop in dither mode, with pwcdc_readout in
+ngspice's d_cosim driving DTH into the transistor macro.
 
 .. include:: results.rst
 
-The noise row is an estimate from ``.noise`` of the sources and the triggers
+The reading noise row is met at every corner with the dither on (0.406 to
+0.433 fF). With the dither off, both edges counted, the same model bench
+reads 0.62 to 1.43 fF, and the first release's rising-edge counter read 1.45
+to 4.12 fF. In the closed loop of the reading row, x of pwcdc_ratio equals
+exact rounding of the counter's own n1 and n2 at every corner, and lies
+within 4.7 LSB (0.4 fF) of X from the summed edge times. The noise row is an
+estimate from ``.noise`` of the sources and the triggers
 at the trip point, referred through the ramp slope, plus the reset kT/C,
 because ngspice has no periodic noise analysis. The start-up row is the
 latest of three starts at each corner: a clean power-up, the reset latch held
@@ -228,36 +268,88 @@ marked.
 
 .. image:: startup_waveform.png
 
-The plots are drawn by ``doc/plot_sweep.py``, ``doc/plot_trim.py`` and
-``doc/plot_startup.py`` (``make plots``) from the run named in section 5.
+The rms error of a 64-conversion reading against CS1 - CS2 on the typical
+model, both clock edges counted, is shown with the dither on and off. With
+the dither off, spikes stand where the period is a whole number of counting
+steps. The curves come from ``doc/plot_reading_noise.py`` on commit
+e8ddaff (typical model, 8 readings a point on a 0.5 fF sweep).
 
-7. Conversion and counter timing
-================================
+.. image:: reading_noise.png
 
-A conversion starts when RST falls. N1 counts clocks while conv_rst and vo1
-are low after their synchronisers, and N2 likewise with vo2, so each ramp is
-counted within one clock at either end. A conversion is whole when conv_rst
-rises after it has fallen. The sums of 64 whole conversions are loaded into
-n1 and n2 with a one-clock pulse on valid, and the next reading starts at
-once. At rest at tt a conversion takes about 2.6 us, a ramp about 116 clocks
-and a reading about 167 us (model bench at tt in the same CI run).
+The first four plots are drawn by ``doc/plot_sweep.py``, ``doc/plot_trim.py``
+and ``doc/plot_startup.py`` (``make plots``) from the run named in section 5.
+
+7. Conversion, readout timing and modes
+=======================================
+
+A conversion starts when RST falls. Every clock edge, rising or falling,
+adds one count to N1 while conv_rst and vo1 are low at it, each seen through
+a two-flop synchroniser on that edge, and likewise to N2 with vo2. A count is
+therefore half a clock (10 ns), and each ramp is counted within one count at
+either end. The falling-edge counts are copied to the rising edge by plain
+registers before they are summed, so no adder has only half a clock. A
+conversion is whole when conv_rst rises after it has fallen. The sums of 64
+whole conversions are loaded into n1 and n2 with a one-clock pulse on valid,
+and the next reading starts at once. A conversion holds up to 2,046 counts
+and a reading up to 130,944, within the 17 bits of n1 and n2.
 
 The first whole conversion after the release of rst_n, and the first after a
 stall, is discarded, because a conversion made while the bias settles after
 power-up can read X 5% low. A stall (1024 clocks, 20.5 us, with no finished
 conversion) also drops the conversions gathered so far, so a reading always
 holds 64 consecutive conversions. rst_n may therefore be released at any time
-after power-up. Each ramp count has 10 bits and each sum 16 bits, which hold
-64 ramps of up to 1023 clocks.
+after power-up. An RST pulse shorter than a clock that no rising edge sees
+joins its two conversions into one. The macro's RST is high for at least
+210 ns, so this happens only on a disturbed input.
 
-The counter is placed and routed by the kit's stock OpenROAD flow
+The readout has two modes, set by dither_en. With dither_en low, dth stays
+at 0 and every hold is the shortest one. With dither_en high, a 16-bit LFSR
+(x^16 + x^15 + x^13 + x^4 + 1, reset to 0xACE1) steps three times after each
+RST fall and dth takes its three lowest bits, so every conversion draws three
+fresh bits. The hold after a ramp uses the code drawn at its start. The three
+dither capacitors weigh 1 : 2.21 : 3.64, so the eight holds are distinct and
+lie off a lattice, and they span 29 to 47 ns over the corners (doc/notes.rst,
+section 7). The dither moves no ramp, so it costs no accuracy, and it
+lengthens the period by at most the span.
+
+The readout timing at 50 MHz is given in the following table. Clock edges
+are rising edges unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Event
+     - Timing
+   * - rst_n rise to the logic running
+     - Third edge after the rise (40 to 60 ns); the falling-edge logic
+       starts half a clock later
+   * - RST fall to a dth change
+     - Six clocks after the first edge that samples conv_rst low (120 to
+       140 ns), never while conv_rst is high
+   * - RST rise ending the 64th conversion to valid
+     - Fourth edge at or after the rise (60 to 80 ns)
+   * - valid to x_valid
+     - 19 clocks (380 ns)
+   * - Last conversion end to stalled
+     - 1,024 clocks
+   * - First reading after reset or a stall
+     - 65 conversions, because the first is discarded
+   * - Change of dither_en
+     - Takes effect at the next dth load
+
+At rest at tt a conversion takes about 2.6 us, a ramp about 232 counts and a
+reading about 170 us. The shortest reading (ff_hot, RTRIM 15) lasts about
+5,000 clocks, far longer than the 19 clocks of the divider.
+
+The readout is placed and routed by the kit's stock OpenROAD flow
 (``flow/run.py``, sky130_fd_sc_hd, slow corner ss 100 C 1.60 V and fast
-corner ff -40 C 1.95 V, 5% derate). The inputs vo1, vo2, conv_rst and rst_n
-are asynchronous and are not timed. The outputs are timed to the same clock
-with 4 ns of output delay. In the CI run of commit d25865d the counter took
-7,580 um2 of cells at 50% utilisation, with no routing or antenna violation,
-a worst setup slack of 9.919 ns (slow) and a worst hold slack of 0.095 ns
-(fast).
+corner ff -40 C 1.95 V, 5% derate). The inputs vo1, vo2, conv_rst, rst_n and
+dither_en are asynchronous and are not timed. The outputs are timed to the
+same clock with 4 ns of output delay. In the CI run of commit 046cb9c the
+readout took 22,646 um2 of cells (2,729 instances, 317 flip-flops) at 45%
+utilisation, with no routing or antenna violation, a worst setup slack of
+3.645 ns (slow) and a worst hold slack of 0.090 ns (fast).
 
 8. Trim and production procedure
 ================================
@@ -288,7 +380,7 @@ width of single conversions (trim and drift benches).
 
 The trim bench trims each sample at RTRIM 8 and then measures its offset at
 RTRIM 0 and 15 with the same OTRIM code. The figures of the CI run of commit
-d25865d (tt, 30 mismatch samples, single conversions on transistors) are
+046cb9c (tt, 30 mismatch samples, single conversions on transistors) are
 given in the following table.
 
 .. list-table::
@@ -340,13 +432,6 @@ stands in ``signoff/pending``, which every CI run prints.
 
    * - Item
      - Reason
-   * - noise_reading (stretch)
-     - 4.12 fF rms for a 64-conversion reading at tt on the model, against
-       1 fF (1.45 fF at the best corner). Where the conversion period is a
-       whole number of clocks the clock phase locks, and the conversion
-       noise is far too small to dither it. A hold dither of one clock would
-       meet the row on the model (0.85 fF), but it needs a new input to the
-       reset block.
    * - Local DAC steps
      - The local steps of the offset DAC run from 1.96 to 3.97 fF over 30
        samples (block bench, schematic) against 2.7 to 3.3 fF in the
@@ -354,7 +439,8 @@ stands in ``signoff/pending``, which every CI run prints.
        binary DAC is kept.
 
 The following limits of the characterisation are also noted. pwcdc_bias and
-pwcdc_reset are not drawn, so their wires are estimates. The kit's slow
+pwcdc_reset are not drawn, so their wires are estimates, and no GDS or LEF of
+the whole macro exists yet. The kit's slow
 standard-cell library stops at 100 C, 5 C short of the temperature range,
-and the counter's hold slack at the fast corner is 0.095 ns. The noise row is
+and the readout's hold slack at the fast corner is 0.090 ns. The noise row is
 an estimate from ``.noise`` and not a periodic noise analysis.

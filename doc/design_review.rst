@@ -452,6 +452,6 @@ started (pending rows ``pwcdc_bias_drawn``, ``pwcdc_reset_drawn`` and
      - Test ``test_mean_count_matches_the_edge_times`` (the mean of n1 + n2
        over the clock phase against the summed ramp times, within 0.1
        count a conversion at duties of 0.5 and 0.4); row noise_reading
-       (0.41 to 0.43 fF over the four corners in runs of the model bench
-       alone).
+       and its goal (0.406 to 0.433 fF over the four corners, CI run of
+       commit 046cb9c).
 

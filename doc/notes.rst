@@ -397,8 +397,8 @@ conversion's falling count as the difference of two copies, one taken while
 it sees RST high before the ramp and one at the clock after the conversion
 ends. Clearing the falling count at its own next start was rejected, because
 an RST pulse shorter than a clock that only the rising edges see would then
-carry a whole ramp into the next sum. noise_reading now reads 0.41 to 0.43 fF
-at the four corners (model bench alone on the fixed counter).
+carry a whole ramp into the next sum. noise_reading now reads 0.406 to
+0.433 fF at the four corners (CI run of commit 046cb9c).
 
 1.31 Rising-edge counter emulated by a slower clock
 ---------------------------------------------------
@@ -473,13 +473,15 @@ three crossings beyond the locked corners. Every figure is met.
 4. Run time
 ===========
 
-The whole ``.ci/run`` of this release (commit d25865d) took 21.8 minutes on 8
-cores and 129.4 CPU minutes (user and system, ``/usr/bin/time``) in a fresh
-clone, within the 180 CPU-minute budget. The time of each bench
-is given below, as ``doc/run_time.py`` prints it from the run folders of that
-run: the time from the birth of each run's folder to its last file, summed
-over the runs. Each run is one ngspice thread (or one flow or Icarus job), so
-the sum is its CPU time plus any wait for a core.
+The whole ``.ci/run`` of this release (commit 046cb9c) took 28.8 minutes on
+8 cores shared with other work and 157.8 CPU minutes (user and system,
+``/usr/bin/time``) in a fresh clone, within the 180 CPU-minute budget. On a
+machine of 2 cores that is about 79 minutes of wall time, inside the
+120 minutes of CI. The time of each bench is given below, as
+``doc/run_time.py`` prints it from the run folders of that run: the time
+from the birth of each run's folder to its last file, summed over the runs.
+Each run is one ngspice thread (or one flow or Icarus job), so the sum is its
+CPU time plus any wait for a core, which this loaded run inflates.
 
 .. list-table::
    :header-rows: 1
@@ -490,65 +492,61 @@ the sum is its CPU time plus any wait for a core.
      - Longest run, s
    * - convert
      - 4
-     - 1,977
-     - 518
+     - 2,459
+     - 645
    * - current
      - 1
-     - 26
-     - 26
+     - 30
+     - 30
    * - drift
      - 30
-     - 1,800
-     - 73
+     - 2,052
+     - 77
    * - flow
      - 1
-     - 198
-     - 198
+     - 412
+     - 412
    * - logic
      - 1
-     - 10
-     - 10
+     - 22
+     - 22
    * - model
      - 4
-     - 288
-     - 76
+     - 371
+     - 98
    * - noise
      - 4
-     - 183
-     - 49
+     - 254
+     - 66
    * - period
      - 4
-     - 51
-     - 13
+     - 121
+     - 32
    * - startup
      - 4
-     - 318
-     - 93
+     - 382
+     - 100
    * - sweep
      - 4
-     - 347
-     - 94
+     - 424
+     - 111
    * - trim
      - 30
-     - 1,856
-     - 70
+     - 2,147
+     - 83
    * - all
      -
-     - 7,054
+     - 8,675
      -
 
-A second ``.ci/run`` in a fresh clone, on commit f595f70 after shared code
-replaced repeated code in the counter reference, the convert figures and the
-model bench, gave the same figure at every corner and sample as the run of
-d25865d, in 21.7 minutes and 126.7 CPU minutes.
-
-The planted faults took 156 s of the run (their rows alone, with the layout
-rebuilt for the reset switch fault), and the configuration of the drawn
-frontend (layout, DRC, LVS, extraction, the row frontend_function at four
-corners and its fault) took about 2 minutes. The previous release took 72.9
-CPU minutes without the convert, model, logic and flow benches. Merging the
-parallel kit units cut the period bench at tt from 92.7 s to 8.2 s of CPU on
-the schematic, and the extracted frontend takes 17.9 s for the same bench.
+The previous release (commit d25865d) took 129.4 CPU minutes. The rise comes
+from the period bench, which now runs DTH 7 and DTH 0 (121 s against 51 s),
+the model bench with its run of pwcdc_reset alone and the dithered reading
+sweep (371 s against 288 s), the flow of the larger readout (412 s against
+198 s), the convert bench (2,459 s against 1,977 s, partly waiting for cores)
+and the planted faults, which took 185 s against 156 s and now include the
+dither fault of the logic bench. The configuration of the drawn frontend
+took about 2 minutes, as before.
 
 5. Merged units
 ===============
