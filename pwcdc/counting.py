@@ -403,29 +403,29 @@ def simulate(changes, period, phase, clocks, levels, settled=False,
     position = 0
     count = len(changes)
     high = duty * period
-    clock = 0
-    while clock < clocks:
-        # rising edge
-        time = phase + clock * period
+
+    def take(time):
+        """Apply every input change up to an edge at `time`."""
+        nonlocal position, reset_seen
         while position < count and changes[position][0] <= time:
             _, name, value = changes[position]
             level[name] = value
             if name == "rst_n" and not value:
                 reset_seen = True
             position += 1
+
+    clock = 0
+    while clock < clocks:
+        # rising edge
+        time = phase + clock * period
+        take(time)
         if reset_seen:
             counter.reset(clock, found)
         counter.rise(clock, level, found)
         reset_seen = not level["rst_n"]
 
         # falling edge
-        time += high
-        while position < count and changes[position][0] <= time:
-            _, name, value = changes[position]
-            level[name] = value
-            if name == "rst_n" and not value:
-                reset_seen = True
-            position += 1
+        take(time + high)
         if reset_seen:
             counter.reset(clock, found)
         counter.fall(level)
