@@ -439,36 +439,42 @@ band is 26.4 MHz and the predicted jitter 3.83 ns rms. The measured jitter was
 
 
 ``make crossings`` ran the period and startup benches and a three-point
-sweep of the whole macro, with the extracted frontend of this release, at the
-three crossings beyond the locked corners. Every figure is met.
+sweep of the whole macro, with the extracted frontend and the dithered
+pwcdc_reset, at the three crossings beyond the locked corners (commit
+9109a5b, outside CI, 6 CPU minutes). Every figure is met. The period is read
+at DTH 7 and the residue at DTH 0, and the difference of the periods at DTH 7
+and DTH 0 gives the dither span of the macro.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - Period
+     - Period (DTH 7, DTH 0)
      - Residue
      - Start-up (clean, latch set, S1 at 1.0 V)
      - Gain error
      - Nonlinearity
    * - ff, 105 C, 1.71 V (vddd 1.89 V), high R and C
-     - 3.78 us
-     - 0.088 mV
-     - 10.55, 10.28, 10.28 us
-     - +0.48%
-     - 0.015%
-   * - ss, -40 C, 1.71 V, low R and C
-     - 4.08 us
-     - 0.097 mV
-     - 12.24, 10.25, 10.26 us
+     - 3.835, 3.793 us
+     - 0.083 mV
+     - 10.57, 10.29, 10.29 us
      - +0.49%
+     - 0.016%
+   * - ss, -40 C, 1.71 V, low R and C
+     - 4.133, 4.097 us
+     - 0.090 mV
+     - 12.26, 10.26, 10.27 us
+     - +0.48%
      - 0.017%
    * - ff, -40 C, 1.89 V, high R and C
-     - 4.33 us
-     - 0.106 mV
-     - 11.86, 10.31, 10.32 us
+     - 4.395, 4.348 us
+     - 0.110 mV
+     - 11.88, 10.32, 10.33 us
      - +0.49%
      - 0.014%
+
+The span runs from 36 ns (ss, -40 C, low R and C) to 48 ns (ff, -40 C, high
+R and C), inside the 20 to 100 ns of the plan.
 
 4. Run time
 ===========
