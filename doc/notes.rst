@@ -554,6 +554,11 @@ and the planted faults, which took 185 s against 156 s and now include the
 dither fault of the logic bench. The configuration of the drawn frontend
 took about 2 minutes, as before.
 
+A second ``.ci/run`` in a fresh clone with the shared lock beside it, on
+commit d7db32e (documents and a shared helper in the counter reference
+changed since 046cb9c), gave the same figure at every corner and sample in
+28.0 minutes and 148.9 CPU minutes, with the lock check passed.
+
 5. Merged units
 ===============
 
