@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all cells deps test pytest signoff pending sweep bench blocks holds clean jitter dither plots layout layout-png
+.PHONY: all cells deps test pytest signoff pending sweep bench blocks holds clean jitter dither plots layout layout-cell layout-png
 
 all: cells
 
@@ -131,16 +131,27 @@ crossings: cells deps
 	exit $$status
 
 # ----------------------------------------------------------------------------
-# Frontend layout from the kit's device generators
+# Layouts from the kit's device generators
 # ----------------------------------------------------------------------------
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# Each drawn block is one script, layout/CELL.tcl, which sources the shared
+# row placer and router (layout/rows.tcl, layout/route.tcl) and writes its
+# GDS and .mag files under build/layout.
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := pwcdc_frontend pwcdc_bias pwcdc_reset
 
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/pwcdc_frontend.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pwcdc_frontend.tcl < /dev/null > build/layout/magic.log 2>&1
-	@grep "^pwcdc_frontend:" build/layout/magic.log
-	@test -s build/layout/pwcdc_frontend.gds
+	@for cell in $(LAYOUT_CELLS); do \
+	    $(MAKE) --no-print-directory layout-cell CELL=$$cell || exit 1; \
+	done
+
+# One cell: make layout-cell CELL=pwcdc_bias
+layout-cell:
+	@mkdir -p build/layout
+	@rm -f build/layout/$(CELL).gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(CELL).tcl < /dev/null > build/layout/$(CELL).log 2>&1
+	@grep "^$(CELL):" build/layout/$(CELL).log
+	@test -s build/layout/$(CELL).gds
 
 layout-png: layout
 	$${PYTHON_EXE:-$(PYTHON)} doc/plot_layout.py
