@@ -242,9 +242,35 @@ foreach net $ports {
 }
 
 # ----------------------------------------------------------------------------
+# Port wires for the level above
+# ----------------------------------------------------------------------------
+# $top.pins lists the outline, then every trunk (m3, vertical) and track (m2,
+# horizontal) of each port, so the macro script can land on any of them.
+select top cell
+set pin_file [open $out/$top.pins w]
+puts $pin_file "bbox [lmap v [box values] {format %.3f [expr {$v * $i2u}]}]"
+foreach net $ports {
+    if {[dict exists $trunks $net]} {
+        foreach trunk [dict get $trunks $net] {
+            set tx [lindex $trunk 0]
+            set ys $trunk_y($net,$tx)
+            puts $pin_file [format "%s m3 %.3f %.3f %.3f" $net $tx [expr {[lindex $ys 0] - 0.19}] [expr {[lindex $ys end] + 0.19}]]
+        }
+    }
+    for {set c 0} {$c < $channels} {incr c} {
+        foreach lane $tracks($c) ty $lanes_y($c) {
+            foreach item $lane {
+                lassign $item name x1 x2
+                if {$name eq $net} {puts $pin_file [format "%s m2 %.3f %.3f %.3f" $net $ty $x1 $x2]}
+            }
+        }
+    }
+}
+close $pin_file
+
+# ----------------------------------------------------------------------------
 # Output
 # ----------------------------------------------------------------------------
-select top cell
 puts "$top: $count devices, [format %.1f [expr {$xmax - $xmin}]] x [format %.1f [expr {-$y}]] um"
 gds write $out/$top.gds
 set here [pwd]
