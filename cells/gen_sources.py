@@ -40,8 +40,9 @@ NCAS_W        = 0.42
 NCAS_L        = 2.0
 
 DETECT_SINKS  = 3
-FEED_UNITS    = 5
-PD_UNITS      = 109
+FEED_UNITS    = 4
+FEED_MIRROR   = 1
+PD_UNITS      = 27
 ASSIST_W      = 0.84
 ASSIST_L      = 0.5
 SWITCH_W      = 1.0
@@ -179,16 +180,20 @@ def bias_cell():
     lines += title("DAC gate bias PD")
     lines.append("* Narrow units are far stronger per square than the wide source fingers,")
     lines.append("* so the DAC cannot share PB. A source finger copy feeds a diode of narrow")
-    lines.append("* DAC units, so each DAC unit carries IC/%d at every RTRIM code."
-                 % (SOURCE_FINGERS * PD_UNITS))
+    lines.append("* DAC units through a %d:%d NMOS mirror, so each DAC unit carries IC/%d at"
+                 % (FEED_UNITS, FEED_MIRROR, SOURCE_FINGERS * PD_UNITS * FEED_UNITS // FEED_MIRROR))
+    lines.append("* every RTRIM code. The DAC unit count was derived on IC/872 from 109")
+    lines.append("* stacks, a prime, so no small mirror ratio repeats it and this unit is")
+    lines.append("* about 1 % stronger.")
     lines.append(mos("feed", "feedc", "PB", "VDD", "VDD", "p", FINGER_W, FINGER_L,
                      "one drawn source finger, IC/%d" % SOURCE_FINGERS))
     lines.append(mos("feedcas", "feed", "PC", "feedc", "VDD", "p", CASCODE_W, CASCODE_L,
                      "the channel cascode"))
     lines.append(mos("feedn", "feed", "feed", "VSS", "VSS", "n", NMOS_W, NMOS_L,
-                     "about 19 nA a unit", count=FEED_UNITS))
+                     "about 23 nA a unit", count=FEED_UNITS))
     lines.append(mos("feedm", "PD", "feed", "VSS", "VSS", "n", NMOS_W, NMOS_L,
-                     count=FEED_UNITS))
+                     "IC/%d into the PD diode" % (SOURCE_FINGERS * FEED_UNITS // FEED_MIRROR),
+                     count=FEED_MIRROR))
     lines += dac_stack("pd", "pdm", "PD", "DAC unit stacks, sets the 0.115 % unit",
                        count=PD_UNITS)
 
