@@ -245,7 +245,8 @@ foreach net $ports {
 # Port wires for the level above
 # ----------------------------------------------------------------------------
 # $top.pins lists the outline, then every trunk (m3, vertical) and track (m2,
-# horizontal) of each port, so the macro script can land on any of them.
+# horizontal) of each port, so the macro script can land on any of them, and
+# the trunks of the inner nets as obstructions.
 select top cell
 set pin_file [open $out/$top.pins w]
 puts $pin_file "bbox [lmap v [box values] {format %.3f [expr {$v * $i2u}]}]"
@@ -264,6 +265,14 @@ foreach net $ports {
                 if {$name eq $net} {puts $pin_file [format "%s m2 %.3f %.3f %.3f" $net $ty $x1 $x2]}
             }
         }
+    }
+}
+dict for {net list} $trunks {
+    if {$net in $ports} continue
+    foreach trunk $list {
+        set tx [lindex $trunk 0]
+        set ys $trunk_y($net,$tx)
+        puts $pin_file [format "obstruction m3 %.3f %.3f %.3f" $tx [expr {[lindex $ys 0] - 0.19}] [expr {[lindex $ys end] + 0.19}]]
     }
 }
 close $pin_file
