@@ -2,8 +2,8 @@
 # route.tcl            pins, tracks, trunks, drawing and output of a block
 # ============================================================================
 # Sourced by a block script once its rows are built (see rows.tcl). It reads
-# the globals rows, ports, shielded, guarded, partner, even_channels and
-# top, and writes $out/$top.gds with the .mag files of the block and its
+# the globals rows, ports, shielded, guarded, partner, even_channels,
+# edge_ports and top, and writes $out/$top.gds with the .mag files of the block and its
 # generator cells.
 
 if {![info exists even_channels]} {set even_channels {}}
@@ -36,14 +36,24 @@ foreach net {VDD VSS} offset {0 1} {
     take_trunk $net [expr {$edge + $offset}] $range
 }
 
-# Signal trunks near the middle of their pins, channel 2 mirroring channel 1
+# Signal trunks near the middle of their pins, channel 2 mirroring channel 1.
+# A port listed in edge_ports gets a trunk that runs on to the block's top or
+# bottom edge, for the macro's wires to land on.
 set order {}
 foreach net [dict keys $pin_x] {
-    if {$net ni {VDD VSS} && [dict size [dict get $used $net]] > 1} {lappend order $net}
+    if {$net in {VDD VSS}} continue
+    if {[dict size [dict get $used $net]] > 1 || [info exists edge_ports($net)]} {lappend order $net}
 }
 foreach net $order {
     if {[dict exists $trunks $net]} continue
     set span [used_span $net]
+    if {[info exists edge_ports($net)]} {
+        if {$edge_ports($net) eq "top"} {
+            set span [list 0 [lindex $span 1]]
+        } else {
+            set span [list [lindex $span 0] [expr {$channels - 1}]]
+        }
+    }
     set sum 0
     foreach x [dict get $pin_x $net] {set sum [expr {$sum + $x}]}
     set want [expr {round($sum / [llength [dict get $pin_x $net]] / $trunk_pitch)}]
@@ -216,6 +226,9 @@ for {set c 0} {$c < $channels} {incr c} {
 dict for {net list} $trunks {
     foreach trunk $list {
         set tx [lindex $trunk 0]
+        if {[info exists edge_ports($net)]} {
+            lappend trunk_y($net,$tx) [expr {$edge_ports($net) eq "top" ? -0.4 : $y + 0.2}]
+        }
         set ys [lsort -real $trunk_y($net,$tx)]
         set trunk_y($net,$tx) $ys
         rect m3 [expr {$tx - $trunk_width / 2}] [expr {[lindex $ys 0] - 0.19}] \
