@@ -17,8 +17,8 @@ XBIAS VDD 0 IBIAS RTRIM0 RTRIM1 RTRIM2 RTRIM3 PB PC PD pwcdc_bias
 * ----------------------------------------------------------------------------
 * The source fingers and cascode of one frontend channel into a node held
 * at mid-ramp, about half the trip point.
-XSRC  A     PB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=8 mult=8
-XCAS  NODE  PC  A    VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSRC  A     PB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=8 mult=8   $ Xsrc1 of the frontend
+XCAS  NODE  PC  A    VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ Xcas1 of the frontend
 VNODE NODE  0   {vnode}
 
 * ----------------------------------------------------------------------------

@@ -13,11 +13,11 @@
 * NMOS units, mirrored 1:1 into 109 DAC stacks. It hangs on the PB and PC
 * of the bias under test and has no start-up pull-down of its own.
 .subckt pd_first VDD VSS PB PC PD
-Xfeed    feedc  PB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58
-Xfeedcas feed   PC    feedc  VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xfeedn   feed   feed  VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 mult=5
-Xfeedm   PD     feed  VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 mult=5
-Xpd0     pdm1   PD    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=109 mult=109
+Xfeed    feedc  PB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ one source finger, IC/8
+Xfeedcas feed   PC    feedc  VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ the channel cascode
+Xfeedn   feed   feed  VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 mult=5   $ five units, about 19 nA each
+Xfeedm   PD     feed  VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 mult=5   $ 1:1, the PD diode takes IC/8
+Xpd0     pdm1   PD    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=109 mult=109   $ 109 DAC stacks, IC/872 each
 Xpd1     PD     PD    pdm1   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=109 mult=109
 .ends pd_first
 
@@ -28,10 +28,10 @@ Xpd1     PD     PD    pdm1   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 
 * stack on each PD line returns to the source finger drain through a
 * follower, as a switched-in unit does in the frontend.
 .subckt probe VDD PB PC PD A
-Xsrc     A      PB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=8 mult=8
-Xcas     node   PC    A      VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsrc     A      PB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=14 l=9 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=8 mult=8   $ the frontend's eight fingers
+Xcas     node   PC    A      VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ and its cascode
 Vnode    node   0     {vnode}
-Xunit0   um     PD    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xunit0   um     PD    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ one DAC stack, as in the frontend
 Xunit1   ud     PD    um     VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Vunit    ud     uf    0
 Eunit    uf     0     A      0    1
