@@ -25,7 +25,7 @@ $(GENERATED) &: cells/gen_sources.py
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: cells pytest signoff pending
+test: cells layout pytest signoff pending
 
 # Python packages the measurement scripts and tests import
 deps:
@@ -61,7 +61,7 @@ clean:
 # ----------------------------------------------------------------------------
 # Block benches, run from their own folder
 # ----------------------------------------------------------------------------
-BLOCKS := reset schmitt sources merged merged_ss_cold merged_ff_hot merged_mc dac_step
+BLOCKS := reset schmitt sources merged merged_ss_cold merged_ff_hot merged_mc dac_step bias_pd hold_noise
 
 # The merged benches compare the netlists with copies that have every
 # merged instance written out as single units.
@@ -135,9 +135,11 @@ crossings: cells deps
 # ----------------------------------------------------------------------------
 # Each drawn block is one script, layout/CELL.tcl, which sources the shared
 # row placer and router (layout/rows.tcl, layout/route.tcl) and writes its
-# GDS and .mag files under build/layout.
+# GDS and .mag files under build/layout. The macro, pwcdc_core, comes last:
+# it places the blocks, writes its GDS and LEF, and the extraction of its own
+# wiring that the macro benches include (build/layout/pwcdc_core_wired.spice).
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := pwcdc_frontend pwcdc_bias pwcdc_reset
+LAYOUT_CELLS := pwcdc_frontend pwcdc_bias pwcdc_reset pwcdc_core
 
 layout:
 	@mkdir -p build/layout
@@ -153,5 +155,9 @@ layout-cell:
 	@grep "^$(CELL):" build/layout/$(CELL).log
 	@test -s build/layout/$(CELL).gds
 
+# Pictures of every drawn cell for the documents
 layout-png: layout
-	$${PYTHON_EXE:-$(PYTHON)} doc/plot_layout.py
+	@for cell in $(LAYOUT_CELLS); do \
+	    $${PYTHON_EXE:-$(PYTHON)} doc/plot_layout.py build/layout/$$cell.gds doc/$${cell}_layout.png \
+	        $$(if [ $$cell = pwcdc_core ]; then echo 600; else echo 900; fi) || exit 1; \
+	done

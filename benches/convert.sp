@@ -3,7 +3,7 @@
 * convert.sp           whole macro and pwcdc_readout in dither mode
 * ============================================================================
 
-.include cells/pwcdc_core.spice
+.include build/layout/pwcdc_core_wired.spice
 .include benches/pins.spice
 
 .param cs1=1.1p cs2=0.9p rtrim=8 otrim=16

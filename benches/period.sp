@@ -3,7 +3,7 @@
 * period.sp            conversion period and reset residue
 * ============================================================================
 
-.include cells/pwcdc_core.spice
+.include build/layout/pwcdc_core_wired.spice
 .include benches/fixture.spice
 
 .param cs1=1.4p cs2=1.4p rtrim=0 otrim=16 dth=7

@@ -3,7 +3,7 @@
 * sweep.sp             pulse width against dC, and the static trip point
 * ============================================================================
 
-.include cells/pwcdc_core.spice
+.include build/layout/pwcdc_core_wired.spice
 .include benches/fixture.spice
 
 .param cs1=1p cs2=1p rtrim=8 otrim=16 dth=0

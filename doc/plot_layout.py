@@ -1,5 +1,5 @@
 # ============================================================================
-# plot_layout.py       picture of the frontend layout for the documents
+# plot_layout.py       picture of a drawn cell for the documents
 # ============================================================================
 
 import os
@@ -32,10 +32,10 @@ def main(gds="build/layout/pwcdc_frontend.gds", png="doc/pwcdc_frontend_layout.p
             view.set_layer_properties(layer, props)
         layer.next()
 
-    view.zoom_fit()
-    box = view.box()
+    cell_view = view.cellview(0)
+    box = cell_view.cell.dbbox().enlarged(2, 2)
     height = round(width * box.height() / box.width())
-    view.save_image(png, width, height)
+    view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
     print(f"{png}: {width} x {height} px, {box.width():.1f} x {box.height():.1f} um")
 
 

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = """* pwcdc single conversions of one mismatch sample
 .include {header}
 .include {netlist}
-.include {root}/cells/pwcdc_core.spice
+.include {root}/build/layout/pwcdc_core_wired.spice
 .include {root}/benches/fixture.spice
 .param cs1=1p cs2=1p rtrim=8 otrim=16 dth=0
 VDD VDD 0 {{vdd}}
