@@ -305,10 +305,12 @@ gives each finding with its state in this release.
        (the kit's narrow-width threshold shift), so no stack length near the
        old one fits.
      - serious
-     - The DAC units are gated from PD, the gate of 109 parallel DAC stacks
-       in pwcdc_bias, fed with IC/8 by one drawn source finger through a
-       1:1 NMOS mirror. A unit then carries IC/872 at every RTRIM code, and
-       both sides of the ratio are made of like devices. An assist device
+     - The DAC units are gated from PD, the gate of parallel DAC stacks in
+       pwcdc_bias, fed with IC/8 by one drawn source finger through an NMOS
+       mirror (109 stacks and 1:1 then, 27 stacks and 4:1 in the drawn bias,
+       so a unit carries IC/864). A unit then carries a fixed share of IC at
+       every RTRIM code, and both sides of the ratio are made of like
+       devices. An assist device
        pulls PD low at power-up with PB and PC.
      - Block bench ``benches/blocks/sources.sp`` (step 2.99 to 3.00 fF);
        rows trim_range and offset_trimmed.

@@ -106,8 +106,10 @@ finger. With the DAC stacks of W/L 0.42/18 still on PB the DAC step read
 22.8 fF instead of 3 fF at tt. At the operating point a 0.42 um pfet carries
 about 6 nA/um against 0.43 nA/um for a 14 um finger, because the kit shifts
 the threshold of narrow devices by over 100 mV. The DAC units are now gated
-from their own line PD, the gate of 109 parallel DAC stacks in pwcdc_bias,
-which one source finger feeds with IC/8 through an NMOS mirror. The step is
+from their own line PD, the gate of parallel DAC stacks in pwcdc_bias, which
+one source finger feeds with IC/8 through an NMOS mirror (109 stacks behind a
+1:1 mirror then, 27 stacks behind a 4:1 mirror since the bias was drawn,
+1.32). The step is
 2.99 to 3.00 fF at 1.3 pF over all codes, and IC/IBIAS moves by 0.034% over
 the RTRIM codes (block bench ``benches/blocks/sources.sp`` at tt).
 
@@ -410,6 +412,71 @@ first release never had. A duty of 0.1% puts each falling edge 20 ps after a
 rising one and doubles the rising-edge counts. Against the first release's
 counter reference, 179 of 200 readings on the typical model matched exactly
 and the rest differed by one count.
+
+1.32 Drawn bias over its device budget
+--------------------------------------
+
+Typed out, pwcdc_bias held 414 MOS, 218 of them in the PD diode of 109 DAC
+stacks. Every drawn gate finger extracts as a device of its own, so the
+drawn block would have more than doubled the cost of every row that uses it.
+The PD diode is now 27 stacks of the same W/L 0.42/18 devices, fed through a
+4:1 NMOS mirror (four diode units, one mirror unit) from the one source
+finger. Because 109 is prime, no small ratio repeats IC/872, and a DAC unit
+now carries IC/864. The block bench ``benches/blocks/bias_pd.sp`` measured
+the unit 0.67 to 0.70% stronger than with the 109-stack diode at -40, 27 and
+105 C and RTRIM 0, 8 and 15; a 5:1 mirror with 22 stacks gave -0.9% and 7:2
+with 31 stacks +0.8%. The bias is 245 MOS typed out and 255 drawn, with ten
+dummies at the ends of the mirror rows.
+
+1.33 Drawn hold longer than the schematic
+-----------------------------------------
+
+The extracted pwcdc_reset holds 11 to 14% longer than its schematic at every
+corner (298.8 against 266.3 ns at tt and DTH 0, reset bench). The hold node
+gains about 40 fF of wiring and resistor parasitics, the nine drawn resistor
+segments add 1.3% of resistance, the trigger trips 15 mV lower and the
+wiring of trip_n and RST delays the RST fall by about 8 ns. The longer hold
+only adds margin to the residue and lengthens the dither span, and the
+period stays under its limit, so the sizes are kept. The macro rows run the
+drawn reset; ``make holds`` still runs the schematic.
+
+1.34 Macro cells read back from the last run
+--------------------------------------------
+
+The macro script reads the blocks from their .mag files in build/layout, so
+it adds that folder to Magic's search path. The first runs then loaded the
+pwcdc_core written by the run before and painted the new wiring over the
+old, which left stubs of an earlier floorplan that Magic's DRC reported as
+metal3 spacing errors. The script now deletes its own two cells before it
+draws them.
+
+1.35 Landing pads beside a trunk's via pads
+-------------------------------------------
+
+The supply stubs first landed on the blocks' edge trunks every 24 um. A
+landing pad is 0.38 um wide on a 0.3 um trunk, and where it fell within
+0.3 um of the via pad of a track the two left a notch that failed the metal
+spacing rule. Landings now sit exactly on the via pad where a track of the
+same net meets the trunk, or on a trunk's end pad. The stubs of one side are
+at least 3.2 um apart, so their metal5 keeps its spacing.
+
+1.36 Outline property in lambda
+-------------------------------
+
+The LEF of the first macro was 340.8 by 745.4 um, twice the drawn size.
+Magic reads the FIXED_BBOX property in lambda, which is half of its internal
+unit on this kit, and the script had given it internal units. The script now
+scales the outline by the ratio that ``tech lambda`` returns.
+
+1.37 Close reset landings
+-------------------------
+
+The reset's VO1 and VO2 trunks are 0.8 um apart. A metal5 branch ends in a
+via pad 1.2 um wide, which cannot sit over either landing while the other
+net's metal4 runs beside it, so no order of the branch levels was clean.
+The macro script now tries the far pad up to 2.4 um beside the landing, with
+a metal4 step to it, and checks every choice against the other nets' wires
+before it draws one.
 
 2. Waveforms of the sweep at tt
 ===============================
