@@ -433,7 +433,7 @@ stands in ``signoff/pending``, which every CI run prints.
    * - Item
      - Reason
    * - Local DAC steps
-     - The local steps of the offset DAC run from 1.96 to 3.97 fF over 30
+     - The local steps of the offset DAC run from 1.92 to 4.02 fF over 30
        samples (block bench, schematic) against 2.7 to 3.3 fF in the
        design plan. The trimmed offset and the trim range are met, so the
        binary DAC is kept.

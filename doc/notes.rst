@@ -193,7 +193,9 @@ the plan sets. A 0.42/18 unit stack has a current sigma of 2.49%, and the
 The five-unit NMOS pair that feeds IC/8 into the PD diode moves every step
 together by 3.1% between samples. Three attempts were made on copies of the
 netlists, with the bench unchanged (step in fF from a node of 1.29 pF, the
-trim bench's figure at tt).
+trim bench's figure at tt). With the drawn bias's PD diode of 27 stacks
+behind its 4:1 feed mirror (1.32) the committed DAC gives 1.92 to 4.02 fF,
+with a mean step of 2.99 fF (the same bench rerun on this release).
 
 .. list-table::
    :header-rows: 1
@@ -477,6 +479,18 @@ net's metal4 runs beside it, so no order of the branch levels was clean.
 The macro script now tries the far pad up to 2.4 um beside the landing, with
 a metal4 step to it, and checks every choice against the other nets' wires
 before it draws one.
+
+1.38 Floating substrate of the wiring extraction
+------------------------------------------------
+
+Magic writes the substrate of the top level's wiring as an inner node,
+VSUBS, which no port joined to VSS. Every wire's capacitance to the
+substrate then hung on a floating node, the operating point failed on a
+singular matrix and fell back to a transient start, and a period run at tt
+took 45 s of CPU against 26 s before. The macro script now names that node
+VSS where it writes build/layout/pwcdc_core_wired.spice, and leaves out the
+couplings that extract as zero. The same run then took 23 s, and no
+operating point warning is left.
 
 2. Waveforms of the sweep at tt
 ===============================

@@ -619,10 +619,20 @@ set wiring_ports [lrange [lindex $lines $first] 2 end]
 for {set k [expr {$first + 1}]} {[string match "+*" [lindex $lines $k]]} {incr k} {
     lappend wiring_ports {*}[string range [lindex $lines $k] 1 end]
 }
-set nets [lmap port $wiring_ports {expr {$port eq "VSUBS" ? "VSS" : $port}}]
+# Magic keeps the substrate as the inner node VSUBS, which would float; it
+# becomes VSS here. Couplings that extract as zero are left out.
+set body {}
+foreach line $lines {
+    set words [regexp -all -inline {\S+} $line]
+    if {[string match C* [lindex $words 0]] && [llength $words] == 4} {
+        if {[lindex $words 3] eq "0"} continue
+        set line [join [lmap word $words {expr {$word eq "VSUBS" ? "VSS" : $word}}]]
+    }
+    lappend body $line
+}
 set file [open $out/pwcdc_core_wired.spice w]
 puts $file "* pwcdc_core_wired.spice: written by layout/pwcdc_core.tcl, the top level with its extracted wiring"
-puts $file [string map [list ".ends pwcdc_core" "XWIRING $nets pwcdc_core_wiring\n.ends pwcdc_core"] $schematic]
-puts $file $wiring
+puts $file [string map [list ".ends pwcdc_core" "XWIRING $wiring_ports pwcdc_core_wiring\n.ends pwcdc_core"] $schematic]
+puts $file [join $body \n]
 close $file
 quit -noprompt
