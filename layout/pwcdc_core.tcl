@@ -360,6 +360,9 @@ proc draw_macro {} {
     global rail_in rail_out rail_width stub_step edge_margin wire_pitch shield_step
     array unset marks
     set pins {}
+    # Pin wires end flush with the outline
+    set north_end [expr {$macro_top - $::wire_width / 2.0}]
+    set south_end [expr {$macro_bottom + $::wire_width / 2.0}]
     set fe_top     [lindex $outline(pwcdc_frontend) 3]
     set fe_bottom  [lindex $outline(pwcdc_frontend) 1]
     set bias_bottom [lindex $outline(pwcdc_bias) 1]
@@ -369,7 +372,7 @@ proc draw_macro {} {
     foreach net {IBIAS RTRIM0 RTRIM1 RTRIM2 RTRIM3} {
         lassign [trunk_top pwcdc_bias $net] x y
         land $x $y m3
-        lappend routes [list $net [list [list $x $y $x $macro_top]]]
+        lappend routes [list $net [list [list $x $y $x $north_end]]]
         lappend pins [list $net $x $macro_top]
     }
     draw_routes $routes
@@ -404,7 +407,7 @@ proc draw_macro {} {
     foreach net {S1 S2} {
         lassign [trunk_bottom pwcdc_frontend $net] x y
         land $x $y m3
-        lappend lines [list $net [list $x $y $x $macro_bottom]]
+        lappend lines [list $net [list $x $y $x $south_end]]
         lappend pins [list $net $x $macro_bottom]
         foreach side {-1 1} {
             set shield [expr {$x + $side * $shield_step}]
@@ -417,7 +420,7 @@ proc draw_macro {} {
     foreach net {VO1 VO2} {
         lassign [trunk_bottom pwcdc_frontend $net] x y
         land $x $y m3
-        lappend lines [list $net [list $x $y $x $macro_bottom]]
+        lappend lines [list $net [list $x $y $x $south_end]]
         lappend pins [list $net $x $macro_bottom]
         set line_x($net) $x
     }
@@ -430,7 +433,7 @@ proc draw_macro {} {
         set landing [port_landing pwcdc_reset $net bottom]
         lassign $landing x y layer
         land $x $y $layer
-        lappend lines [list $net [list $x $y $x $macro_bottom]]
+        lappend lines [list $net [list $x $y $x $south_end]]
         lappend pins [list $net $x $macro_bottom]
         lappend blocked [list $x 0.8]
     }
@@ -461,7 +464,7 @@ proc draw_macro {} {
     }
     draw_routes [jog_routes $links $levels]
     foreach net $band {
-        lappend lines [list $net [list $line_x($net) $zone $line_x($net) $macro_bottom]]
+        lappend lines [list $net [list $line_x($net) $zone $line_x($net) $south_end]]
         if {$net ne "RST"} {lappend pins [list $net $line_x($net) $macro_bottom]}
     }
     lappend pins [list RST $line_x(RST) $macro_bottom]
