@@ -32,9 +32,8 @@ spaced steps, so the clock phase at which each conversion starts walks over
 the counting step and the quantization of a reading averages. C_fixed is the stray and
 macro capacitance of one node (0.25 pF of bench stray plus about 0.06 pF of
 the macro). The macro is built for the sky130A PDK with 1.8 V devices only
-(nfet_01v8, pfet_01v8, res_high_po). The analog front end pwcdc_frontend is
-drawn, and the bias and reset blocks are netlists placed by the integrator's
-top level.
+(nfet_01v8, pfet_01v8, res_high_po). The whole macro is drawn, with a
+LEF abstract for the integrator's top level.
 
 2. Block diagram
 ================
@@ -411,14 +410,94 @@ costs seven readings and the shift is not bounded by a row.
 9. Layout
 =========
 
-pwcdc_frontend is drawn by ``layout/pwcdc_frontend.tcl`` from the PDK's
-device generators. It contains 170 MOS devices (8 of them dummies) in 149.8
-by 153.8 um. The two sources are eight fingers each in rows ABBABAAB and
-BAABABBA with the interleaved DAC between them, and every DAC bit has the
-centroid of the sources. S1, S2 and the cascode bias PC run between grounded
-tracks.
+The macro pwcdc_core is 170.4 by 372.7 um, an area of 63,510 um2. Its three blocks
+are drawn from the PDK's device generators by one script each and stacked
+on one vertical axis: pwcdc_bias at the top, pwcdc_frontend in the middle
+and pwcdc_reset at the bottom. The blocks use metal1 to metal3 only. The
+macro script ``layout/pwcdc_core.tcl`` wires them on metal4, carries the
+jogs that cross a metal4 wire on metal5, and joins each block's edge supply
+trunks to VDD and VSS rails on both sides by metal5 stubs. ``make layout``
+writes the GDS of every cell and the LEF of pwcdc_core under build/layout.
+The blocks are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 15 45
+
+   * - Block
+     - Size, um
+     - Drawn MOS
+     - Layout
+   * - pwcdc_bias
+     - 155.6 x 143.4
+     - 255
+     - NMOS mirror units in common centroid with a dummy at each row end,
+       the RTRIM bits about the centroid of the input diode, the PB diode,
+       feed and start-up detector made of the source finger, and the PD
+       diode of 27 DAC stacks. PB, PC and PD leave at the bottom edge.
+   * - pwcdc_frontend
+     - 155.6 x 153.2
+     - 170
+     - Sources of eight fingers each in rows ABBABAAB and BAABABBA, the
+       interleaved DAC between them with every bit at the sources'
+       centroid, and the triggers, steering and reset switches mirrored
+       about the axis. S1, S2 and PC run between grounded tracks.
+   * - pwcdc_reset
+     - 69.2 x 41.1
+     - 31
+     - C-element and RST driver at the west end, the hold capacitor with
+       the three dither capacitors, the Schmitt trigger and the hold
+       resistor of nine res_high_po segments (360 um in all).
+
+PB and PD run straight down from the bias to the frontend's trunks, and PC
+lands on the frontend's shielded PC track, so the three lines are 9 to
+125 um of metal4 that cross no wire of the macro. The pins are placed as
+given in the following table, with x from the west edge of the outline.
+Every signal pin is a metal4 wire 0.3 um wide that reaches the edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Pin
+     - Edge
+     - x, um
+   * - VDD, VSS
+     - west
+     - metal4 rails 2 um wide at 2.0 and 5.2, the whole height; the east
+       rails at 165.2 and 168.4 are the same nets
+   * - RTRIM0..RTRIM3, IBIAS
+     - north
+     - 51.6, 57.2, 62.8, 70.0; 88.4
+   * - VO1, S1
+     - south
+     - 31.6, 36.4
+   * - OTRIM0..OTRIM4, RST
+     - south
+     - 72.4, 78.0, 85.2, 90.8, 95.6; 86.8
+   * - DTH0..DTH2
+     - south
+     - 106.8, 110.0, 112.4
+   * - S2, VO2
+     - south
+     - 134.0, 138.8
+
+S1 and S2 run on equal mirrored wires between grounded metal4 shields down
+to their pins. The extracted top-level wiring holds no coupling from PB, PC
+or PD to VO1, VO2 or RST, and none from S1 to VO2 or from S2 to VO1. The
+configurations ``signoff/pwcdc_bias.toml``, ``signoff/pwcdc_reset.toml`` and
+``signoff/pwcdc_core.toml`` judge each drawn block and the whole macro (DRC
+in KLayout and Magic, LVS, extraction and the LEF).
+
+.. image:: pwcdc_core_layout.png
+
+The blocks are shown below, top to bottom.
+
+.. image:: pwcdc_bias_layout.png
 
 .. image:: pwcdc_frontend_layout.png
+
+.. image:: pwcdc_reset_layout.png
 
 10. Limitations and open items
 ==============================
@@ -438,9 +517,13 @@ stands in ``signoff/pending``, which every CI run prints.
        design plan. The trimmed offset and the trim range are met, so the
        binary DAC is kept.
 
-The following limits of the characterisation are also noted. pwcdc_bias and
-pwcdc_reset are not drawn, so their wires are estimates, and no GDS or LEF of
-the whole macro exists yet. The kit's slow
+The following limits of the characterisation are also noted. The macro
+rows simulate pwcdc_bias as its schematic netlist with merged units, because
+the drawn bias doubles the CPU time of a transistor run; the drawn bias is
+judged by its own row and by the row of the whole macro extracted. The
+top-level wiring that the macro rows include is extracted without the
+blocks beneath it, so its couplings to nets inside a block are missing
+there and are seen only by the row of the whole macro. The kit's slow
 standard-cell library stops at 100 C, 5 C short of the temperature range,
 and the readout's hold slack at the fast corner is 0.090 ns. The noise row is
 an estimate from ``.noise`` and not a periodic noise analysis.

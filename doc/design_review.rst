@@ -344,9 +344,7 @@ gives each finding with its state in this release.
 The plan for the hold dither, the counter on both clock edges and the ratio
 was read against the built first release before any of it was built. The
 table gives the findings that this work covers. The findings on the drawn
-bias, reset and core belong to the drawing of those blocks, which has not
-started (pending rows ``pwcdc_bias_drawn``, ``pwcdc_reset_drawn`` and
-``pwcdc_core_drawn``).
+bias, reset and core (H2, H3 and H4) are covered in section 9.
 
 .. list-table::
    :header-rows: 1
@@ -457,3 +455,76 @@ started (pending rows ``pwcdc_bias_drawn``, ``pwcdc_reset_drawn`` and
        and its goal (0.406 to 0.433 fF over the four corners, CI run of
        commit 046cb9c).
 
+9. Review of the plan for the drawn macro
+=========================================
+
+The floorplan of the macro was set by reading, before the bias and the
+reset were drawn, from the plan and the frontend's port wires (the file of
+trunks and tracks that each block script writes). The blocks sit on one
+vertical axis with the bias at the top and the reset at the bottom. The
+blocks keep to metal1 to metal3 and the macro wiring to metal4 and metal5.
+The bias and the frontend are equally wide, and the bias places PB and PD at
+the frontend's trunk positions (x = 0 and 0.8 um) so that both lines run
+straight down. The reading also found three points that shaped the macro
+script. The frontend's PC has no trunk, only a shielded track in the logic
+rows, so the script lands on that track at a free trunk slot that it finds
+from the frontend's inner trunks. The OTRIM and RST lines leave the frontend
+near the axis, where the reset sits, so they move sideways in the gap and
+run down over the reset on metal4, while the reset's inputs branch off on
+metal5. The DTH ports of the reset are used in one row only, so they get
+trunks to the block's edge (the ``edge_ports`` list of the router). The
+table gives the findings of the review of the plan and their coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H2
+     - Typed out, pwcdc_bias is 414 MOS. Outside the input and PD diodes 156
+       remain, and the input diode cannot shrink without moving
+       IC = IBIAS (32 + RTRIM)/40, so 150 drawn devices cannot hold it.
+     - serious
+     - The PD diode is 27 stacks of the same 0.42/18 devices behind a 4:1
+       feed mirror (IC/864 a DAC unit). The drawn bias holds 255 MOS,
+       budgeted per branch in the header of ``layout/pwcdc_bias.tcl``, with
+       no mixed bins: the PB diode, the feed and the start-up detector are
+       the drawn source finger.
+     - Block bench ``benches/blocks/bias_pd.sp`` (IC/IBIAS at -40, 27 and
+       105 C within 0.72% of (32 + RTRIM)/40, the DAC unit 0.67 to 0.70%
+       above the 109-stack diode); row bias_function on the extracted bias
+       (signoff/pwcdc_bias.toml); row core_function.
+   * - H3
+     - With both blocks drawn, every transistor run slows down about twofold
+       and the whole test passes its 180 CPU minutes.
+     - serious
+     - A period run at tt on one thread took 26.4 s of CPU with the frontend
+       extracted and the other blocks as netlists, 27.9 s with the reset
+       also extracted and the top-level wiring, and 50.8 s with the bias
+       extracted as well. pwcdc_bias therefore keeps its merged schematic in
+       signoff/pwcdc.toml, where its rows say so, and the drawn bias is
+       judged by bias_function and core_function; pwcdc_frontend and
+       pwcdc_reset keep their layout keys.
+     - The CPU time of each bench from the whole run, in doc/notes.rst
+       section 4.
+   * - H4
+     - With the estimated wires removed and only the leaves listed, no macro
+       row would see the wiring between the blocks; about 10 fF from PC or
+       PB to a net that switches at a trip reaches the nonlinearity limit
+       unseen.
+     - serious
+     - ``make layout`` extracts the macro's own wiring with its couplings
+       and writes ``build/layout/pwcdc_core_wired.spice``, the top level
+       with that extraction as one more instance, which every macro bench
+       includes in place of the pure top level. The core bench runs the
+       whole macro extracted as one cell and prints inl_pct, held under a
+       goal of 0.5%.
+     - Every macro row on the wired top level; row core_function and the
+       goal on spec.core_nonlinearity (signoff/pwcdc_core.toml). In the
+       whole macro extracted, PB couples 0.07 fF and PC 0.33 fF to VO1,
+       VO2, RST and the steering gates, and PD none; the top-level wiring
+       alone couples none of the three to them.

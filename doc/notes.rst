@@ -828,3 +828,57 @@ and from 2 to 5 during the ramps, the step between the two new holds was
 16.80 ns, the step of the table (371.25 - 354.45 ns). The macro's holds lie
 about 0.9 ns above the block's, because its VO edges differ from the
 fixture's, so the model takes only the code-to-code steps from the block.
+
+8. Drawn macro
+==============
+
+The bias and the reset were drawn like the frontend, each by one script that
+lists its devices and rows and sources the shared placer and router
+(``layout/rows.tcl`` and ``layout/route.tcl``). Each block writes its port
+trunks and tracks and its inner trunks to a file, from which
+``layout/pwcdc_core.tcl`` finds where its metal4 wires can land. The drawn
+device counts are budgeted because every gate finger is a device in every
+row. The drawn bias holds 255 MOS against about 250 planned, the reset 31
+against at most 60, and the frontend 170.
+
+Period runs at tt (``signoff sim signoff/pwcdc.toml period --corner tt``,
+one ngspice thread, one run at a time) set how
+the blocks enter the macro rows. The CPU time of one run is given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlists of the macro rows
+     - CPU, s
+   * - Frontend extracted, bias and reset schematics, estimated wires (commit 08ae0c1)
+     - 26.4
+   * - Frontend and reset extracted, bias schematic, extracted top-level wiring (commit c1eae30)
+     - 27.9
+   * - Frontend, reset and bias extracted, extracted top-level wiring (commit c1eae30)
+     - 50.8
+
+With the bias drawn every transistor bench would take about 1.8 times as
+long, which would take the whole test far past 180 CPU minutes, so the
+macro rows keep the bias as its merged schematic. The drawn bias is judged
+by its own row and by the row of the whole macro extracted.
+
+The top level's own extraction holds 71 capacitances. PB, PC and PD couple
+to no wire of VO1, VO2 or RST there, and S1 and S2 couple 0.23 fF each to
+their own channel's trigger output and none to the other's. S1 and S2 each
+see 8.2 fF to their grounded shields. VO2 carries 17.8 fF of top-level
+wiring against 13.0 fF on VO1, because its branch to the reset crosses the
+axis. In the whole macro extracted as one cell, PB couples 0.07 fF and PC
+0.33 fF to VO1, VO2, RST and the steering gates of the frontend, against the
+about 10 fF at which the nonlinearity would reach its limit.
+
+The hold resistor was checked to make thermal noise in ngspice, because the
+kit's card marks it with isnoisy=0. In ``benches/blocks/hold_noise.sp`` the
+hold node is held 20 mV above the trigger's falling trip by a bench current
+through the chain, with the trigger output held low. At tt the schematic's
+four segments give 77.5 nV/rtHz at 1 kHz against 77.7 nV/rtHz for 4kTR with
+R = 364 kOhm, so the resistor does make its noise. A temporary copy of the
+deck on the extracted reset gave 78.0 against 78.2 nV/rtHz. The node
+integrates to about 74 uV rms, near kT/C of 0.76 pF, and the decay passes
+the trip at 2.2 to 2.8 V/us, so the resistor noise moves the hold by 27 to
+32 ps rms, about 0.01% of the hold, far below the counting step of 10 ns.

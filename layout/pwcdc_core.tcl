@@ -41,17 +41,7 @@ set stub_step    24.0
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-proc um {value} {format %.3fum $value}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 # Via stacks down to a block's trunk (metal3) or track (metal2)
 proc land {x y layer} {
@@ -553,6 +543,17 @@ proc draw_pins {make_ports} {
     }
 }
 
+# Labels of the nets between the blocks, ports of the wiring cell only
+proc label_inner_nets {make_ports} {
+    global inner_nets marks
+    foreach net $inner_nets {
+        lassign $marks($net) x y
+        box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+        label $net c m4
+        if {$make_ports} {port make}
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Top-level wiring alone, for its extraction
 # ----------------------------------------------------------------------------
@@ -561,12 +562,7 @@ proc draw_pins {make_ports} {
 load pwcdc_core_wiring
 draw_macro
 draw_pins 1
-foreach net $inner_nets {
-    lassign $marks($net) x y
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $net c m4
-    port make
-}
+label_inner_nets 1
 file mkdir $out/wiring
 extract path $out/wiring
 extract all
@@ -585,11 +581,7 @@ foreach cell {pwcdc_bias pwcdc_frontend pwcdc_reset} {
 }
 draw_macro
 draw_pins 1
-foreach net $inner_nets {
-    lassign $marks($net) x y
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $net c m4
-}
+label_inner_nets 0
 # The outline property is read in lambda, not in internal units.
 box values [um -$macro_x] [um $macro_bottom] [um $macro_x] [um $macro_top]
 lassign [tech lambda] lambda_num lambda_den

@@ -118,19 +118,11 @@ set pad_outer     2.05
 
 rename device_cell mos_cell
 proc device_cell {type w l} {
-    global cells top i2u segments
+    global segments
     if {$type ne "r"} {return [mos_cell $type $w $l]}
-    set key "r $w $l"
-    if {![info exists cells($key)]} {
-        set name [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
-            w $w l $l nx $segments m 1 guard 1]
-        load $name
-        select top cell
-        lassign [box values] x1 y1 x2 y2
-        set cells($key) [list $name [expr {$y2 * $i2u}] [expr {$x2 * $i2u}]]
-        load $top
-    }
-    return $cells($key)
+    lassign [generated_cell "r $w $l" sky130::sky130_fd_pr__res_high_po_0p35 \
+        [list w $w l $l nx $segments m 1 guard 1]] name hx hy
+    return [list $name $hy $hx]
 }
 
 # Segment centre lines from the top, relative to the cell centre

@@ -30,18 +30,7 @@ set gate_contact   {n 0.275 p 0.32}
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-proc on_grid {value} {expr {round($value * 200.0) / 200.0}}
-proc um {value} {format %.3fum $value}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 proc via {cut x y} {
     if {$cut eq "via1"} {
@@ -56,12 +45,10 @@ proc via {cut x y} {
 }
 
 # One generator cell for each type and size, with its half width and height
-proc device_cell {type w l} {
+proc generated_cell {key generator params} {
     global cells top i2u
-    set key "$type $w $l"
     if {![info exists cells($key)]} {
-        set name [magic::gencell_makecell sky130::sky130_fd_pr__${type}fet_01v8 \
-            w $w l $l nf 1 m 1 guard 1 topc 1 botc 1]
+        set name [magic::gencell_makecell $generator {*}$params]
         load $name
         select top cell
         lassign [box values] x1 y1 x2 y2
@@ -69,6 +56,11 @@ proc device_cell {type w l} {
         load $top
     }
     return $cells($key)
+}
+
+proc device_cell {type w l} {
+    generated_cell "$type $w $l" sky130::sky130_fd_pr__${type}fet_01v8 \
+        [list w $w l $l nf 1 m 1 guard 1 topc 1 botc 1]
 }
 
 proc net_name {template channel index} {
