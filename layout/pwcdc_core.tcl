@@ -389,11 +389,14 @@ proc draw_macro {} {
     draw_routes [jog_routes $links $levels]
 
 
-    # Sensor lines straight down to the south edge between grounded shields
+    # Sensor lines straight down to the south edge between grounded shields.
+    # A shield that would fall on a trigger output's line is left out; the
+    # frontend as drawn leaves room for both.
     set reset_top [lindex $outline(pwcdc_reset) 3]
     set strap_y [expr {$macro_bottom + $edge_margin + 2.0}]
     set lines {}
     set taps {}
+    set outputs [lmap net {VO1 VO2} {lindex [trunk_bottom pwcdc_frontend $net] 0}]
     foreach net {S1 S2} {
         lassign [trunk_bottom pwcdc_frontend $net] x y
         land $x $y m3
@@ -401,6 +404,10 @@ proc draw_macro {} {
         lappend pins [list $net $x $macro_bottom]
         foreach side {-1 1} {
             set shield [expr {$x + $side * $shield_step}]
+            if {[lsearch -exact [lmap output $outputs {expr {abs($output - $shield) < 1.2}}] 1] >= 0} {
+                puts "pwcdc_core: no shield at x $shield beside $net"
+                continue
+            }
             lappend lines [list VSS [list $shield $y $shield $strap_y]]
             lappend taps $shield
         }

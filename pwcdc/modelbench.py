@@ -260,6 +260,8 @@ def bench(converter):
         "latch_ns": model.latch * 1e9,
         "period_rest_us": model.period(REST, REST) * 1e6,
     }
-    for code, hold in enumerate(model.holds()):
+    holds = model.holds()
+    for code, hold in enumerate(holds):
         figures[f"hold_dth{code}_ns"] = hold * 1e9
+    figures["dither_span_ns"] = (max(holds) - min(holds)) * 1e9
     show(figures)
