@@ -215,33 +215,85 @@ use 30 fixed-seed samples at tt.
 =============================
 
 Every row is judged by ``signoff run signoff/pwcdc.toml`` on the macro with
-pwcdc_frontend as Magic extracts it from its layout, and pwcdc_bias and
-pwcdc_reset as netlists with junction areas and estimated wires. Those two
-blocks are not drawn, so the sign-off labels each transistor row "on the
-schematic". Rows from the model take their block figures from transistor runs
-of the same corner. The worst value over the corners, or over the mismatch
-samples, is given in the following table, from the CI run of commit 046cb9c
-(``.ci/run`` in a fresh clone). The transistor rows run with DTH at 0, the
-shortest hold, except the period row, which runs at DTH 7, the longest. The
-reading row runs the closed loop in dither mode, with pwcdc_readout in
-ngspice's d_cosim driving DTH into the transistor macro.
+pwcdc_frontend and pwcdc_reset as Magic extracts them from their layouts,
+joined by the extraction of the macro's own top-level wiring, and with
+pwcdc_bias as its schematic netlist with merged units. The drawn bias would
+double the CPU time of every transistor run, so it is judged by its own row
+and by the row of the whole macro extracted, and the sign-off labels each
+transistor row "on the schematic". Rows from the model take their block
+figures from transistor runs of the same corner. The worst value over the
+corners, or over the mismatch samples, is given in the following table, from
+the CI run of commit 04fa428 (``.ci/run`` in a fresh clone). The transistor
+rows run with DTH at 0, the shortest hold, except the period row, which runs
+at DTH 7, the longest. The reading row runs the closed loop in dither mode,
+with pwcdc_readout in ngspice's d_cosim driving DTH into the transistor
+macro. The row dither_span is the project's own and follows the locked rows.
 
 .. include:: results.rst
 
-The reading noise row is met at every corner with the dither on (0.406 to
-0.433 fF). With the dither off, both edges counted, the same model bench
-reads 0.62 to 1.43 fF, and the first release's rising-edge counter read 1.45
+The reading noise row is met at every corner with the dither on (0.408 to
+0.465 fF). With the dither off, both edges counted, the same model bench
+reads 0.62 to 1.16 fF, and the first release's rising-edge counter read 1.45
 to 4.12 fF. In the closed loop of the reading row, x of pwcdc_ratio equals
 exact rounding of the counter's own n1 and n2 at every corner, and lies
-within 4.7 LSB (0.4 fF) of X from the summed edge times. The noise row is an
+within 2.0 LSB (0.2 fF) of X from the summed edge times. The noise row is an
 estimate from ``.noise`` of the sources and the triggers
 at the trip point, referred through the ramp slope, plus the reset kT/C,
 because ngspice has no periodic noise analysis. The start-up row is the
 latest of three starts at each corner: a clean power-up, the reset latch held
-set and S1 held at 1.0 V until the 10 us supply ramp ends. The
-configuration ``signoff/pwcdc_frontend.toml`` judges the drawn frontend alone
-(DRC in KLayout and Magic, LVS, and the row frontend_function on the
-extracted netlist).
+set and S1 held at 1.0 V until the 10 us supply ramp ends.
+
+Each drawn block and the whole macro has a configuration of its own that
+judges DRC in KLayout and Magic, LVS and extraction, and one row on the
+extracted layout alone at the four corners. Their figures, from the same CI
+run, are given in the following table. In core_function and
+core_nonlinearity every block is extracted, in one flat netlist of the
+whole macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 20 34 10 8 10
+
+   * - Configuration
+     - Row
+     - Parameter
+     - Worst
+     - Unit
+     - Where
+   * - pwcdc_frontend
+     - frontend_function
+     - Pulse-width gain of the frontend alone against dC UTP / IC, within
+       +-10%
+     - 0.523
+     - %
+     - ss_hot
+   * - pwcdc_bias
+     - bias_function
+     - Current of a copy of one channel's source against
+       IBIAS (32 + RTRIM) / 40 at RTRIM 0, 8 and 15, within +-10%
+     - 1.15
+     - %
+     - ff_hot
+   * - pwcdc_reset
+     - reset_function
+     - Node voltage left when RST falls, two reset switches on 1.65 pF,
+       DTH 0 and 7, at most 1 mV
+     - 0.160
+     - mV
+     - ss_hot
+   * - pwcdc_core
+     - core_function
+     - Pulse-width gain of the whole macro extracted over +-0.4 pF against
+       dC UTP / IC, within +-10%
+     - 0.547
+     - %
+     - ss_hot
+   * - pwcdc_core
+     - core_nonlinearity
+     - Nonlinearity of the whole macro extracted, at most 0.5% (a goal)
+     - 0.0289
+     - %
+     - ss_hot
 
 6. Typical performance curves
 =============================
@@ -345,10 +397,11 @@ The readout is placed and routed by the kit's stock OpenROAD flow
 (``flow/run.py``, sky130_fd_sc_hd, slow corner ss 100 C 1.60 V and fast
 corner ff -40 C 1.95 V, 5% derate). The inputs vo1, vo2, conv_rst, rst_n and
 dither_en are asynchronous and are not timed. The outputs are timed to the
-same clock with 4 ns of output delay. In the CI run of commit 046cb9c the
-readout took 22,646 um2 of cells (2,729 instances, 317 flip-flops) at 45%
-utilisation, with no routing or antenna violation, a worst setup slack of
-3.645 ns (slow) and a worst hold slack of 0.090 ns (fast).
+same clock with 4 ns of output delay. In the CI run of commit 04fa428 the
+readout took 2,729 instances (317 flip-flops), with no routing or antenna
+violation, a worst setup slack of 3.645 ns (slow) and a worst hold slack of
+0.090 ns (fast). Its cells took 22,646 um2 at 45% utilisation in the CI run
+of commit 046cb9c, and neither the RTL nor the flow has changed since.
 
 8. Trim and production procedure
 ================================
@@ -379,7 +432,7 @@ width of single conversions (trim and drift benches).
 
 The trim bench trims each sample at RTRIM 8 and then measures its offset at
 RTRIM 0 and 15 with the same OTRIM code. The figures of the CI run of commit
-046cb9c (tt, 30 mismatch samples, single conversions on transistors) are
+04fa428 (tt, 30 mismatch samples, single conversions on transistors) are
 given in the following table.
 
 .. list-table::
@@ -391,17 +444,17 @@ given in the following table.
      - RTRIM 0
      - RTRIM 15
    * - Offset, least (fF)
-     - -1.589
-     - -1.513
-     - -1.552
+     - -1.596
+     - -1.526
+     - -1.581
    * - Offset, greatest (fF)
-     - 1.468
-     - 1.371
-     - 1.446
+     - 1.395
+     - 1.360
+     - 1.375
    * - Shift from RTRIM 8, least and greatest (fF)
      -
-     - -0.096, 0.087
-     - -0.094, 0.093
+     - -0.078, 0.085
+     - -0.083, 0.058
 
 A change of RTRIM moves the trimmed offset by less than 0.1 fF in this run.
 The procedure still searches OTRIM again after any change, because that
@@ -450,8 +503,8 @@ The blocks are listed in the following table.
        resistor of nine res_high_po segments (360 um in all).
 
 PB and PD run straight down from the bias to the frontend's trunks, and PC
-lands on the frontend's shielded PC track, so the three lines are 9 to
-125 um of metal4 that cross no wire of the macro. The pins are placed as
+lands on the frontend's shielded PC track, so the three lines are 7.6, 27.2
+and 127.9 um of metal4 that cross no wire of the macro. The pins are placed as
 given in the following table, with x from the west edge of the outline.
 Every signal pin is a metal4 wire 0.3 um wide that reaches the edge.
 
@@ -516,6 +569,11 @@ stands in ``signoff/pending``, which every CI run prints.
        samples (block bench, schematic) against 2.7 to 3.3 fF in the
        design plan. The trimmed offset and the trim range are met, so the
        binary DAC is kept.
+   * - Small hold capacitor fault
+     - The planted fault that types the hold and dither capacitors W/L 1/1
+       no longer fails the residue row, because the drawn reset's resistor
+       keeps a hold of about 60 ns on its own. The same fault fails the row
+       dither_span.
 
 The following limits of the characterisation are also noted. The macro
 rows simulate pwcdc_bias as its schematic netlist with merged units, because

@@ -492,6 +492,41 @@ VSS where it writes build/layout/pwcdc_core_wired.spice, and leaves out the
 couplings that extract as zero. The same run then took 23 s, and no
 operating point warning is left.
 
+1.39 Hold capacitor fault not seen by the residue on the drawn reset
+--------------------------------------------------------------------
+
+The planted fault that types the hold capacitor and the dither capacitors
+W/L 1/1 failed reset_residue on the schematic reset. On the drawn reset the
+resistor's own capacitance and the wiring of the hold node keep a hold of
+57 to 67 ns (model bench at tt and ss_hot on the patched copy), which still
+discharges the sensor nodes to 0.10 to 0.14 mV, so the row no longer fails.
+The eight holds then lie within 4.5 to 6.5 ns of each other at the four
+corners (CI run of commit 04fa428), against the 20 ns that the dither needs, so the dither span became a row of the
+project's own (dither_span, at least 20 ns, from the model bench's holds),
+and a second entry of the same patch must fail it. The first entry stays,
+listed as a miss in ``signoff/pending``. A goal on the span was tried first,
+but a goal is not a check that a fault may name.
+
+1.40 Macro script on a faulted frontend
+---------------------------------------
+
+The planted fault with reset switches 15 um long widens the frontend's
+lower rows, and its S1 trunk then lies 1.6 um from VO1, exactly where the
+macro script put the outer shield of S1. The script stopped with no clean
+branch order, so the fault's build failed, which is no catch. The script
+now leaves out a shield that would fall on a trigger output's line and says
+so in its log. The frontend as drawn keeps both shields.
+
+1.41 Trim range margin with the drawn bias
+------------------------------------------
+
+The worst trim range fell from 43.97 fF to 41.28 fF (sample 24 of 30, limit
+40 fF) once the bias took its drawn PD diode. The 4:1 feed mirror has one
+output unit where the 5:5 mirror had five, so the DAC current moves more
+between samples: the block bench ``dac_step`` gives a sample-to-sample sigma
+of the mean step of 4.9% against 3.1% before. The row is met, with less
+margin than before.
+
 2. Waveforms of the sweep at tt
 ===============================
 
@@ -560,85 +595,114 @@ R and C), inside the 20 to 100 ns of the plan.
 4. Run time
 ===========
 
-The whole ``.ci/run`` of this release (commit 046cb9c) took 28.8 minutes on
-8 cores shared with other work and 157.8 CPU minutes (user and system,
-``/usr/bin/time``) in a fresh clone, within the 180 CPU-minute budget. On a
-machine of 2 cores that is about 79 minutes of wall time, inside the
-120 minutes of CI. The time of each bench is given below, as
-``doc/run_time.py`` prints it from the run folders of that run: the time
-from the birth of each run's folder to its last file, summed over the runs.
-Each run is one ngspice thread (or one flow or Icarus job), so the sum is its
-CPU time plus any wait for a core, which this loaded run inflates.
+The whole ``.ci/run`` of this release (commit 04fa428) took 32.3 minutes on
+8 cores shared with other work and 151.7 CPU minutes (user and system,
+``/usr/bin/time``) in a fresh clone with an empty HOME, within the
+180 CPU-minute budget. On a machine of 2 cores that is about 76 minutes of
+wall time, inside the 120 minutes of CI. The time of each bench is given
+below, as ``doc/run_time.py`` prints it from the run folders of that run:
+the time from the birth of each run's folder to its last file, summed over
+the runs. Each run is one ngspice thread (or one flow or Icarus job), so the
+sum is its CPU time plus any wait for a core.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Configuration
+     - Bench
      - Runs
      - Seconds
      - Longest run, s
-   * - convert
+   * - pwcdc
+     - convert
      - 4
-     - 2,459
-     - 645
-   * - current
+     - 1,944
+     - 506
+   * - pwcdc
+     - current
+     - 1
+     - 23
+     - 23
+   * - pwcdc
+     - drift
+     - 30
+     - 1,584
+     - 59
+   * - pwcdc
+     - flow
+     - 1
+     - 395
+     - 395
+   * - pwcdc
+     - logic
      - 1
      - 30
      - 30
-   * - drift
-     - 30
-     - 2,052
-     - 77
-   * - flow
-     - 1
-     - 412
-     - 412
-   * - logic
-     - 1
-     - 22
-     - 22
-   * - model
+   * - pwcdc
+     - model
      - 4
-     - 371
+     - 395
+     - 106
+   * - pwcdc
+     - noise
+     - 4
+     - 187
+     - 49
+   * - pwcdc
+     - period
+     - 4
+     - 92
+     - 26
+   * - pwcdc
+     - startup
+     - 4
+     - 315
+     - 86
+   * - pwcdc
+     - sweep
+     - 4
+     - 333
+     - 85
+   * - pwcdc
+     - trim
+     - 30
+     - 1,714
+     - 71
+   * - pwcdc_frontend
+     - frontend
+     - 4
+     - 370
      - 98
-   * - noise
+   * - pwcdc_bias
+     - bias
      - 4
-     - 254
-     - 66
-   * - period
+     - 44
+     - 12
+   * - pwcdc_reset
+     - reset
      - 4
-     - 121
-     - 32
-   * - startup
+     - 10
+     - 3
+   * - pwcdc_core
+     - core
      - 4
-     - 382
-     - 100
-   * - sweep
-     - 4
-     - 424
-     - 111
-   * - trim
-     - 30
-     - 2,147
-     - 83
+     - 626
+     - 176
    * - all
      -
-     - 8,675
+     -
+     - 8,063
      -
 
-The previous release (commit d25865d) took 129.4 CPU minutes. The rise comes
-from the period bench, which now runs DTH 7 and DTH 0 (121 s against 51 s),
-the model bench with its run of pwcdc_reset alone and the dithered reading
-sweep (371 s against 288 s), the flow of the larger readout (412 s against
-198 s), the convert bench (2,459 s against 1,977 s, partly waiting for cores)
-and the planted faults, which took 185 s against 156 s and now include the
-dither fault of the logic bench. The configuration of the drawn frontend
-took about 2 minutes, as before.
-
-A second ``.ci/run`` in a fresh clone with the shared lock beside it, on
-commit d7db32e (documents and a shared helper in the counter reference
-changed since 046cb9c), gave the same figure at every corner and sample in
-28.0 minutes and 148.9 CPU minutes, with the lock check passed.
+The benches of signoff/pwcdc.toml took 7,013 s against 8,675 s in the
+previous release (commit 046cb9c), although the reset is now simulated as
+extracted with the top level's wiring; that run shared its cores with more
+work. Its planted faults took 404 s, with the model bench of the dither-span
+entry. The four configurations of the drawn blocks and the macro took about
+6 minutes of wall time with their DRC, LVS, extraction and faults (the sum
+of their checks' times in the reports); the core bench on the whole macro
+extracted is the largest part, 626 s for the four corners. The timed period runs of section 8 show the cost that
+drawing the bias would have added to every transistor bench.
 
 5. Merged units
 ===============
@@ -863,10 +927,11 @@ long, which would take the whole test far past 180 CPU minutes, so the
 macro rows keep the bias as its merged schematic. The drawn bias is judged
 by its own row and by the row of the whole macro extracted.
 
-The top level's own extraction holds 71 capacitances. PB, PC and PD couple
+The top level's own extraction in the CI run of commit 04fa428 holds 71
+capacitances. PB, PC and PD couple
 to no wire of VO1, VO2 or RST there, and S1 and S2 couple 0.23 fF each to
 their own channel's trigger output and none to the other's. S1 and S2 each
-see 8.2 fF to their grounded shields. VO2 carries 17.8 fF of top-level
+see 8.2 fF to their grounded shields and 9.8 fF of top-level wiring in all. VO2 carries 17.8 fF of top-level
 wiring against 13.0 fF on VO1, because its branch to the reset crosses the
 axis. In the whole macro extracted as one cell, PB couples 0.07 fF and PC
 0.33 fF to VO1, VO2, RST and the steering gates of the frontend, against the

@@ -1,8 +1,9 @@
 # ============================================================================
 # results.py           datasheet results table from a sign-off report
 # ============================================================================
-# Usage: python3 doc/results.py REPORT_JSON LIMITS_TOML "RUN" > doc/results.rst
+# Usage: python3 doc/results.py REPORT_JSON LIMITS_TOML "RUN" [CONFIG_TOML] > doc/results.rst
 # RUN names the run that made the report (it becomes the table's caption).
+# The rows of CONFIG_TOML, the project's own, follow the locked ones.
 
 import json
 import re
@@ -110,11 +111,13 @@ def table(report, limits, run):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 doc/results.py REPORT_JSON LIMITS_TOML RUN", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: python3 doc/results.py REPORT_JSON LIMITS_TOML RUN [CONFIG_TOML]", file=sys.stderr)
         return 2
     report = json.loads(Path(argv[0]).read_text())
     limits = tomllib.loads(Path(argv[1]).read_text())
+    if len(argv) == 4:
+        limits["spec"] = limits["spec"] + tomllib.loads(Path(argv[3]).read_text()).get("spec", [])
     try:
         sys.stdout.write(table(report, limits, argv[2]))
     except (ReportError, KeyError) as error:

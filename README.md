@@ -19,8 +19,9 @@ and the quantization of a 64-conversion reading averages.
 
 ## 1. Block diagram
 
-The macro is built of three leaf cells, placed by the top level `pwcdc_core`,
-and read by the synthesised readout `pwcdc_readout`.
+The macro is built of three leaf cells, each drawn, placed and wired by the
+drawn top level `pwcdc_core`, and read by the synthesised readout
+`pwcdc_readout`.
 
 ```
             RTRIM0..3                        OTRIM0..4
@@ -47,7 +48,7 @@ and read by the synthesised readout `pwcdc_readout`.
 | pwcdc_schmitt | cells/pwcdc_schmitt.spice | six-transistor Schmitt trigger with a keeper and an output inverter |
 | pwcdc_frontend | cells/pwcdc_frontend.spice | sources, both triggers, both reset switches, OTRIM input inverters |
 | pwcdc_reset | cells/pwcdc_reset.spice | C-element latch, res_high_po RC hold with three dither capacitors, RST driver |
-| pwcdc_core | cells/pwcdc_core.spice | top level with the estimated wires between the blocks |
+| pwcdc_core | cells/pwcdc_core.spice, layout/pwcdc_core.tcl | top level of the three blocks; the drawn macro and its LEF |
 | pwcdc_counter | rtl/pwcdc_counter.sv | counter pair on both clock edges, 64 conversions a reading, dither LFSR |
 | pwcdc_ratio | rtl/pwcdc_ratio.sv | sequential divider, x = round(2^15 (n1 - n2) / (n1 + n2)) |
 | pwcdc_readout | rtl/pwcdc_readout.sv | counter and ratio together, the flow's top level |
@@ -83,37 +84,41 @@ The ports of `pwcdc_readout` are listed in the following table.
 
 ## 2. Results
 
-The figures below come from one whole `signoff run signoff/pwcdc.toml` of this
-release, the CI run of 2026-12-25 in a fresh clone on commit 046cb9c
-(`.ci/run`, 28.8 minutes on 8 shared cores, 157.8 minutes of CPU for the
-whole `make test`); both configurations ended in SIGNOFF PASS. Every
-transistor row simulates pwcdc_frontend as extracted by Magic from its
-layout, with pwcdc_bias and pwcdc_reset as schematic netlists with junction
-areas and the estimated wires between the blocks (those two blocks are not
-drawn, so `signoff` labels each row "on the schematic"). The model rows take
-their block figures from transistor runs at the same corner. The worst value
-over the corners, or over the mismatch samples where the row has them, is
-given.
+The figures below come from one whole `.ci/run` of this release, the CI run
+of 2026-12-25 in a fresh clone on commit 04fa428 (32.3 minutes on 8 shared
+cores, 151.7 minutes of CPU for the whole `make test`). Every transistor row
+of `signoff/pwcdc.toml` simulates pwcdc_frontend and pwcdc_reset as Magic
+extracts them from their layouts, joined by the extraction of the macro's own
+top-level wiring, with pwcdc_bias as its schematic netlist with merged units
+(the drawn bias would double the CPU time of every transistor run, so
+`signoff` labels each row "on the schematic"). The drawn bias is judged by its
+own configuration and by the row of the whole macro extracted as one cell.
+The model rows take their block figures from transistor runs at the same
+corner. The worst value over the corners, or over the mismatch samples where
+the row has them, is given. pwcdc ended in SIGNOFF OPEN, because one planted
+fault is no longer caught by its row (section 4), and the four configurations
+of the drawn blocks and the macro ended in SIGNOFF PASS.
 
 The rows are listed in the following table.
 
 | Row | Requirement | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least -3, at most 3 | 0.43239 | % | tt | transistors | met |
-| function | at least -10, at most 10 | 0.53466 | % | ss_hot | transistors | met |
-| reading | at most 64 | 9.1774 | counts | tt | transistors, readout RTL in dither mode | met |
-| nonlinearity | at most 0.5 | 0.025478 | % | ss_hot | transistors | met |
-| offset_trimmed | at least -2, at most 2 | -1.5889 | fF | tt sample 7 | transistors | met |
-| offset_untrimmed_sigma | no limit | 6.7444 | fF | tt, sigma of 30 samples | transistors | measured (stretch) |
-| trim_range | at least 40 | 43.974 | fF | tt sample 24 | transistors | met |
-| offset_drift | at least -12, at most 12 | -5.5747 | fF | ss_cold sample 10 | transistors | met |
-| noise | at most 1.5 | 0.56437 | fF | ss_hot | transistors | met |
-| conversion_period | at most 5 | 4.2266 | us | ss_cold, DTH 7 | transistors | met |
-| reset_residue | at most 1 | 0.10622 | mV | tt, DTH 0 | transistors | met |
-| startup | at most 20 | 12.420 | us | ss_cold | transistors | met |
-| supply_current | at most 20 | 10.992 | uA | tt | transistors | met |
-| model_agreement | at least -2, at most 2 | -0.47863 | % | ss_hot | model | met |
-| noise_reading | at most 1 (stretch, held by a goal) | 0.43286 | fF | ss_hot | model, dither on | met |
+| function_tt | at least -3, at most 3 | 0.46225 | % | tt | transistors, frontend and reset extracted | met |
+| function | at least -10, at most 10 | 0.54389 | % | ss_hot | transistors, frontend and reset extracted | met |
+| reading | at most 64 | 3.4087 | counts | tt | transistors, frontend and reset extracted, readout RTL in dither mode | met |
+| nonlinearity | at most 0.5 | 0.029358 | % | ss_hot | transistors, frontend and reset extracted | met |
+| offset_trimmed | at least -2, at most 2 | -1.5960 | fF | tt sample 7 | transistors, frontend and reset extracted | met |
+| offset_untrimmed_sigma | no limit | 6.7438 | fF | tt, sigma of 30 samples | transistors, frontend and reset extracted | measured (stretch) |
+| trim_range | at least 40 | 41.280 | fF | tt sample 24 | transistors, frontend and reset extracted | met |
+| offset_drift | at least -12, at most 12 | -6.1001 | fF | ss_cold sample 10 | transistors, frontend and reset extracted | met |
+| noise | at most 1.5 | 0.56422 | fF | ss_hot | transistors, frontend and reset extracted | met |
+| conversion_period | at most 5 | 4.2822 | us | ss_cold, DTH 7 | transistors, frontend and reset extracted | met |
+| reset_residue | at most 1 | 0.086246 | mV | tt, DTH 0 | transistors, frontend and reset extracted | met |
+| startup | at most 20 | 13.023 | us | ss_cold | transistors, frontend and reset extracted | met |
+| supply_current | at most 20 | 10.918 | uA | tt | transistors, frontend and reset extracted | met |
+| model_agreement | at least -2, at most 2 | -0.48047 | % | ss_hot | model | met |
+| noise_reading | at most 1 (stretch, held by a goal) | 0.46494 | fF | ff_hot | model, dither on | met |
+| dither_span | at least 20 (the project's own row) | 29.066 | ns | ss_hot | model | met |
 | logic_failures | at most 0 | 0 | | | RTL | met |
 | logic_checks | at least 100 | 124 | | | RTL | met |
 | logic_reset | at most 0 | 0 | | | RTL | met |
@@ -130,16 +135,36 @@ about 9%).
 
 | Corner | Dither on (the row) | Dither off, both edges |
 |---|---|---|
-| tt | 0.410 fF | 0.750 fF |
-| ss_cold | 0.425 fF | 1.167 fF |
-| ss_hot | 0.433 fF | 1.432 fF |
-| ff_hot | 0.406 fF | 0.617 fF |
+| tt | 0.433 fF | 0.833 fF |
+| ss_cold | 0.408 fF | 0.621 fF |
+| ss_hot | 0.422 fF | 1.156 fF |
+| ff_hot | 0.465 fF | 0.935 fF |
 
 The first release, which counted rising edges with no dither, read 1.45 to
-4.12 fF. Four planted faults (a small hold capacitor group, reset switches
-typed 15 um long, an unsynchronised vo1 in the counter, and a dither code
-loaded during the hold) are each caught by their row in the same run, and a
-swapped DAC unit in the layout by LVS.
+4.12 fF. The planted faults of the same run are caught as follows: reset
+switches typed 15 um long by model_agreement, an unsynchronised vo1 in the
+counter and a dither code loaded during the hold by the logic bench, a
+small hold capacitor group by the project's own row dither_span, a swapped
+DAC unit in the frontend's layout by its LVS, and a PD line left open in the
+macro's layout by the macro's LVS. The small hold capacitor group no longer
+fails reset_residue, because the drawn reset's resistor keeps a hold of
+about 60 ns on its own; that miss is listed in `signoff/pending`.
+
+The drawn blocks and the macro have one row each, judged on the extracted
+layout alone at the four corners of the same run, as listed in the
+following table.
+
+| Configuration | Row | Requirement | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|---|
+| pwcdc_frontend | frontend_function | at least -10, at most 10 | 0.52254 | % | ss_hot | met |
+| pwcdc_bias | bias_function | at least -10, at most 10 | 1.1505 | % | ff_hot | met |
+| pwcdc_reset | reset_function | at most 1 | 0.15961 | mV | ss_hot | met |
+| pwcdc_core | core_function | at least -10, at most 10 | 0.54705 | % | ss_hot | met |
+| pwcdc_core | core_nonlinearity | at most 0.5 (held by a goal) | 0.028941 | % | ss_hot | met |
+
+Every block there is extracted: core_function and core_nonlinearity run the
+sweep of the sweep bench on the whole macro extracted as one cell, bias and
+reset included.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions,
 readout timing and modes and the trim procedure with these figures. The pulse width
@@ -152,16 +177,20 @@ scripts in doc/ (`make plots` after a whole run).
 
 ![Conversion waveforms at +0.4 pF, tt](doc/sweep_waveform.png)
 
-pwcdc_frontend is drawn by `layout/pwcdc_frontend.tcl` from the kit's device
-generators (`make layout` writes build/layout). It holds 170 MOS devices (8 of
-them dummies) in 149.8 by 153.8 um. The two sources are eight fingers each
-in rows ABBABAAB and BAABABBA with the interleaved DAC between them, and every
-DAC bit has the centroid of the sources. S1, S2 and the cascode bias PC run
-between grounded tracks. The configuration signoff/pwcdc_frontend.toml
-judges DRC (KLayout and Magic), LVS and the row frontend_function on the
-extracted frontend alone, and passed in the same CI run (SIGNOFF PASS).
+The whole macro is drawn. `make layout` writes the GDS of each block and
+of pwcdc_core, the LEF of pwcdc_core and the extraction of the macro's own
+wiring under build/layout. pwcdc_core is 170.4 by 372.7 um, with pwcdc_bias
+(255 MOS), pwcdc_frontend (170 MOS) and pwcdc_reset (31 MOS and a 360 um
+res_high_po hold resistor) stacked on one axis. The blocks use metal1 to
+metal3, and the macro wires them on metal4 and metal5 with VDD and VSS
+rails on both sides. IBIAS and RTRIM0..3 leave at the north edge and every
+other signal pin at the south edge, with S1 and S2 on equal wires between
+grounded shields; the datasheet gives the pin places. Each block is drawn by
+one script (`layout/pwcdc_bias.tcl`, `layout/pwcdc_frontend.tcl`,
+`layout/pwcdc_reset.tcl`) on a shared row placer and router, and the macro
+by `layout/pwcdc_core.tcl`.
 
-![pwcdc_frontend layout](doc/pwcdc_frontend_layout.png)
+![pwcdc_core layout: bias, frontend and reset from the top](doc/pwcdc_core_layout.png)
 
 ## 3. Use
 
@@ -177,23 +206,31 @@ the capacitance difference:
 
     make sweep
 
-The tests (pytest, then `signoff run` on every configuration, then the list of
-open items):
+The tests (the layouts, pytest, then `signoff run` on every configuration,
+then the list of open items):
 
     make test
+
+`make layout` alone writes the GDS files, the LEF of pwcdc_core and the
+wired top level that the macro benches include, and `make layout-png` draws
+the layout pictures in doc/.
 
 `make bench BENCH=period CORNER=ss_hot` runs any other bench at one corner,
 `make blocks` runs the block benches of benches/blocks at tt, `make crossings`
 runs the crossings beyond the locked corners, and `make jitter` and
 `make dither` repeat the record runs of doc/notes.rst, and `make holds` prints
-the eight holds of pwcdc_reset alone at every corner. A whole sign-off run
-took 28.8 minutes on 8 shared cores in the last CI run, most of it in the 30
+the eight holds of pwcdc_reset alone at every corner. A whole `make test`
+took 32.3 minutes on 8 shared cores in the last CI run, most of it in the 30
 mismatch samples of the trim and drift benches and the four convert runs.
 Continuous integration runs `.ci/run`, which installs what it needs and then
 calls `make test`.
 
 ## 4. Open items
 
-Every row of the specification that is not met yet, and every part not built
-yet, is listed in `signoff/pending` with its reason and best figure.
-`make test` prints the list after each run.
+Every row of the specification that is not met yet, every planted fault
+that its row no longer catches, and every part not built yet, is listed in
+`signoff/pending` with its reason and best figure. `make test` prints the
+list after each run. Two items are open: the local steps of the offset DAC
+(1.92 to 4.02 fF against the plan's 2.7 to 3.3 fF, with the trimmed offset
+and the trim range met), and the small hold capacitor fault, which
+reset_residue no longer sees on the drawn reset.
