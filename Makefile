@@ -61,7 +61,9 @@ clean:
 # ----------------------------------------------------------------------------
 # Block benches, run from their own folder
 # ----------------------------------------------------------------------------
-BLOCKS := reset schmitt sources merged merged_ss_cold merged_ff_hot merged_mc dac_step bias_pd hold_noise
+# dac_step runs last, because it exits non-zero while its step window stays
+# unmet (pending row dac_local_step).
+BLOCKS := reset schmitt sources merged merged_ss_cold merged_ff_hot merged_mc bias_pd hold_noise dac_step
 
 # The merged benches compare the netlists with copies that have every
 # merged instance written out as single units.
