@@ -355,7 +355,6 @@ proc draw_macro {} {
     set south_end [expr {$macro_bottom + $::wire_width / 2.0}]
     set fe_top     [lindex $outline(pwcdc_frontend) 3]
     set fe_bottom  [lindex $outline(pwcdc_frontend) 1]
-    set bias_bottom [lindex $outline(pwcdc_bias) 1]
 
     # Bias inputs straight up to the north edge
     set routes {}
@@ -392,7 +391,6 @@ proc draw_macro {} {
     # Sensor lines straight down to the south edge between grounded shields.
     # A shield that would fall on a trigger output's line is left out; the
     # frontend as drawn leaves room for both.
-    set reset_top [lindex $outline(pwcdc_reset) 3]
     set strap_y [expr {$macro_bottom + $edge_margin + 2.0}]
     set lines {}
     set taps {}
@@ -451,7 +449,6 @@ proc draw_macro {} {
         set from($net) [list $x $y]
         set line_x($net) $target
     }
-    set fe_bottom [lindex $outline(pwcdc_frontend) 1]
     set zone [expr {$fe_bottom - 1.0 - [llength $band] * $wire_pitch}]
     set links {}
     set levels {}
@@ -522,8 +519,6 @@ proc draw_macro {} {
             }
         }
     }
-    set marks(VDD) [list $rail(VDD,-1) 0]
-    set marks(VSS) [list $rail(VSS,-1) 0]
 }
 
 # Pin shapes at the north and south edges and the western rails
