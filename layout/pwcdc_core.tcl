@@ -113,7 +113,7 @@ proc read_pins {cell dy} {
     close $file
 }
 
-# The end of a block's trunk nearest to y, or the trunk nearest to x
+# The trunk of a block's port nearest to x
 proc trunk {cell net {near_x 0}} {
     global wires
     set best ""
@@ -255,7 +255,6 @@ proc routes_clash {routes} {
     return 0
 }
 
-# Each link is net, start {x y}, end {x y}; a jog runs at one of the levels
 proc permutations {list} {
     if {[llength $list] <= 1} {return [list $list]}
     set result {}
@@ -266,6 +265,7 @@ proc permutations {list} {
     return $result
 }
 
+# Each link is net, start {x y}, end {x y}; a jog runs at one of the levels
 proc jog_routes {links levels} {
     set indices {}
     for {set k 0} {$k < [llength $links]} {incr k} {lappend indices $k}
@@ -295,7 +295,7 @@ proc branch_routes {branches levels lines} {
     set indices {}
     for {set k 0} {$k < [llength $branches]} {incr k} {lappend indices $k}
     set shifts {0}
-    foreach net $branches {
+    foreach branch $branches {
         set more {}
         foreach shift $shifts {
             foreach step {0 -1.6 1.6 -2.4 2.4} {lappend more [concat $shift $step]}
@@ -346,7 +346,7 @@ proc draw_routes {routes} {
 # Macro wiring, drawn into the cell being edited
 # ----------------------------------------------------------------------------
 proc draw_macro {} {
-    global outline offset pins marks macro_top macro_bottom macro_x
+    global outline pins marks macro_top macro_bottom
     global rail_in rail_out rail_width stub_step edge_margin wire_pitch shield_step
     array unset marks
     set pins {}
@@ -386,7 +386,6 @@ proc draw_macro {} {
         lappend levels [expr {round(($fe_top + 2.0 + $k * $wire_pitch) * 200) / 200.0}]
     }
     draw_routes [jog_routes $links $levels]
-
 
     # Sensor lines straight down to the south edge between grounded shields.
     # A shield that would fall on a trigger output's line is left out; the
