@@ -616,13 +616,27 @@ for {set k [expr {$first + 1}]} {[string match "+*" [lindex $lines $k]]} {incr k
     lappend wiring_ports {*}[string range [lindex $lines $k] 1 end]
 }
 # Magic keeps the substrate as the inner node VSUBS, which would float; it
-# becomes VSS here. Couplings that extract as zero are left out.
+# becomes VSS here. Couplings that extract as zero, or that VSUBS now puts
+# between VSS and itself, are left out. Magic
+# writes the couplings in an order that changes from run to run, which moved
+# the macro figures by up to a few per cent of their margin, so they are
+# sorted by their nets and numbered again.
 set body {}
+set couplings {}
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
     if {[string match C* [lindex $words 0]] && [llength $words] == 4} {
         if {[lindex $words 3] eq "0"} continue
-        set line [join [lmap word $words {expr {$word eq "VSUBS" ? "VSS" : $word}}]]
+        set nets [lsort [lmap word [lrange $words 1 2] {expr {$word eq "VSUBS" ? "VSS" : $word}}]]
+        if {[lindex $nets 0] ne [lindex $nets 1]} {lappend couplings [list {*}$nets [lindex $words 3]]}
+        continue
+    }
+    if {[string match .ends* $line]} {
+        set count 0
+        foreach coupling [lsort -index 1 [lsort -index 0 $couplings]] {
+            lappend body "C$count [join $coupling]"
+            incr count
+        }
     }
     lappend body $line
 }
