@@ -223,7 +223,7 @@ and by the row of the whole macro extracted, and the sign-off labels each
 transistor row "on the schematic". Rows from the model take their block
 figures from transistor runs of the same corner. The worst value over the
 corners, or over the mismatch samples, is given in the following table, from
-the CI run of commit 04fa428 (``.ci/run`` in a fresh clone). The transistor
+the CI run of commit 2218f52 (``.ci/run`` in a fresh clone). The transistor
 rows run with DTH at 0, the shortest hold, except the period row, which runs
 at DTH 7, the longest. The reading row runs the closed loop in dither mode,
 with pwcdc_readout in ngspice's d_cosim driving DTH into the transistor
@@ -231,9 +231,9 @@ macro. The row dither_span is the project's own and follows the locked rows.
 
 .. include:: results.rst
 
-The reading noise row is met at every corner with the dither on (0.408 to
-0.465 fF). With the dither off, both edges counted, the same model bench
-reads 0.62 to 1.16 fF, and the first release's rising-edge counter read 1.45
+The reading noise row is met at every corner with the dither on (0.412 to
+0.468 fF). With the dither off, both edges counted, the same model bench
+reads 0.54 to 1.10 fF, and the first release's rising-edge counter read 1.45
 to 4.12 fF. In the closed loop of the reading row, x of pwcdc_ratio equals
 exact rounding of the counter's own n1 and n2 at every corner, and lies
 within 2.0 LSB (0.2 fF) of X from the summed edge times. The noise row is an
@@ -397,7 +397,7 @@ The readout is placed and routed by the kit's stock OpenROAD flow
 (``flow/run.py``, sky130_fd_sc_hd, slow corner ss 100 C 1.60 V and fast
 corner ff -40 C 1.95 V, 5% derate). The inputs vo1, vo2, conv_rst, rst_n and
 dither_en are asynchronous and are not timed. The outputs are timed to the
-same clock with 4 ns of output delay. In the CI run of commit 04fa428 the
+same clock with 4 ns of output delay. In the CI run of commit 2218f52 the
 readout took 2,729 instances (317 flip-flops), with no routing or antenna
 violation, a worst setup slack of 3.645 ns (slow) and a worst hold slack of
 0.090 ns (fast). Its cells took 22,646 um2 at 45% utilisation in the CI run
@@ -432,7 +432,7 @@ width of single conversions (trim and drift benches).
 
 The trim bench trims each sample at RTRIM 8 and then measures its offset at
 RTRIM 0 and 15 with the same OTRIM code. The figures of the CI run of commit
-04fa428 (tt, 30 mismatch samples, single conversions on transistors) are
+2218f52 (tt, 30 mismatch samples, single conversions on transistors) are
 given in the following table.
 
 .. list-table::
@@ -574,6 +574,10 @@ stands in ``signoff/pending``, which every CI run prints.
        no longer fails the residue row, because the drawn reset's resistor
        keeps a hold of about 60 ns on its own. The same fault fails the row
        dither_span.
+   * - Simulation budget
+     - The whole test took 203.4 CPU minutes in the last CI run against a
+       budget of 180, on a host that ran the untouched flow bench 26%
+       slower than in an earlier run of the same netlists at 151.7 minutes.
 
 The following limits of the characterisation are also noted. The macro
 rows simulate pwcdc_bias as its schematic netlist with merged units, because

@@ -525,7 +525,7 @@ table gives the findings of the review of the plan and their coverage.
        goal of 0.5%.
      - Every macro row on the wired top level; row core_function and the
        goal on spec.core_nonlinearity (signoff/pwcdc_core.toml). In the
-       whole macro extracted (CI run of commit 04fa428), PB couples 0.07 fF
+       whole macro extracted (CI run of commit 2218f52), PB couples 0.07 fF
        and PC 0.33 fF to VO1,
        VO2, RST and the steering gates, and PD none; the top-level wiring
        alone couples none of the three to them.

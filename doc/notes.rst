@@ -501,7 +501,7 @@ resistor's own capacitance and the wiring of the hold node keep a hold of
 57 to 67 ns (model bench at tt and ss_hot on the patched copy), which still
 discharges the sensor nodes to 0.10 to 0.14 mV, so the row no longer fails.
 The eight holds then lie within 4.5 to 6.5 ns of each other at the four
-corners (CI run of commit 04fa428), against the 20 ns that the dither needs, so the dither span became a row of the
+corners (CI run of commit 2218f52), against the 20 ns that the dither needs, so the dither span became a row of the
 project's own (dither_span, at least 20 ns, from the model bench's holds),
 and a second entry of the same patch must fail it. The first entry stays,
 listed as a miss in ``signoff/pending``. A goal on the span was tried first,
@@ -595,15 +595,21 @@ R and C), inside the 20 to 100 ns of the plan.
 4. Run time
 ===========
 
-The whole ``.ci/run`` of this release (commit 04fa428) took 32.3 minutes on
-8 cores shared with other work and 151.7 CPU minutes (user and system,
-``/usr/bin/time``) in a fresh clone with an empty HOME, within the
-180 CPU-minute budget. On a machine of 2 cores that is about 76 minutes of
-wall time, inside the 120 minutes of CI. The time of each bench is given
-below, as ``doc/run_time.py`` prints it from the run folders of that run:
-the time from the birth of each run's folder to its last file, summed over
-the runs. Each run is one ngspice thread (or one flow or Icarus job), so the
-sum is its CPU time plus any wait for a core.
+The whole ``.ci/run`` of this release, on commit 2218f52 in a fresh clone
+with an empty HOME, took 40.7 minutes on 8 cores and 203.4 CPU minutes
+(user and system, ``/usr/bin/time``), over the 180 CPU-minute budget. The
+same netlists took 151.7 CPU minutes on commit 04fa428 and 176.3 on commit
+8a76cf8 earlier the same day (those two commits differ from 2218f52 only
+in documents, comments and the order of the wiring's couplings). The host
+was slower in the last run: the readout's flow bench, which this release
+does not touch, took 395, 445 and 496 s in the three runs, and every
+transistor bench grew by about the same factor. The budget is therefore
+held on the earlier runs and missed on the last one, and it stands in
+``signoff/pending`` until a run passes it with margin. The time of each
+bench in the last run is given below, as ``doc/run_time.py`` prints it from
+the run folders: the time from the birth of each run's folder to its last
+file, summed over the runs. Each run is one ngspice thread (or one flow or
+Icarus job), so the sum is its CPU time plus any wait for a core.
 
 .. list-table::
    :header-rows: 1
@@ -616,93 +622,90 @@ sum is its CPU time plus any wait for a core.
    * - pwcdc
      - convert
      - 4
-     - 1,944
-     - 506
+     - 3,043
+     - 817
    * - pwcdc
      - current
      - 1
-     - 23
-     - 23
+     - 33
+     - 33
    * - pwcdc
      - drift
      - 30
-     - 1,584
-     - 59
+     - 2,096
+     - 82
    * - pwcdc
      - flow
      - 1
-     - 395
-     - 395
+     - 496
+     - 496
    * - pwcdc
      - logic
      - 1
-     - 30
-     - 30
+     - 31
+     - 31
    * - pwcdc
      - model
      - 4
-     - 395
-     - 106
+     - 537
+     - 139
    * - pwcdc
      - noise
      - 4
-     - 187
-     - 49
+     - 248
+     - 68
    * - pwcdc
      - period
      - 4
-     - 92
-     - 26
+     - 122
+     - 33
    * - pwcdc
      - startup
      - 4
-     - 315
-     - 86
+     - 432
+     - 112
    * - pwcdc
      - sweep
      - 4
-     - 333
-     - 85
+     - 491
+     - 126
    * - pwcdc
      - trim
      - 30
-     - 1,714
-     - 71
+     - 2,500
+     - 104
    * - pwcdc_frontend
      - frontend
      - 4
-     - 370
-     - 98
+     - 320
+     - -
    * - pwcdc_bias
      - bias
      - 4
-     - 44
-     - 12
+     - 67
+     - -
    * - pwcdc_reset
      - reset
      - 4
-     - 10
-     - 3
+     - 9
+     - -
    * - pwcdc_core
      - core
      - 4
-     - 626
-     - 176
+     - 785
+     - -
    * - all
      -
      -
-     - 8,063
+     - 11,209
      -
 
-The benches of signoff/pwcdc.toml took 7,013 s against 8,675 s in the
-previous release (commit 046cb9c), although the reset is now simulated as
-extracted with the top level's wiring; that run shared its cores with more
-work. Its planted faults took 404 s, with the model bench of the dither-span
-entry. The four configurations of the drawn blocks and the macro took about
-6 minutes of wall time with their DRC, LVS, extraction and faults (the sum
-of their checks' times in the reports); the core bench on the whole macro
-extracted is the largest part, 626 s for the four corners. The timed period runs of section 8 show the cost that
-drawing the bias would have added to every transistor bench.
+The planted faults of signoff/pwcdc.toml took 420 s, with the model bench of
+the dither-span entry. The four configurations of the drawn blocks and the
+macro took about 7 minutes with their DRC, LVS, extraction and faults (the
+sum of their checks' times in the reports); the core bench on the whole
+macro extracted is the largest part. The timed period runs of section 8
+show the cost that drawing the bias would add to every transistor bench.
 
 5. Merged units
 ===============
@@ -927,7 +930,7 @@ long, which would take the whole test far past 180 CPU minutes, so the
 macro rows keep the bias as its merged schematic. The drawn bias is judged
 by its own row and by the row of the whole macro extracted.
 
-The top level's own extraction in the CI run of commit 04fa428 holds 71
+The top level's own extraction in the CI run of commit 2218f52 holds 70
 capacitances. PB, PC and PD couple
 to no wire of VO1, VO2 or RST there, and S1 and S2 couple 0.23 fF each to
 their own channel's trigger output and none to the other's. S1 and S2 each

@@ -85,8 +85,10 @@ The ports of `pwcdc_readout` are listed in the following table.
 ## 2. Results
 
 The figures below come from one whole `.ci/run` of this release, the CI run
-of 2026-12-25 in a fresh clone on commit 04fa428 (32.3 minutes on 8 shared
-cores, 151.7 minutes of CPU for the whole `make test`). Every transistor row
+of 2026-12-25 in a fresh clone on commit 2218f52 (40.7 minutes on 8 shared
+cores, 203.4 minutes of CPU for the whole `make test`, over the budget of
+180 on a host that ran the untouched flow bench 26% slower than in an earlier
+run of the same netlists at 151.7 minutes; see doc/notes.rst section 4). Every transistor row
 of `signoff/pwcdc.toml` simulates pwcdc_frontend and pwcdc_reset as Magic
 extracts them from their layouts, joined by the extraction of the macro's own
 top-level wiring, with pwcdc_bias as its schematic netlist with merged units
@@ -103,21 +105,21 @@ The rows are listed in the following table.
 
 | Row | Requirement | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least -3, at most 3 | 0.46225 | % | tt | transistors, frontend and reset extracted | met |
-| function | at least -10, at most 10 | 0.54389 | % | ss_hot | transistors, frontend and reset extracted | met |
+| function_tt | at least -3, at most 3 | 0.46226 | % | tt | transistors, frontend and reset extracted | met |
+| function | at least -10, at most 10 | 0.54245 | % | ss_hot | transistors, frontend and reset extracted | met |
 | reading | at most 64 | 3.4087 | counts | tt | transistors, frontend and reset extracted, readout RTL in dither mode | met |
-| nonlinearity | at most 0.5 | 0.029358 | % | ss_hot | transistors, frontend and reset extracted | met |
-| offset_trimmed | at least -2, at most 2 | -1.5960 | fF | tt sample 7 | transistors, frontend and reset extracted | met |
+| nonlinearity | at most 0.5 | 0.02942 | % | ss_hot | transistors, frontend and reset extracted | met |
+| offset_trimmed | at least -2, at most 2 | -1.596 | fF | tt sample 7 | transistors, frontend and reset extracted | met |
 | offset_untrimmed_sigma | no limit | 6.7438 | fF | tt, sigma of 30 samples | transistors, frontend and reset extracted | measured (stretch) |
-| trim_range | at least 40 | 41.280 | fF | tt sample 24 | transistors, frontend and reset extracted | met |
+| trim_range | at least 40 | 41.28 | fF | tt sample 24 | transistors, frontend and reset extracted | met |
 | offset_drift | at least -12, at most 12 | -6.1001 | fF | ss_cold sample 10 | transistors, frontend and reset extracted | met |
 | noise | at most 1.5 | 0.56422 | fF | ss_hot | transistors, frontend and reset extracted | met |
 | conversion_period | at most 5 | 4.2822 | us | ss_cold, DTH 7 | transistors, frontend and reset extracted | met |
-| reset_residue | at most 1 | 0.086246 | mV | tt, DTH 0 | transistors, frontend and reset extracted | met |
+| reset_residue | at most 1 | 0.086223 | mV | tt, DTH 0 | transistors, frontend and reset extracted | met |
 | startup | at most 20 | 13.023 | us | ss_cold | transistors, frontend and reset extracted | met |
 | supply_current | at most 20 | 10.918 | uA | tt | transistors, frontend and reset extracted | met |
-| model_agreement | at least -2, at most 2 | -0.48047 | % | ss_hot | model | met |
-| noise_reading | at most 1 (stretch, held by a goal) | 0.46494 | fF | ff_hot | model, dither on | met |
+| model_agreement | at least -2, at most 2 | -0.47628 | % | ss_hot | model | met |
+| noise_reading | at most 1 (stretch, held by a goal) | 0.46751 | fF | ff_hot | model, dither on | met |
 | dither_span | at least 20 (the project's own row) | 29.066 | ns | ss_hot | model | met |
 | logic_failures | at most 0 | 0 | | | RTL | met |
 | logic_checks | at least 100 | 124 | | | RTL | met |
@@ -135,10 +137,10 @@ about 9%).
 
 | Corner | Dither on (the row) | Dither off, both edges |
 |---|---|---|
-| tt | 0.433 fF | 0.833 fF |
-| ss_cold | 0.408 fF | 0.621 fF |
-| ss_hot | 0.422 fF | 1.156 fF |
-| ff_hot | 0.465 fF | 0.935 fF |
+| tt | 0.426 fF | 0.815 fF |
+| ss_cold | 0.412 fF | 0.542 fF |
+| ss_hot | 0.439 fF | 1.104 fF |
+| ff_hot | 0.468 fF | 0.958 fF |
 
 The first release, which counted rising edges with no dither, read 1.45 to
 4.12 fF. The planted faults of the same run are caught as follows: reset
@@ -220,7 +222,7 @@ the layout pictures in doc/.
 runs the crossings beyond the locked corners, and `make jitter` and
 `make dither` repeat the record runs of doc/notes.rst, and `make holds` prints
 the eight holds of pwcdc_reset alone at every corner. A whole `make test`
-took 32.3 minutes on 8 shared cores in the last CI run, most of it in the 30
+took 40.7 minutes on 8 shared cores in the last CI run, most of it in the 30
 mismatch samples of the trim and drift benches and the four convert runs.
 Continuous integration runs `.ci/run`, which installs what it needs and then
 calls `make test`.
@@ -230,7 +232,8 @@ calls `make test`.
 Every row of the specification that is not met yet, every planted fault
 that its row no longer catches, and every part not built yet, is listed in
 `signoff/pending` with its reason and best figure. `make test` prints the
-list after each run. Two items are open: the local steps of the offset DAC
-(1.92 to 4.02 fF against the plan's 2.7 to 3.3 fF, with the trimmed offset
-and the trim range met), and the small hold capacitor fault, which
-reset_residue no longer sees on the drawn reset.
+list after each run. Three items are open: the local steps of the offset
+DAC (1.92 to 4.02 fF against the plan's 2.7 to 3.3 fF, with the trimmed
+offset and the trim range met), the small hold capacitor fault, which
+reset_residue no longer sees on the drawn reset, and the CPU budget, which
+the last CI run passed by 23 minutes.
