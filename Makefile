@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: all cells deps test pytest signoff pending sweep bench blocks holds clean jitter dither plots layout layout-cell layout-png
+.PHONY: all cells deps test pytest signoff pending sweep bench blocks holds clean jitter dither clock plots layout layout-cell layout-png
 
 all: cells
 
@@ -48,11 +48,16 @@ pending:
 # ----------------------------------------------------------------------------
 # Design work
 # ----------------------------------------------------------------------------
-sweep: cells deps
-	signoff sim signoff/pwcdc.toml sweep --corner $(CORNER)
-	@grep "^sweep dC" build/signoff/pwcdc.sim.sweep/spec/sweep/$(CORNER)/post.log
+# The macro benches include the top level's wiring extraction and simulate
+# the drawn blocks, so the layouts are drawn first (a few seconds). The
+# sweep's folder is named here for the table's grep.
+SWEEP_OUT := build/signoff/pwcdc.sim.sweep
 
-bench: cells
+sweep: cells deps layout
+	signoff sim signoff/pwcdc.toml sweep --corner $(CORNER) --out $(SWEEP_OUT)
+	@grep "^sweep dC" $(SWEEP_OUT)/spec/sweep/$(CORNER)/post.log
+
+bench: cells deps layout
 	signoff sim signoff/pwcdc.toml $(BENCH) --corner $(CORNER)
 
 clean:
@@ -80,18 +85,62 @@ blocks: $(REPEATED)
 	    grep -E "^[a-z_0-9]+ *= *[-0-9.eE+]+" build/blocks_$$block.log | head -40; \
 	done
 
+# Record run of the offset DAC steps over 300 samples, outside CI. It exits
+# non-zero while the step window stays unmet, as the block bench does.
+DAC_SAMPLES ?= 300
+
+.PHONY: dac-record
+dac-record:
+	@mkdir -p build
+	(cd benches/blocks && /usr/bin/time -f "cpu %U s user, %S s system" \
+	    ngspice -D samples=$(DAC_SAMPLES) -b dac_step.sp > ../../build/dac_record.log 2>&1); \
+	status=$$?; grep -E "^[a-z_0-9]+ *= *[-0-9.eE+]+|^cpu" build/dac_record.log; exit $$status
+
 # The hold bench of pwcdc_reset runs at every locked corner, each in its own
 # folder, where corner.spice selects the section of corners.lib.
 HOLD_CORNERS := tt ss_cold ss_hot ff_hot
+HOLD_NETLIST := build/holds/pwcdc_reset.spice
 
-holds:
-	@for corner in $(HOLD_CORNERS); do \
+build/layout/pwcdc_reset.gds: layout/pwcdc_reset.tcl layout/rows.tcl layout/route.tcl
+	$(MAKE) --no-print-directory layout-cell CELL=pwcdc_reset
+
+# Drawn reset extracted with capacitance, in the schematic's port order.
+# ngspice reads the marks that ext2spice leaves on floating nodes as
+# parameters, so they are dropped. The hold node carries no label in the
+# layout, so the gate of the 10/10 hold capacitor is renamed hold for the
+# bench's probes.
+$(HOLD_NETLIST): build/layout/pwcdc_reset.gds cells/pwcdc_reset.spice
+	@mkdir -p build/holds/extract
+	cd build/holds/extract && printf '%s\n' \
+	    'gds read ../../layout/pwcdc_reset.gds' \
+	    'load pwcdc_reset' \
+	    'readspice ../../../cells/pwcdc_reset.spice' \
+	    'extract all' \
+	    'ext2spice hierarchy off' \
+	    'ext2spice subcircuit top on' \
+	    'ext2spice cthresh 0' \
+	    'ext2spice -o pwcdc_reset.spice' \
+	    'quit -noprompt' | magic -dnull -noconsole -rcfile $(MAGICRC) > extract.log 2>&1
+	grep -qx ".subckt pwcdc_reset VDD VSS VO1 VO2 DTH0 DTH1 DTH2 RST" build/holds/extract/pwcdc_reset.spice
+	awk 'NR == FNR { if ($$1 ~ /^X/ && /nfet_01v8 / && / w=10 l=10( |$$)/) { hold = $$3; found++ }; next } \
+	     FNR == 1 && found != 1 { print "hold capacitor found " found + 0 " times" > "/dev/stderr"; exit 1 } \
+	     { sub(/ \*\*FLOATING$$/, ""); for (field = 1; field <= NF; field++) if ($$field == hold) $$field = "hold"; print }' \
+	    build/holds/extract/pwcdc_reset.spice build/holds/extract/pwcdc_reset.spice > $@.part
+	mv $@.part $@
+
+# A corner that fails does not stop the others, so that every corner's
+# figures are printed, and the target fails at the end.
+holds: $(HOLD_NETLIST)
+	@status=0; \
+	for corner in $(HOLD_CORNERS); do \
 	    echo "== hold bench $$corner"; \
 	    mkdir -p build/holds/$$corner; \
 	    echo ".lib $(CURDIR)/benches/blocks/corners.lib $$corner" > build/holds/$$corner/corner.spice; \
-	    (cd build/holds/$$corner && ngspice -b $(CURDIR)/benches/blocks/hold.sp > hold.log 2>&1) || exit 1; \
+	    (cd build/holds/$$corner && ngspice -b $(CURDIR)/benches/blocks/hold.sp > hold.log 2>&1) || \
+	        { status=1; echo "hold bench $$corner failed, see build/holds/$$corner/hold.log"; }; \
 	    grep -E "^[a-z_0-9]+ = " build/holds/$$corner/hold.log; \
-	done
+	done; \
+	exit $$status
 
 # Record run: trigger edge jitter from a seeded input noise against the noise
 # band the noise bench uses.
@@ -102,6 +151,14 @@ jitter:
 # and a hold dither
 dither:
 	$(PYTHON) -m pwcdc.dither
+
+# Record run: worst reading of the typical model against the counter clock,
+# with its curve for the datasheet
+CLOCK_TABLE := build/clock/clock_reading.csv
+
+clock: deps
+	$(PYTHON) -m pwcdc.clock $(CLOCK_TABLE)
+	$(PYTHON) doc/plot_clock.py $(CLOCK_TABLE) doc/clock_reading.png
 
 # Document plots from the last whole sign-off run
 plots:

@@ -9,7 +9,7 @@
 * v(vo2), both at vdd/2, because VO2 falls last and its fall clears the
 * latch. The second hold is the hold of code dth, with every open plate
 * switched off once before, as in continuous conversion. The code changes at
-* 2.55 us and 5.60 us, early in the ramp as the counter changes it, and
+* 2.70 us and 5.75 us, early in the ramp as the counter changes it, and
 * v(xrst.hold) shows the hold node at each change.
 
 * ----------------------------------------------------------------------------
@@ -60,9 +60,9 @@ CRST RST 0 45f
 .param dth_level0 = {vddd*(floor(dth/1)-2*floor(dth/2))}
 .param dth_level1 = {vddd*(floor(dth/2)-2*floor(dth/4))}
 .param dth_level2 = {vddd*(floor(dth/4)-2*floor(dth/8))}
-VDTH0 DD0 0 PWL(0 {vddd} 2.55u {vddd} 2.552u {dth_level0} 5.60u {dth_level0} 5.602u {vddd-dth_level0})
-VDTH1 DD1 0 PWL(0 {vddd} 2.55u {vddd} 2.552u {dth_level1} 5.60u {dth_level1} 5.602u {vddd-dth_level1})
-VDTH2 DD2 0 PWL(0 {vddd} 2.55u {vddd} 2.552u {dth_level2} 5.60u {dth_level2} 5.602u {vddd-dth_level2})
+VDTH0 DD0 0 PWL(0 {vddd} 2.70u {vddd} 2.702u {dth_level0} 5.75u {dth_level0} 5.752u {vddd-dth_level0})
+VDTH1 DD1 0 PWL(0 {vddd} 2.70u {vddd} 2.702u {dth_level1} 5.75u {dth_level1} 5.752u {vddd-dth_level1})
+VDTH2 DD2 0 PWL(0 {vddd} 2.70u {vddd} 2.702u {dth_level2} 5.75u {dth_level2} 5.752u {vddd-dth_level2})
 RDTH0 DD0 DTH0 5k
 RDTH1 DD1 DTH1 5k
 RDTH2 DD2 DTH2 5k

@@ -6,9 +6,15 @@
 * from, one line such as ".lib <root>/benches/blocks/corners.lib ss_cold"
 * (make holds writes it).
 
+* The block is the drawn pwcdc_reset, extracted from its GDS with capacitance
+* by make holds, because the schematic lacks the parasitics of the hold node.
 .include corner.spice
-.include ../../cells/pwcdc_reset.spice
+.include ../../build/holds/pwcdc_reset.spice
 .include ../hold_fixture.spice
+
+* The drawn resistor segments extract as the kit's fixed-width wrapper,
+* which the continuous models leave out.
+.include $PDK_ROOT/sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice
 
 .param dth=0
 
@@ -52,14 +58,14 @@ while code < 8
   let hold3 = rst_fall3 - vo2_fall3
 
   * hold node and RST at each code change and 250 ns after
-  meas tran at1       find v(xrst.hold) at=2.55u
-  meas tran at2       find v(xrst.hold) at=5.60u
-  meas tran top1      max  v(xrst.hold) from=2.55u to=2.80u
-  meas tran top2      max  v(xrst.hold) from=5.60u to=5.85u
-  meas tran bottom1   min  v(xrst.hold) from=2.55u to=2.80u
-  meas tran bottom2   min  v(xrst.hold) from=5.60u to=5.85u
-  meas tran rst_peak1 max  v(rst)       from=2.55u to=2.80u
-  meas tran rst_peak2 max  v(rst)       from=5.60u to=5.85u
+  meas tran at1       find v(xrst.hold) at=2.70u
+  meas tran at2       find v(xrst.hold) at=5.75u
+  meas tran top1      max  v(xrst.hold) from=2.70u to=2.95u
+  meas tran top2      max  v(xrst.hold) from=5.75u to=6.00u
+  meas tran bottom1   min  v(xrst.hold) from=2.70u to=2.95u
+  meas tran bottom2   min  v(xrst.hold) from=5.75u to=6.00u
+  meas tran rst_peak1 max  v(rst)       from=2.70u to=2.95u
+  meas tran rst_peak2 max  v(rst)       from=5.75u to=6.00u
   let kick = max(max(abs(top1), abs(bottom1)), max(abs(top2), abs(bottom2)))
 
   echo "holds of code $&const.code: $&hold1 $&hold2 $&hold3 s"
@@ -70,7 +76,7 @@ while code < 8
   let const.rst_max  = max(const.rst_max, max(rst_peak1, rst_peak2))
   let const.change_v = max(const.change_v, max(at1, at2))
   let const.charged  = min(const.charged, min(hold_at_fall1, hold_at_fall2) / supply)
-  let const.early    = min(const.early, min(2.55u - rst_fall1, 5.60u - rst_fall2))
+  let const.early    = min(const.early, min(2.70u - rst_fall1, 5.75u - rst_fall2))
   destroy all
   setplot const
   let code = code + 1
