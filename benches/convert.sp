@@ -15,7 +15,7 @@ VDD VDD 0 {vdd}
 * ----------------------------------------------------------------------------
 
 XDUT VDD 0 IBIAS S1 S2 RTRIM0 RTRIM1 RTRIM2 RTRIM3
-+    OTRIM0 OTRIM1 OTRIM2 OTRIM3 OTRIM4 DTH0 DTH1 DTH2 VO1 VO2 RST pwcdc_core
++    OTRIM0 OTRIM1 OTRIM2 OTRIM3 OTRIM4 DTH0 DTH1 DTH2 ST VO1 VO2 RST pwcdc_core
 
 * counter synchroniser inputs and their wiring
 CVO1 VO1 0 10f
@@ -66,6 +66,11 @@ RDT2   DTHD2 DTH2 5k
 CDT0   DTH0  0    50f
 CDT1   DTH1  0    50f
 CDT2   DTH2  0    50f
+
+* self-test low, from the host rail through the same pad
+VST    SD    0    0
+RSTP   SD    ST   5k
+CSTP   ST    0    50f
 
 * KLU solves the same time points faster than the default solver
 .option klu

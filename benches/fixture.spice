@@ -5,11 +5,15 @@
 
 .include pins.spice
 
+* Self-test low unless a deck sets st with alterparam. The pin changes to
+* the other state at st_change, which no run reaches by default.
+.param st=0 st_change=1
+
 * ----------------------------------------------------------------------------
 * Macro
 * ----------------------------------------------------------------------------
 XDUT VDD 0 IBIAS S1 S2 RTRIM0 RTRIM1 RTRIM2 RTRIM3
-+    OTRIM0 OTRIM1 OTRIM2 OTRIM3 OTRIM4 DTH0 DTH1 DTH2 VO1 VO2 RST pwcdc_core
++    OTRIM0 OTRIM1 OTRIM2 OTRIM3 OTRIM4 DTH0 DTH1 DTH2 ST VO1 VO2 RST pwcdc_core
 
 * counter synchroniser inputs and their wiring
 CVO1 VO1 0 10f
@@ -28,3 +32,10 @@ RDTH2 DD2 DTH2 5k
 CDTH0 DTH0 0 50f
 CDTH1 DTH1 0 50f
 CDTH2 DTH2 0 50f
+
+* ----------------------------------------------------------------------------
+* Self-test pin from the host rail, 5 kOhm source and pad load
+* ----------------------------------------------------------------------------
+VST SD 0 pwl(0 {vddd*st} {st_change} {vddd*st} {st_change+1n} {vddd*(1-st)})
+RSTP SD ST 5k
+CSTP ST 0  50f

@@ -15,7 +15,12 @@ VDD VDD 0 {vdd}
 * ----------------------------------------------------------------------------
 XBIAS VDD 0 IBIAS RTRIM0 RTRIM1 RTRIM2 RTRIM3 PB PC PD pwcdc_bias
 XFE   VDD 0 PB PC PD RST S1 S2 VO1 VO2 OTRIM0 OTRIM1 OTRIM2 OTRIM3 OTRIM4
-+     pwcdc_frontend
++     ST pwcdc_frontend
+
+* self-test low, from the host rail through 5 kOhm and the pad load
+VST SD 0 0
+RSTP SD ST 5k
+CSTP ST 0  50f
 
 * reset latch inputs and the wire to them
 CVO1 VO1 0 30f

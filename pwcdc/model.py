@@ -56,6 +56,9 @@ class Model:
     source_noise: tuple = None          # (Hz, A/rtHz) of IC1 - IC2
     trigger_noise: tuple = None         # (Hz, V/rtHz) at one trigger input
     kelvin: float = 300.15
+    cst: float = 0.0                    # self-test capacitor on S1, F
+    cbp: float = 0.0                    # its bottom plate and switch junction to VSS, F
+    self_test: bool = False             # ST high joins the bottom plate to VSS
     _factors: dict = field(default_factory=dict, init=False, repr=False, compare=False)
 
     # ------------------------------------------------------------------------
@@ -75,6 +78,8 @@ class Model:
             # same run, pwcdc_reset alone in the hold fixture
             dither_steps=(5.543e-9, 6.712e-9, 5.538e-9, 2.355e-9, 5.531e-9, 6.702e-9, 5.523e-9),
             dac_unit=0.787e-9,          # trim bench step_ff 2.89 fF, two units a code
+            cst=103.3e-15,              # 7 x 7 um of MIM at the typical 2.00 fF/um2 and its rim
+            cbp=1.6e-15,                # from the selftest bench at tt, step_ff 101.73
             source_noise=half_decades(1.0, [   # noise bench, differential source current
                 9.44e-12, 5.32e-12, 3.02e-12, 1.74e-12, 1.06e-12, 7.11e-13, 5.60e-13,
                 5.03e-13, 4.84e-13, 4.78e-13, 4.76e-13, 4.78e-13, 4.81e-13, 4.99e-13,
@@ -111,6 +116,9 @@ class Model:
             raise ValueError(f"RTRIM code {code} outside 0 to 15")
         return self._changed(rtrim=code)
 
+    def at_self_test(self, state):
+        return self._changed(self_test=bool(state))
+
     def _changed(self, **changes):
         # The noise spectra stay the same, so the covariance factors are shared.
         model = replace(self, **changes)
@@ -120,18 +128,33 @@ class Model:
     def node(self, cs):
         return cs + self.c_extra
 
+    def self_test_step(self):
+        """Rise of the S1 node when ST is high, F. With ST low each node
+        carries CST in series with Cbp, which c_extra already holds; with ST
+        high S1 carries the whole CST."""
+        if self.cst < 0 or self.cbp < 0:
+            raise ValueError("CST and its bottom plate capacitance must not be negative")
+        if self.cst == 0:
+            return 0.0
+        return self.cst ** 2 / (self.cst + self.cbp)
+
+    def nodes(self, cs1, cs2):
+        extra = self.self_test_step() if self.self_test else 0.0
+        return self.node(cs1) + extra, self.node(cs2)
+
     def slopes(self, cs1, cs2):
         ic1, ic2 = self.currents()
-        return ic1 / self.node(cs1), ic2 / self.node(cs2)
+        node1, node2 = self.nodes(cs1, cs2)
+        return ic1 / node1, ic2 / node2
 
     def ramp_times(self, cs1, cs2):
         """Edge times after the ramp starts: C_node * UTP / IC + delay."""
         ic1, ic2 = self.currents()
         utp1, utp2 = self.trip_points()
-        if min(ic1, ic2) <= 0 or min(self.node(cs1), self.node(cs2)) <= 0:
+        node1, node2 = self.nodes(cs1, cs2)
+        if min(ic1, ic2) <= 0 or min(node1, node2) <= 0:
             raise ValueError("ramp currents and node capacitances must be positive")
-        return (self.node(cs1) * utp1 / ic1 + self.delay,
-                self.node(cs2) * utp2 / ic2 + self.delay)
+        return node1 * utp1 / ic1 + self.delay, node2 * utp2 / ic2 + self.delay
 
     def period(self, cs1, cs2):
         return max(self.ramp_times(cs1, cs2)) + self.hold
@@ -197,9 +220,10 @@ class Model:
         windows = self.ramp_times(cs1, cs2)
         trigger = self.trigger_rms()
         sigmas = []
-        for ic, slope, cs, window in zip(self.currents(), self.slopes(cs1, cs2), (cs1, cs2), windows):
+        for ic, slope, node, window in zip(self.currents(), self.slopes(cs1, cs2),
+                                           self.nodes(cs1, cs2), windows):
             source = self._source_variance(window) / ic ** 2
-            reset = spectra.ktc_rms(self.node(cs), self.kelvin) ** 2
+            reset = spectra.ktc_rms(node, self.kelvin) ** 2
             sigmas.append(math.sqrt(source + (trigger ** 2 + reset) / slope ** 2))
         return sigmas
 
@@ -254,9 +278,10 @@ class Model:
         period = self.period(cs1, cs2)
         trigger = self.trigger_rms()
         errors = []
-        for ic, slope, cs, window in zip(self.currents(), self.slopes(cs1, cs2), (cs1, cs2), windows):
+        for ic, slope, node, window in zip(self.currents(), self.slopes(cs1, cs2),
+                                           self.nodes(cs1, cs2), windows):
             charge = self._source_draws(window, period, count, rng)
-            fresh = math.sqrt(trigger ** 2 + spectra.ktc_rms(self.node(cs), self.kelvin) ** 2) / slope
+            fresh = math.sqrt(trigger ** 2 + spectra.ktc_rms(node, self.kelvin) ** 2) / slope
             errors.append(-charge / ic + fresh * rng.standard_normal(count))
         return errors
 

@@ -27,7 +27,7 @@ VOT4  OT4   0 {vddd}
 RBIAS IBIAS 0 10meg
 CBIAS IBIAS 0 1p
 XBIAS VDD 0 IBIAS 0 0 0 RT3 PB PC PD pwcdc_bias
-XFE   VDD 0 PB PC PD 0 S1 S2 VO1 VO2 0 0 0 0 OT4 pwcdc_frontend
+XFE   VDD 0 PB PC PD 0 S1 S2 VO1 VO2 0 0 0 0 OT4 0 pwcdc_frontend
 CVO1  VO1   0 25f
 CVO2  VO2   0 25f"""
 

@@ -55,3 +55,9 @@ def test_parser_reads_continued_ports():
 def test_parser_sees_a_missing_pin():
     lef = "MACRO top\n  PIN A\n    PORT\n      LAYER met4 ;\n    END\n  END A\nEND top\n"
     assert sorted(lef_pins(lef, "top")) != ["A", "B"]
+
+
+def test_self_test_pin_is_an_input():
+    pins = lef_pins(LEF.read_text(), "pwcdc_core")
+    assert "ST" in pins
+    assert pins["ST"]["direction"].group(1) == "INPUT"

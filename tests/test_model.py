@@ -69,6 +69,34 @@ def test_trip_point_split_sets_offset_sign():
     assert model.offset() < 0
 
 
+# 100 fF against a 15 fF bottom plate: 100^2 / 115 = 86.9565 fF onto CS1
+def test_self_test_step_reads_as_series_capacitance():
+    low = simple(c_extra=0.3e-12, cst=100e-15, cbp=15e-15)
+    high = low.at_self_test(True)
+    assert low.self_test_step() * 1e15 == pytest.approx(86.9565, rel=1e-5)
+    before = np.subtract(*low.ramp_times(REST, REST))
+    after = np.subtract(*high.ramp_times(REST, REST))
+    assert (after - before) / low.gain() * 1e15 == pytest.approx(86.9565, rel=1e-5)
+
+
+def test_self_test_low_leaves_both_nodes():
+    plain = simple(c_extra=0.3e-12)
+    low = replace(plain, cst=100e-15, cbp=15e-15)
+    assert low.ramp_times(1.1e-12, 0.9e-12) == plain.ramp_times(1.1e-12, 0.9e-12)
+
+
+def test_self_test_step_moves_channel_1_only():
+    high = simple(cst=100e-15, cbp=15e-15, self_test=True)
+    t1, t2 = high.ramp_times(REST, REST)
+    assert t1 - t2 > 0
+    assert t2 == pytest.approx(REST / 1e-6 + 50e-9)
+
+
+def test_negative_bottom_plate_fails():
+    with pytest.raises(ValueError):
+        simple(cst=100e-15, cbp=-15e-15).self_test_step()
+
+
 # ----------------------------------------------------------------------------
 # Noise of one conversion, computed by hand
 # ----------------------------------------------------------------------------
