@@ -17,10 +17,14 @@ import sys
 FINGER_W      = 14.0
 FINGER_L      = 9.0
 SOURCE_FINGERS = 8
-DAC_W         = 0.42
+DAC_W         = 1.26
 DAC_L         = 18.0
 DAC_STACK     = 2
 DAC_BITS      = 5
+BINARY_BITS   = 2
+SEGMENT_UNITS = 2 ** BINARY_BITS
+SEGMENTS      = 2 ** (DAC_BITS - BINARY_BITS) - 1
+UNIT_NOTE     = "1.26 wide for a 1.45 % unit sigma at 0.87 nA"
 
 NMOS_W        = 1.0
 NMOS_L        = 4.0
@@ -40,9 +44,14 @@ NCAS_W        = 0.42
 NCAS_L        = 2.0
 
 DETECT_SINKS  = 3
-FEED_UNITS    = 4
-FEED_MIRROR   = 1
-PD_UNITS      = 27
+FEED_W        = 4.0
+FEED_L        = 16.0
+FEED_FINGERS  = 2
+FEED_UNITS    = 16
+FEED_MIRROR   = 4
+PD_UNITS      = 54
+KICK_W        = 0.42
+KICK_L        = 1.0
 ASSIST_W      = 0.84
 ASSIST_L      = 0.5
 SWITCH_W      = 1.0
@@ -116,6 +125,70 @@ def dac_stack(device, node, out, note="", count=1):
             for k in range(DAC_STACK)]
 
 
+def gate(name, out, pull_down, note=""):
+    """Static CMOS gate from its NMOS network, written as nested tuples:
+    ("s", ...) in series from out to VSS, ("p", ...) in parallel, or an
+    input name. The PMOS network is the dual, from VDD to out."""
+    lines = []
+    count = {"n": 0, "p": 0, "nodes": 0}
+
+    def place(network, kind, top, bottom):
+        if isinstance(network, str):
+            bulk = "VSS" if kind == "n" else "VDD"
+            lines.append(mos("%s%s%d" % (name, kind, count[kind]), top, network, bottom, bulk,
+                             kind, 0.42, 0.15, note if not lines else ""))
+            count[kind] += 1
+            return
+        join, *parts = network
+        if (join == "s") == (kind == "n"):
+            inner = []
+            for _ in parts[1:]:
+                count["nodes"] += 1
+                inner.append("%sm%d" % (name, count["nodes"]))
+            nodes = [top] + inner + [bottom]
+            for k, part in enumerate(parts):
+                place(part, kind, nodes[k], nodes[k + 1])
+        else:
+            for part in parts:
+                place(part, kind, top, bottom)
+
+    place(pull_down, "n", out, "VSS")
+    place(pull_down, "p", out, "VDD")
+    return lines
+
+
+def decoder():
+    """Segment j is on once the upper code t reaches j. tsj is that condition
+    from the active-low OTB lines, and tsbj its inverse. Returns the lines
+    and the channel 1 and channel 2 switch gates of every segment."""
+    high, middle, low = ("OTB%d" % bit for bit in (DAC_BITS - 1, DAC_BITS - 2, DAC_BITS - 3))
+    table = {
+        1: ("s", high, middle, low),
+        2: ("s", high, middle),
+        3: ("s", high, ("p", middle, low)),
+        5: ("p", high, ("s", middle, low)),
+        6: ("p", high, middle),
+        7: ("p", high, middle, low),
+    }
+    lines, gates = [], {}
+    for segment in range(1, SEGMENTS + 1):
+        if segment in table:
+            lines += gate("dec%d" % segment, "ts%d" % segment, table[segment],
+                          first(segment - 1, "minimum, drives two switch gates"))
+            lines += inverter("decinv%d" % segment, "tsb%d" % segment, "ts%d" % segment)
+            gates[segment] = ("tsb%d" % segment, "ts%d" % segment)
+
+    # the middle segment follows the top bit alone
+    lines += inverter("decinv4", "ts4", high)
+    gates[4] = (high, "ts4")
+    return lines, gates
+
+
+def dac_switches(name, out, gate_1, gate_2, note=""):
+    return [mos(name + "_1", "a1", gate_1, out, "VDD", "p", 0.42, 0.15, note),
+            mos(name + "_2", "a2", gate_2, out, "VDD", "p", 0.42, 0.15)]
+
+
 # ----------------------------------------------------------------------------
 # pwcdc_bias
 # ----------------------------------------------------------------------------
@@ -179,22 +252,24 @@ def bias_cell():
 
     lines += title("DAC gate bias PD")
     lines.append("* Narrow units are far stronger per square than the wide source fingers,")
-    lines.append("* so the DAC cannot share PB. A source finger copy feeds a diode of narrow")
-    lines.append("* DAC units through a %d:%d NMOS mirror, so each DAC unit carries IC/%d at"
-                 % (FEED_UNITS, FEED_MIRROR, SOURCE_FINGERS * PD_UNITS * FEED_UNITS // FEED_MIRROR))
-    lines.append("* every RTRIM code. The DAC unit count was derived on IC/872 from 109")
-    lines.append("* stacks, a prime, so no small mirror ratio repeats it and this unit is")
-    lines.append("* about 1 % stronger.")
+    lines.append("* so the DAC cannot share PB. A source finger copy feeds a diode of DAC")
+    lines.append("* unit stacks through an NMOS mirror of %d:%d, so each DAC unit carries IC/%d at"
+                 % (FEED_UNITS, FEED_MIRROR,
+                    SOURCE_FINGERS * PD_UNITS * FEED_UNITS // FEED_MIRROR // FEED_FINGERS))
+    lines.append("* every RTRIM code. The mirror ratio moves every DAC step together, so")
+    lines.append("* its units are large and it has %d output units." % FEED_MIRROR)
     lines.append(mos("feed", "feedc", "PB", "VDD", "VDD", "p", FINGER_W, FINGER_L,
-                     "one drawn source finger, IC/%d" % SOURCE_FINGERS))
+                     "drawn source fingers, IC/%d" % (SOURCE_FINGERS // FEED_FINGERS),
+                     count=FEED_FINGERS))
     lines.append(mos("feedcas", "feed", "PC", "feedc", "VDD", "p", CASCODE_W, CASCODE_L,
                      "the channel cascode"))
-    lines.append(mos("feedn", "feed", "feed", "VSS", "VSS", "n", NMOS_W, NMOS_L,
-                     "about 23 nA a unit", count=FEED_UNITS))
-    lines.append(mos("feedm", "PD", "feed", "VSS", "VSS", "n", NMOS_W, NMOS_L,
-                     "IC/%d into the PD diode" % (SOURCE_FINGERS * FEED_UNITS // FEED_MIRROR),
+    lines.append(mos("feedn", "feed", "feed", "VSS", "VSS", "n", FEED_W, FEED_L,
+                     "64 um2, a mirror ratio sigma under 1 %", count=FEED_UNITS))
+    lines.append(mos("feedm", "PD", "feed", "VSS", "VSS", "n", FEED_W, FEED_L,
+                     "IC/%d into the PD diode"
+                     % (SOURCE_FINGERS * FEED_UNITS // FEED_MIRROR // FEED_FINGERS),
                      count=FEED_MIRROR))
-    lines += dac_stack("pd", "pdm", "PD", "DAC unit stacks, sets the 0.115 % unit",
+    lines += dac_stack("pd", "pdm", "PD", "DAC unit stacks, the 0.116 % unit",
                        count=PD_UNITS)
 
     lines += title("Start-up assist")
@@ -211,7 +286,16 @@ def bias_cell():
     lines.append(mos("assistpb", "PB", "assist", "VSS", "VSS", "n", ASSIST_W, ASSIST_L,
                      "outruns the supply ramp coupling into PB"))
     lines.append(mos("assistpc", "PC", "assist", "VSS", "VSS", "n", ASSIST_W, ASSIST_L))
+
+    lines += title("PD start-up assist")
+    lines.append("* PD is held low with PB, so the supply ramp cannot couple the DAC gate")
+    lines.append("* up, which only the feed could pull back. The feed mirror gate carries")
+    lines.append("* %d pF and is charged while detect is low, so the feed is near its" %
+                 round(1e-3 * 8.5 * FEED_W * FEED_L * (FEED_UNITS + FEED_MIRROR)))
+    lines.append("* settled level when PD is released.")
     lines.append(mos("assistpd", "PD", "assist", "VSS", "VSS", "n", ASSIST_W, ASSIST_L))
+    lines.append(mos("assistfd", "feed", "detect", "VDD", "VDD", "p", KICK_W, KICK_L,
+                     "a few uA at most, the feed settles from above"))
 
     lines.append(".ends pwcdc_bias")
     return lines
@@ -250,19 +334,33 @@ def sources_cell():
         lines.append(mos("dump%d" % channel, "VSS", "gdump%d" % channel, "d%d" % channel,
                          "VDD", "p", SWITCH_W, SWITCH_L, "same as the node switch"))
 
-    lines += title("Offset DAC")
-    lines.append("* A DAC unit is a stack of %d narrow devices and bit k has 2^k units." % DAC_STACK)
-    lines.append("* The units are gated from PD, a diode of the same stacks in pwcdc_bias.")
-    lines.append("* OTBk low sends bit k to channel 1.")
-    for bit in range(DAC_BITS):
+    lines += title("Offset DAC, binary bits")
+    lines.append("* A DAC unit is a stack of %d devices gated from PD, a diode of the same" % DAC_STACK)
+    lines.append("* stacks in pwcdc_bias. OTBk low sends bit k to channel 1.")
+    for bit in range(BINARY_BITS):
         out = "bit%d" % bit
         for unit in range(2 ** bit):
-            name = "dac%d_%d_" % (bit, unit)
-            lines += dac_stack(name, name, out, first(bit + unit, "narrow and long, about 0.9 nA"))
+            name = "dacb%d_%d_" % (bit, unit)
+            lines += dac_stack(name, name, out, first(bit + unit, UNIT_NOTE))
         lines += inverter("otinv%d" % bit, "ot%d" % bit, "OTB%d" % bit)
-        lines.append(mos("dacs%d_1" % bit, "a1", "OTB%d" % bit, out, "VDD", "p", 0.42, 0.15,
-                         first(bit, "minimum, nanoampere currents")))
-        lines.append(mos("dacs%d_2" % bit, "a2", "ot%d" % bit, out, "VDD", "p", 0.42, 0.15))
+        lines += dac_switches("dacsb%d" % bit, out, "OTB%d" % bit, "ot%d" % bit,
+                              first(bit, "minimum, nanoampere currents"))
+
+    lines += title("Offset DAC, thermometer segments")
+    lines.append("* Segment j has %d units and goes to channel 1 once the upper bits" % SEGMENT_UNITS)
+    lines.append("* reach j, so a carry moves at most %d units." % (2 * SEGMENT_UNITS - 1))
+    decoded, gates = decoder()
+    for segment in range(1, SEGMENTS + 1):
+        out = "seg%d" % segment
+        for unit in range(SEGMENT_UNITS):
+            name = "dact%d_%d_" % (segment, unit)
+            lines += dac_stack(name, name, out)
+        lines += dac_switches("dacst%d" % segment, out, *gates[segment])
+
+    lines += title("Thermometer decoder")
+    lines.append("* Logic at minimum size on VDD. tsj is high while segment j is on")
+    lines.append("* channel 1, and tsbj is its inverse.")
+    lines += decoded
 
     lines.append(".ends pwcdc_sources")
     return lines

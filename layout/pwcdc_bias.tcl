@@ -1,7 +1,7 @@
 # ============================================================================
 # pwcdc_bias.tcl       ramp bias layout from the kit's device generators
 # ============================================================================
-# Drawn MOS by branch, 255 in all (every gate finger extracts as a device):
+# Drawn MOS by branch, 331 in all (every gate finger extracts as a device):
 #
 #   input diode                        40
 #   fixed units and their switches     64
@@ -10,10 +10,10 @@
 #   ncas level                          6
 #   PB diode and cascode                9
 #   PC diode, capacitor and sink       10
-#   PD feed and mirror                  7
-#   PD diode, 27 stacks of two         54
-#   start-up detector and assist        9
-#   mirror array dummies               10
+#   PD feed fingers, cascode, mirror   23
+#   PD diode, 54 stacks of two        108
+#   start-up detector and assist       10
+#   mirror array dummies               15
 
 # ----------------------------------------------------------------------------
 # Device sizes, width and length in um
@@ -27,7 +27,9 @@ array set size {
     cas     {4    1}
     pcd     {0.42 14}
     pccap   {8    15}
-    dac     {0.42 18}
+    dac     {1.26 18}
+    feedu   {4    16}
+    kick    {0.42 1}
     assist  {0.84 0.5}
 }
 
@@ -41,8 +43,9 @@ array set kind {
     trim     {n unit    trim%d   IBIAS    VSS}
     pcs      {n unit    PC       IBIAS    VSS}
     dets     {n unit    detect   IBIAS    VSS}
-    fn       {n unit    feed     feed     VSS}
-    fm       {n unit    PD       feed     VSS}
+    fn       {n feedu   feed     feed     VSS}
+    fm       {n feedu   PD       feed     VSS}
+    assistfd {p kick    feed     detect   VDD}
     -        {n unit    VSS      VSS      VSS}
     fixs     {n logic   PB       ncas     fixd}
     trims    {n logic   PB       trimen%  trim%d}
@@ -84,6 +87,8 @@ array set edge_ports {
     IBIAS  top     RTRIM0 top     RTRIM1 top     RTRIM2 top     RTRIM3 top
     PB     bottom  PC     bottom  PD     bottom
 }
+# PB and PD land straight above the frontend's own trunks, in its order
+array set trunk_want {PB 0 PD 1}
 
 # Trim inputs, ncas level and start-up logic, all on the axis
 set logic_p {}
@@ -92,20 +97,27 @@ foreach bit {0 1 2 3} {
     lappend logic_p [list trimi_p 0 $bit] [list trime_p 0 $bit]
     lappend logic_n [list trimi_n 0 $bit] [list trime_n 0 $bit]
 }
-lappend logic_p {detinv_p 0} {ncasp 0 0} {ncasp 0 1} {ncasp 0 2} {ncasp 0 3}
+lappend logic_p {detinv_p 0} {assistfd 0} {ncasp 0 0} {ncasp 0 1} {ncasp 0 2} {ncasp 0 3}
 lappend logic_n {detinv_n 0} {ncasn0 0} {ncasn1 0} {assist 0 B} {assist 0 C} {assist 0 D}
 
 # NMOS mirror units, a row each: the left half from its dummy to the axis,
 # then the axis. Every group is mirrored about the axis. The input diode,
 # fixed and trimmed units are also symmetric about the middle row, where
-# bit 0 sits on the axis with the other bits beside it. The feed mirror is
-# centred on the second row.
+# bit 0 sits on the axis with the other bits beside it. Dummies hold the
+# places that keep the rows symmetric.
 set unit_rows {
-    {{- fix in pcs fix in fn in fix in fix}   {}}
-    {{- in fix in pcs fix in t3 fix in t2}    {fm}}
-    {{- in fix in fn in fix t3 in t3 t1}      {t0}}
-    {{- in fix in pcs fix in t3 fix in t2}    {dets}}
+    {{- fix in pcs fix in - in fix in fix}   {}}
+    {{- in fix in pcs fix in t3 fix in t2}   {-}}
+    {{- in fix in - in fix t3 in t3 t1}      {t0}}
+    {{- in fix in pcs fix in t3 fix in t2}   {dets}}
     {{- fix in pcs fix in dets in fix in fix} {}}
+}
+
+# Feed mirror of large units in three rows, its outputs spread over them
+set feed_rows {
+    {fn fm fn fn}
+    {fn fn fm fn}
+    {fn fn}
 }
 
 # Mirror switches, bit 0 on the axis
@@ -116,21 +128,20 @@ foreach group {{fixs 8} {t3s 2} {fixs 8} {t3s 2} {t2s 2} {t1s 1}} {
 }
 
 # Source fingers of the PB diode, feed and detector, with the PC capacitor
-set source_left {pb pb pb pb}
-set source_axis {feed pccap det}
+set source_left {feed pb pb pb pb}
+set source_axis {pccap det}
 
 # PD diode stacks: the top and bottom device of each row's axis and pairs.
 # The last row also holds the cascodes and the PC diode.
-set pd_rows {
-    {{pd_top pd_bot pd_top} pd_top}
-    {{pd_bot pd_top pd_bot} pd_bot}
-    {{pd_top pd_bot pd_top} pd_top}
-    {{pd_bot pd_top pd_bot} pd_bot}
-    {{pd_top pd_bot pd_top} pd_bot}
-    {{pd_bot pd_top pd_bot} pd_bot}
-    {{pd_top pd_bot pd_top} pd_top}
+set pd_rows {}
+for {set row 0} {$row < 15} {incr row} {
+    if {$row % 2} {
+        lappend pd_rows {{pd_top pd_bot pd_top} pd_bot}
+    } else {
+        lappend pd_rows {{pd_bot pd_top pd_bot} pd_top}
+    }
 }
-set last_left {pd_bot pd_top}
+set last_left {pd_top}
 set last_axis {pbcas pc pd_bot feedcas}
 
 set shielded {}
@@ -161,6 +172,9 @@ foreach row $unit_rows {
     lappend rows [list n [build_row [entries $left] [entries $axis]]]
 }
 lappend rows [list n [build_row [entries $switch_left] [entries t0s]]]
+foreach left $feed_rows {
+    lappend rows [list n [build_row [entries $left] {}]]
+}
 lappend rows [list p [build_row [entries $source_left] [entries $source_axis]]]
 foreach row $pd_rows {
     lassign $row left axis

@@ -6,7 +6,7 @@
 # Macro pins, in the order of the schematic's ports
 # ----------------------------------------------------------------------------
 set pin_order {VDD VSS IBIAS S1 S2 RTRIM0 RTRIM1 RTRIM2 RTRIM3
-    OTRIM0 OTRIM1 OTRIM2 OTRIM3 OTRIM4 DTH0 DTH1 DTH2 VO1 VO2 RST}
+    OTRIM0 OTRIM1 OTRIM2 OTRIM3 OTRIM4 DTH0 DTH1 DTH2 ST VO1 VO2 RST}
 set inner_nets {PB PC PD}
 
 # LEF direction and use of each pin
@@ -16,6 +16,7 @@ array set pin_kind {
     RTRIM0 {input signal}    RTRIM1 {input signal}    RTRIM2 {input signal}    RTRIM3 {input signal}
     OTRIM0 {input signal}    OTRIM1 {input signal}    OTRIM2 {input signal}    OTRIM3 {input signal}
     OTRIM4 {input signal}    DTH0   {input signal}    DTH1   {input signal}    DTH2   {input signal}
+    ST     {input signal}
     VO1    {output signal}   VO2    {output signal}   RST    {output signal}
 }
 
@@ -88,10 +89,12 @@ file delete -force $out/pwcdc_core.mag $out/pwcdc_core_wiring.mag
 addpath $out
 drc off
 
-# Reads CELL.pins: the outline, then NET m3 x y1 y2 and NET m2 y x1 x2
+# Reads CELL.pins: the outline, NET m3 x y1 y2, NET m2 y x1 x2 and the
+# areas that the macro wiring keeps off
 proc read_pins {cell dy} {
-    global out outline wires obstructions
+    global out outline wires obstructions keepouts
     set obstructions($cell) {}
+    set keepouts($cell) {}
     set file [open $out/$cell.pins]
     foreach line [split [read $file] \n] {
         if {$line eq ""} continue
@@ -99,6 +102,11 @@ proc read_pins {cell dy} {
         if {$name eq "bbox"} {
             lassign $words x1 y1 x2 y2
             set outline($cell) [list $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]]
+            continue
+        }
+        if {$name eq "keepout"} {
+            lassign $words x1 y1 x2 y2
+            lappend keepouts($cell) [list $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]]
             continue
         }
         lassign $words layer a b c
@@ -175,6 +183,7 @@ set offset(pwcdc_bias) [expr {[lindex $outline(pwcdc_frontend) 3] + $north_gap -
 set offset(pwcdc_reset) [expr {[lindex $outline(pwcdc_frontend) 1] - $south_gap - [lindex $outline(pwcdc_reset) 3]}]
 array unset wires
 array unset obstructions
+array unset keepouts
 foreach cell $blocks {read_pins $cell [expr {round($offset($cell) * 200.0) / 200.0}]}
 foreach cell $blocks {set offset($cell) [expr {round($offset($cell) * 200.0) / 200.0}]}
 
@@ -205,8 +214,9 @@ proc m3_taken {cell x y clear} {
     return 0
 }
 
-# A landing on the track of net in a channel, on the trunk grid nearest x
-proc track_landing {cell net y x} {
+# A landing on the track of net in a channel, on the trunk grid nearest x,
+# away from the metal4 lines that run down at the x in avoid
+proc track_landing {cell net y x {avoid {}}} {
     global wires
     foreach wire $wires($cell,$net) {
         lassign $wire layer ty x1 x2
@@ -218,6 +228,7 @@ proc track_landing {cell net y x} {
         if {$x2 - $x1 > 1.2} {set candidates [lrange $candidates 1 end]}
         foreach tx $candidates {
             if {$tx < $x1 + 0.19 || $tx > $x2 - 0.19} continue
+            if {[lsearch -exact [lmap ax $avoid {expr {abs($ax - $tx) < 0.7}}] 1] >= 0} continue
             if {![m3_taken $cell $tx $ty 1.0]} {return [list $tx $ty]}
         }
     }
@@ -377,7 +388,8 @@ proc draw_macro {} {
     }
     set start [trunk_bottom pwcdc_bias PC]
     lassign [lindex [lsearch -all -inline -index 0 $::wires(pwcdc_frontend,PC) m2] 0] layer track_y
-    set end [track_landing pwcdc_frontend PC $track_y [lindex $start 0]]
+    set end [track_landing pwcdc_frontend PC $track_y [lindex $start 0] \
+        [lmap link $links {lindex $link 2 0}]]
     land {*}$start m3
     land {*}$end m2
     lappend links [list PC $start $end]
@@ -431,10 +443,21 @@ proc draw_macro {} {
         lappend pins [list $net $x $macro_bottom]
         lappend blocked [list $x 0.8]
     }
+    # and clear of the via pads of the supply stubs on the reset's edge trunks
+    foreach net {VDD VSS} {
+        foreach side {-1 1} {
+            lappend blocked [list [lindex [trunk pwcdc_reset $net [expr {$side * 1000}]] 0] 1.2]
+        }
+    }
 
-    # Trim and RST lines leave the frontend near the axis and move in the gap
-    # to places clear of the reset's landings, then run down over the reset
-    set band {OTRIM0 OTRIM1 OTRIM2 RST OTRIM3 OTRIM4}
+    # Trim, self-test and RST lines leave the frontend near the axis and move
+    # in the gap to places clear of the reset's landings, then run down over
+    # the reset. They keep the order of their trunks, so no two jogs cross.
+    set band {}
+    foreach net {OTRIM0 OTRIM1 OTRIM2 OTRIM3 OTRIM4 ST RST} {
+        lappend band [list $net [lindex [trunk_bottom pwcdc_frontend $net] 0]]
+    }
+    set band [lmap item [lsort -real -index 1 $band] {lindex $item 0}]
     set previous -1e9
     foreach net $band {
         lassign [trunk_bottom pwcdc_frontend $net] x y
@@ -497,24 +520,24 @@ proc draw_macro {} {
         }
     }
     # Stubs land where a supply track meets the edge trunk, at least a stub
-    # step apart on one net and two metal5 pitches apart on either.
+    # step apart on one net and two metal5 pitches apart on either. VSS is
+    # placed first, because a block's VSS trunks may meet few tracks, all of
+    # them near VDD crossings.
     foreach cell {pwcdc_bias pwcdc_frontend pwcdc_reset} {
         foreach side {-1 1} {
-            set crossings {}
-            foreach net {VDD VSS} {
+            set taken {}
+            foreach net {VSS VDD} {
                 lassign [trunk $cell $net [expr {$side * 1000}]] x y1 y2
-                set trunk_x($net) $x
-                set next($net) -1e9
-                foreach y [track_crossings $cell $net $x] {lappend crossings [list $y $net]}
-            }
-            set last $strap_y
-            foreach crossing [lsort -real -index 0 $crossings] {
-                lassign $crossing y net
-                if {$y < $next($net) || $y < $last + 3.2 || $y > $strap_top - 3.2} continue
-                land $trunk_x($net) $y m3
-                jog5 $rail($net,$side) $y $trunk_x($net)
-                set next($net) [expr {$y + $stub_step}]
-                set last $y
+                set next -1e9
+                foreach y [lsort -real [track_crossings $cell $net $x]] {
+                    if {$y < $next || $y < $strap_y + 3.2 || $y > $strap_top - 3.2} continue
+                    if {[lsearch -exact [lmap t $taken {expr {abs($y - $t) < 3.2}}] 1] >= 0} continue
+                    land $x $y m3
+                    jog5 $rail($net,$side) $y $x
+                    set next [expr {$y + $stub_step}]
+                    lappend taken $y
+                }
+                if {$next == -1e9} {error "$cell: no supply stub for $net at side $side"}
             }
         }
     }
@@ -564,6 +587,19 @@ load pwcdc_core_wiring
 draw_macro
 draw_pins 1
 label_inner_nets 1
+
+# The self-test capacitors couple straight onto S1 and S2, so no macro wire
+# may cross either of them.
+foreach cell $blocks {
+    foreach area $keepouts($cell) {
+        box values {*}[lmap v $area {um $v}]
+        select clear
+        select area m4
+        select more area m5
+        if {[lindex [what -list] 0] ne ""} {error "macro wiring over the keep-out $area of $cell"}
+    }
+}
+select clear
 file mkdir $out/wiring
 extract path $out/wiring
 extract all

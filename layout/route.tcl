@@ -3,8 +3,8 @@
 # ============================================================================
 # Sourced by a block script once its rows are built (see rows.tcl). It reads
 # the globals rows, ports, shielded, guarded, partner, even_channels,
-# edge_ports and top, and writes $out/$top.gds with the .mag files of the block and its
-# generator cells.
+# edge_ports, trunk_want and top, and writes $out/$top.gds with the .mag
+# files of the block and its generator cells.
 
 if {![info exists even_channels]} {set even_channels {}}
 # ----------------------------------------------------------------------------
@@ -57,6 +57,8 @@ foreach net $order {
     set sum 0
     foreach x [dict get $pin_x $net] {set sum [expr {$sum + $x}]}
     set want [expr {round($sum / [llength [dict get $pin_x $net]] / $trunk_pitch)}]
+    # a block may name the slot of a trunk that the macro wiring lands on
+    if {[info exists trunk_want($net)]} {set want $trunk_want($net)}
     set twin ""
     if {[info exists partner($net)] && $partner($net) in $order} {set twin $partner($net)}
     set guard [expr {$net in $guarded ? 1 : 0}]
@@ -236,6 +238,9 @@ dict for {net list} $trunks {
     }
 }
 
+# Shapes of the block outside its rows, once the trunks are drawn
+if {[llength [info procs draw_outside_rows]]} {draw_outside_rows}
+
 # ----------------------------------------------------------------------------
 # Ports, on a trunk or else on a track
 # ----------------------------------------------------------------------------
@@ -287,6 +292,10 @@ dict for {net list} $trunks {
         set ys $trunk_y($net,$tx)
         puts $pin_file [format "obstruction m3 %.3f %.3f %.3f" $tx [expr {[lindex $ys 0] - 0.19}] [expr {[lindex $ys end] + 0.19}]]
     }
+}
+# Areas that the macro wiring must keep off, listed by the block
+if {[info exists keepouts]} {
+    foreach area $keepouts {puts $pin_file [format "keepout %.3f %.3f %.3f %.3f" {*}$area]}
 }
 close $pin_file
 

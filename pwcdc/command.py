@@ -45,7 +45,8 @@ def trim(converter):
 
     # the trim holds at its own RTRIM code only, shown at both ends
     moved = {rtrim: converter.tumble(result.otrim, rtrim=rtrim)[1] for rtrim in (0, 15)}
-    print("trim bit weights " + " ".join(f"{weight * scale:+.3f}" for weight in search.weights()) + " fF")
+    print("trim DAC weights " + " ".join(f"{name} {weight * scale:+.3f}"
+                                         for name, weight in search.weights().items()) + " fF")
     print(f"trim code {result.otrim} at RTRIM {result.rtrim}, sensitivity "
           f"{result.sensitivity * 1e9:.4f} ns/fF, {converter.runs} single conversions")
     # the smallest step keeps its sign, so a code pair that is not monotonic

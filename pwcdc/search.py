@@ -5,6 +5,25 @@
 CODES = 32
 MIDDLE = (15, 16)
 
+# Decoder of the offset DAC: OTRIM bits 0 and 1 are binary, and the code
+# over 4 turns on that many thermometer segments of four units.
+BINARY_BITS = 2
+SEGMENT_CODE = 1 << BINARY_BITS
+SEGMENTS = CODES // SEGMENT_CODE - 1
+
+
+def elements_on(code):
+    """The binary bits and segments that a code turns on, by name."""
+    on = ["bit%d" % bit for bit in range(BINARY_BITS) if code >> bit & 1]
+    on += ["segment%d" % segment for segment in range(1, code // SEGMENT_CODE + 1)]
+    return on
+
+
+def table_codes():
+    """Code 0, each binary bit alone and each thermometer code."""
+    return ([0] + [1 << bit for bit in range(BINARY_BITS)]
+            + [SEGMENT_CODE * segment for segment in range(1, SEGMENTS + 1)])
+
 
 class TrimSearch:
     """Successive approximation of the OTRIM code, on a measured offset that
@@ -35,15 +54,25 @@ class TrimSearch:
         return best, self.offset(best)
 
     def weights(self):
-        """Offset change of each bit set alone, from code 0."""
+        """Offset change of each binary bit alone from code 0, and of each
+        segment from the thermometer code below it."""
+        if self.bits != BINARY_BITS + SEGMENTS.bit_length():
+            raise ValueError(f"the DAC decoder has 5 bits, not {self.bits}")
         base = self.offset(0)
-        return [self.offset(1 << bit) - base for bit in range(self.bits)]
+        weights = {"bit%d" % bit: self.offset(1 << bit) - base for bit in range(BINARY_BITS)}
+        for segment in range(1, SEGMENTS + 1):
+            weights["segment%d" % segment] = (self.offset(SEGMENT_CODE * segment)
+                                              - self.offset(SEGMENT_CODE * (segment - 1)))
+        return weights
+
+    def levels(self):
+        """Offset of every code, as code 0 plus the elements it turns on."""
+        weights = self.weights()
+        base = self.offset(0)
+        return [base + sum(weights[name] for name in elements_on(code)) for code in range(CODES)]
 
     def steps(self):
-        """Offset fall between each pair of adjacent codes, built from the bit
-        weights. A code's offset is taken as that of code 0 plus the weights
-        of its set bits, so only six codes are simulated."""
-        weights = self.weights()
-        level = [sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
-                 for code in range(1 << self.bits)]
+        """Offset fall between each pair of adjacent codes, built from the
+        decoder table, so only the table's ten codes are simulated."""
+        level = self.levels()
         return [level[code] - level[code + 1] for code in range(len(level) - 1)]

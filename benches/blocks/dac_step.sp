@@ -1,6 +1,6 @@
 * pwcdc offset DAC local step mismatch testbench, tt
 * ============================================================================
-* dac_step.sp         offset DAC bit weights and local steps
+* dac_step.sp         offset DAC segments and local steps
 * ============================================================================
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .temp 27
@@ -62,35 +62,53 @@ let v_dd = @vsupply[dc]
 * The trim bench reads offset as (t1 - t2) over the tumble sensitivity UTP/IC,
 * which is c_node (I2 - I1) / IC. Its ramp time at rest over that sensitivity
 * gives c_node, 1.29 pF at tt (sensor, stray and macro node).
+* The record run sets the sample count with ngspice -D samples=300.
+if $?samples = 0
+  set samples = 30
+end
 setplot const
 let c_node    = 1.29e-12
 let step_low  = 2.7
 let step_high = 3.3
-let samples   = 30
+let samples   = $samples
 let units     = 31
-let offset    = vector(6)
+let segments  = 7
+let offset    = vector(10)
 let current   = vector(units)
 let step_max  = vector(samples)
 let step_min  = vector(samples)
-let step_mid  = vector(samples)
 let step_mean = vector(samples)
+let carry_sum = 0
+let carry_square = 0
+let carry_count = 0
 let unit_square = 0
 let ic = 0
 let sample = 0
+
+* ----------------------------------------------------------------------------
+* Decoder table
+* ----------------------------------------------------------------------------
+* Binary bits 0 and 1 take one and two units. Segment j of four units is on
+* once the code over 4 reaches j, as in the decoder of pwcdc_sources.
+let code_list = vector(32)
+let upper     = floor(code_list / 4)
+let bit_0     = code_list - 2 * floor(code_list / 2)
+let bit_1     = floor(code_list / 2) - 2 * upper
 
 * ----------------------------------------------------------------------------
 * Samples
 * ----------------------------------------------------------------------------
 * setseed reseeds the kit mismatch before mc_source reads the deck again,
 * which also puts every pin back to OTRIM 0.
-foreach seed 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-  setseed $seed
+let seed = 1
+while seed le samples
+  setseed $&seed
   mc_source
   let ic = 0
 
-  * Code 0 and each bit alone
+  * Code 0, each binary bit alone and each thermometer code
   let index = 0
-  foreach code 0 1 2 4 8 16
+  foreach code 0 1 2 4 8 12 16 20 24 28
     let o0 = v_dd * (1 - ($code - 2 * floor($code / 2)))
     let o1 = v_dd * (1 - (floor($code / 2) - 2 * floor($code / 4)))
     let o2 = v_dd * (1 - (floor($code / 4) - 2 * floor($code / 8)))
@@ -109,7 +127,7 @@ foreach seed 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
     op
     let valid = v(pd) gt 0
     if valid eq 0
-      echo "seed $seed code $code: no operating point"
+      echo "seed $&const.seed code $code: no operating point"
       quit 1
     end
     let const.offset[index] = i(vnode2) - i(vnode1)
@@ -121,7 +139,7 @@ foreach seed 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
     * Every unit stack at code 0
     if $code eq 0
       let unit = 0
-      foreach stack dac0_0_0 dac1_0_0 dac1_1_0 dac2_0_0 dac2_1_0 dac2_2_0 dac2_3_0 dac3_0_0 dac3_1_0 dac3_2_0 dac3_3_0 dac3_4_0 dac3_5_0 dac3_6_0 dac3_7_0 dac4_0_0 dac4_1_0 dac4_2_0 dac4_3_0 dac4_4_0 dac4_5_0 dac4_6_0 dac4_7_0 dac4_8_0 dac4_9_0 dac4_10_0 dac4_11_0 dac4_12_0 dac4_13_0 dac4_14_0 dac4_15_0
+      foreach stack dacb0_0_0 dacb1_0_0 dacb1_1_0 dact1_0_0 dact1_1_0 dact1_2_0 dact1_3_0 dact2_0_0 dact2_1_0 dact2_2_0 dact2_3_0 dact3_0_0 dact3_1_0 dact3_2_0 dact3_3_0 dact4_0_0 dact4_1_0 dact4_2_0 dact4_3_0 dact5_0_0 dact5_1_0 dact5_2_0 dact5_3_0 dact6_0_0 dact6_1_0 dact6_2_0 dact6_3_0 dact7_0_0 dact7_1_0 dact7_2_0 dact7_3_0
         let current[unit] = abs(@m.xsources.x{$stack}.msky130_fd_pr__pfet_01v8[id])
         let unit = unit + 1
       end
@@ -130,11 +148,11 @@ foreach seed 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
   end
 
   if (ic lt 0.5e-6) or (ic gt 1e-6)
-    echo "seed $seed: IC of $&ic A is outside 0.5 to 1 uA"
+    echo "seed $&seed: IC of $&ic A is outside 0.5 to 1 uA"
     quit 1
   end
   if vecmin(current) lt 0.1 * mean(current)
-    echo "seed $seed: a DAC unit carries no current"
+    echo "seed $&seed: a DAC unit carries no current"
     quit 1
   end
 
@@ -142,27 +160,48 @@ foreach seed 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 2
   let relative = current / mean(current) - 1
   let unit_square = unit_square + units * mean(relative * relative)
 
-  * Bit weights in fF, as the trim bench builds them
-  let weight = 1e15 * c_node * (offset[1,5] - offset[0]) / ic
-  let code_list = vector(32)
-  let level = 0 * code_list
-  let bit = 0
-  while bit < 5
-    let set_bit = floor(code_list / 2^bit) - 2 * floor(code_list / 2^(bit + 1))
-    let level = level + set_bit * weight[bit]
-    let bit = bit + 1
+  * Each binary bit and segment alone, in fF, from the codes that turn it on
+  let level_of = 1e15 * c_node * offset / ic
+  let weight_0 = level_of[1] - level_of[0]
+  let weight_1 = level_of[2] - level_of[0]
+  let segment = vector(segments)
+  let j = 0
+  while j lt segments
+    if j eq 0
+      let segment[j] = level_of[3] - level_of[0]
+    else
+      let segment[j] = level_of[j + 3] - level_of[j + 2]
+    end
+    let j = j + 1
+  end
+
+  * Every code's level from the decoder table
+  let level = level_of[0] + bit_0 * weight_0 + bit_1 * weight_1
+  let j = 0
+  while j lt segments
+    let level = level + (upper ge (j + 1)) * segment[j]
+    let j = j + 1
   end
   let step = level[0,30] - level[1,31]
   let const.step_max[sample]  = vecmax(abs(step))
   let const.step_min[sample]  = vecmin(step)
-  let const.step_mid[sample]  = step[15]
   let const.step_mean[sample] = (level[0] - level[31]) / 31
+
+  * Carries, where a segment replaces the three binary units
+  let carry = 3
+  while carry lt 31
+    let deviation = step[carry] - step_mean[sample]
+    let carry_sum = carry_sum + deviation
+    let carry_square = carry_square + deviation * deviation
+    let carry_count = carry_count + 1
+    let carry = carry + 4
+  end
   let largest  = step_max[sample]
   let smallest = step_min[sample]
-  let middle   = step_mid[sample]
   let average  = step_mean[sample]
-  echo "seed $seed  step_max_ff $&largest  step_min_ff $&smallest  step_15_16_ff $&middle  step_mean_ff $&average"
+  echo "seed $&seed  step_max_ff $&largest  step_min_ff $&smallest  step_mean_ff $&average"
   let sample = sample + 1
+  let seed = seed + 1
 end
 
 * ----------------------------------------------------------------------------
@@ -172,20 +211,26 @@ setplot const
 let step_max_ff  = vecmax(step_max)
 let step_min_ff  = vecmin(step_min)
 let step_mean_ff = mean(step_mean)
-let step_mean_sigma_pct = 100 * stddev(step_mean) / step_mean_ff
-let step_15_16_sigma_ff = stddev(step_mid)
+let step_mean_min_ff = vecmin(step_mean)
+let step_mean_sigma_pct = 100 * sqrt(mean((step_mean - step_mean_ff)^2) * samples / (samples - 1)) / step_mean_ff
+let range_min_ff = 15.5 * step_mean_min_ff
 
 * Each sample's own mean is removed, which leaves 30 degrees of freedom
+* a sample
 let sigma_unit_pct = 100 * sqrt(unit_square / (samples * (units - 1)))
-let step_15_16_sigma_expected_ff = step_mean_ff * sigma_unit_pct / 100 * sqrt(31)
+let carry_sigma_ff = sqrt(carry_square / carry_count - (carry_sum / carry_count)^2)
+let carry_sigma_expected_ff = step_mean_ff * sigma_unit_pct / 100 * sqrt(7)
 let step_window_met = (step_max_ff le step_high) * (step_min_ff ge step_low)
+echo "samples = $&samples"
 echo "step_max_ff = $&step_max_ff"
 echo "step_min_ff = $&step_min_ff"
 echo "step_mean_ff = $&step_mean_ff"
+echo "step_mean_min_ff = $&step_mean_min_ff"
 echo "step_mean_sigma_pct = $&step_mean_sigma_pct"
+echo "range_min_ff = $&range_min_ff"
 echo "sigma_unit_pct = $&sigma_unit_pct"
-echo "step_15_16_sigma_ff = $&step_15_16_sigma_ff"
-echo "step_15_16_sigma_expected_ff = $&step_15_16_sigma_expected_ff"
+echo "carry_sigma_ff = $&carry_sigma_ff"
+echo "carry_sigma_expected_ff = $&carry_sigma_expected_ff"
 echo "step_window_met = $&step_window_met"
 
 if step_window_met eq 0
