@@ -82,17 +82,51 @@ def period_figures(folder, vdd):
 # Start-up
 # ----------------------------------------------------------------------------
 
-STARTS = ("clean", "latch", "s1")
+STARTS = {"clean": 16, "latch": 16, "s1": 16, "otrim0": 0, "otrim31": 31}
+SETTLED_CODES = (0, 16, 31)
 FORCED_S1 = 1.0
 FORCED_S1_BAND = 0.05
 RAIL_BAND = 0.1
-SETTLED_AFTER = 2
+OFFSET_BAND_FF = 1.0
+REFERENCE_BAND_FF = 0.2
 
 
-def first_conversion(wave, vdd):
-    """Start of the first conversion whose edges and next RST come with VDD in
-    range and whose widths are within 5% of the last conversion's, and the
-    number of whole conversions seen."""
+def settled_reference(wave, vdd, tumble_at=None, tumble_c=None):
+    """The last whole conversion before tumble_at (or of the run), and with a
+    tumble the sensitivity of the pulse t1 - t2 in s/F from the last whole
+    conversion after it. The two conversions before the last must agree."""
+    found = [conversion for conversion in conversions(wave, vdd, strict=False)
+             if conversion.end is not None]
+    before = [conversion for conversion in found
+              if tumble_at is None or conversion.end < tumble_at]
+    if len(before) < 2:
+        raise WaveformError("fewer than two whole conversions in the settled run")
+    reference, previous = before[-1], before[-2]
+
+    sensitivity = None
+    if tumble_at is not None:
+        after = [conversion for conversion in found if conversion.start > tumble_at]
+        if not after:
+            raise WaveformError("no whole conversion after the tumble")
+        sensitivity = (after[-1].pulse - reference.pulse) / tumble_c
+        if sensitivity <= 0:
+            raise WaveformError(f"the tumble of {tumble_c * 1e15:g} fF on S1 moved t1 - t2 "
+                                f"by {(after[-1].pulse - reference.pulse) * 1e9:+.3f} ns")
+    return reference, previous, sensitivity
+
+
+def check_reference(code, reference, previous, sensitivity):
+    moved = abs(reference.pulse - previous.pulse) / sensitivity * 1e15
+    if moved > REFERENCE_BAND_FF:
+        raise WaveformError(f"settled run at OTRIM {code}: t1 - t2 moved {moved:.2f} fF "
+                            f"between its last conversions")
+
+
+def first_conversion(wave, vdd, reference, sensitivity):
+    """Start of the first conversion from which on every whole conversion
+    comes with VDD in range, has widths within 5% of the settled reference's
+    and a pulse t1 - t2 within 1 fF of it, and the number of whole
+    conversions seen."""
     time = column(wave, "time")
     supply = column(wave, "v(vdd)")
     found = [conversion for conversion in conversions(wave, vdd, strict=False)
@@ -100,18 +134,17 @@ def first_conversion(wave, vdd):
     if not found:
         raise WaveformError("no whole conversion after start-up")
 
-    settled = found[-1]
-    for index, conversion in enumerate(found):
+    def valid(conversion):
         window = (time >= conversion.start) & (time <= conversion.end)
         in_range = np.all(np.abs(supply[window] / vdd - 1) <= SUPPLY_BAND)
-        close = all(abs(width / reference - 1) <= SETTLED_WIDTH for width, reference in
-                    ((conversion.width1, settled.width1), (conversion.width2, settled.width2)))
-        if in_range and close:
-            # the last conversion is the settled reference only if the run
-            # goes on well past the first valid one
-            if len(found) - 1 - index < SETTLED_AFTER:
-                raise WaveformError(f"fewer than {SETTLED_AFTER} whole conversions follow "
-                                    f"the first valid one at {conversion.start:g} s")
+        close = all(abs(width / settled - 1) <= SETTLED_WIDTH for width, settled in
+                    ((conversion.width1, reference.width1), (conversion.width2, reference.width2)))
+        offset = abs(conversion.pulse - reference.pulse) / sensitivity * 1e15
+        return in_range and close and offset <= OFFSET_BAND_FF
+
+    flags = [valid(conversion) for conversion in found]
+    for index, conversion in enumerate(found):
+        if all(flags[index:]):
             return conversion.start, len(found)
     raise WaveformError("no conversion settled within the run")
 
@@ -142,18 +175,37 @@ def startup_figures(folder, vdd):
     if sorted(start for start, _ in listed) != sorted(STARTS):
         raise WaveformError(f"{folder}/run.log lists starts {[start for start, _ in listed]}, "
                             f"expected {', '.join(STARTS)}")
+    settled = {int(code): (float(at), float(extra)) for code, at, extra in re.findall(
+        r"^startup_settled\s+(\d+)\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)}
+    if sorted(settled) != sorted(SETTLED_CODES):
+        raise WaveformError(f"{folder}/run.log lists settled runs at OTRIM {sorted(settled)}, "
+                            f"expected {', '.join(map(str, SETTLED_CODES))}")
+
+    # the tumble at OTRIM 16 gives the sensitivity that every code uses
+    at, extra = settled[16]
+    references = {16: settled_reference(read_wrdata(folder / "startup_settled16.data"), vdd,
+                                        at, extra)}
+    sensitivity = references[16][2]
+    for code in (0, 31):
+        references[code] = settled_reference(read_wrdata(folder / f"startup_settled{code}.data"),
+                                             vdd)
+    for code, (reference, previous, _) in references.items():
+        check_reference(code, reference, previous, sensitivity)
+        print(f"startup settled at OTRIM {code:2d}: t1 - t2 {reference.pulse * 1e9:+.3f} ns, "
+              f"{reference.pulse / sensitivity * 1e15:+.2f} fF")
+    print(f"startup sensitivity {sensitivity * 1e-6:.4f} ns/fF from the tumble")
 
     figures = {}
     for start, release in listed:
         release = float(release)
         wave = read_wrdata(folder / f"startup_{start}.data")
         state = release_state(wave, release)
-        print(f"startup {start:5s} at the release ({release * 1e6:.2f} us): "
+        print(f"startup {start:7s} at the release ({release * 1e6:.2f} us): "
               f"latch {state['xdut.xrst.latch']:.3f} V, latch_n {state['xdut.xrst.latch_n']:.3f} V, "
               f"S1 {state['s1']:.3f} V, RST {state['rst']:.3f} V")
         check_forced(start, state, vdd)
-        begin, seen = first_conversion(wave, vdd)
-        print(f"startup {start:5s} first valid conversion at {begin * 1e6:.3f} us, "
+        begin, seen = first_conversion(wave, vdd, references[STARTS[start]][0], sensitivity)
+        print(f"startup {start:7s} first valid conversion at {begin * 1e6:.3f} us, "
               f"{seen} whole conversions")
         figures[f"first_conversion_{start}_us"] = begin * 1e6
 

@@ -95,48 +95,124 @@ def test_current_is_mean_over_whole_conversions(tmp_path):
     assert figures["idd_ua"] == pytest.approx(expected * 1e6, rel=0.01)
 
 
-def test_startup_skips_unsettled_conversions():
-    slow = ideal_run(1.3e-12, 1.3e-12, 0.5e-6, UTP, VDD, conversions=2, start_low=False)
-    fast = ideal_run(1.3e-12, 1.3e-12, IC, UTP, VDD, conversions=4, start_low=False)
-    shift = slow["time"][-1] + 1e-9
-    wave = {name: np.concatenate([slow[name], fast[name] + (shift if name == "time" else 0)])
-            for name in slow}
+def joined(*parts):
+    """Runs one after the other, at full supply."""
+    wave, shift = {}, 0.0
+    for part in parts:
+        for name, values in part.items():
+            wave.setdefault(name, []).append(values + (shift if name == "time" else 0.0))
+        shift += part["time"][-1] + synth.STEP
+    wave = {name: np.concatenate(values) for name, values in wave.items()}
     wave["v(vdd)"] = np.full_like(wave["time"], VDD)
-    begin, seen = post.first_conversion(wave, VDD)
+    return wave
+
+
+C_NODE = 1.3e-12
+SENSITIVITY = UTP / IC
+REFERENCE = post.conversions(joined(synth.ideal_run(C_NODE, C_NODE, IC, UTP, VDD, 2)), VDD)[-1]
+
+
+def offset_run(*offsets_ff, conversions=2):
+    return joined(*(synth.ideal_run(C_NODE + offset * 1e-15, C_NODE, IC, UTP, VDD, conversions,
+                                    start_low=False) for offset in offsets_ff))
+
+
+def test_startup_counts_half_a_femtofarad_but_not_two():
+    wave = offset_run(2.0, 0.5)
+    begin, seen = post.first_conversion(wave, VDD, REFERENCE, SENSITIVITY)
+    found = post.conversions(wave, VDD, strict=False)
+    assert seen == 4
+    assert begin == pytest.approx(found[2].start)
+
+
+def test_startup_needs_every_later_conversion_valid():
+    with pytest.raises(WaveformError, match="no conversion settled"):
+        post.first_conversion(offset_run(0.5, 2.0), VDD, REFERENCE, SENSITIVITY)
+    # an offset of the other sign counts the same
+    with pytest.raises(WaveformError, match="no conversion settled"):
+        post.first_conversion(offset_run(0.5, -2.0), VDD, REFERENCE, SENSITIVITY)
+
+
+def test_startup_skips_unsettled_conversions():
+    slow = synth.ideal_run(C_NODE, C_NODE, 0.5e-6, UTP, VDD, conversions=2, start_low=False)
+    fast = synth.ideal_run(C_NODE, C_NODE, IC, UTP, VDD, conversions=4, start_low=False)
+    wave = joined(slow, fast)
+    begin, seen = post.first_conversion(wave, VDD, REFERENCE, SENSITIVITY)
     # the first conversion of the fast part starts at the release that ends
     # the fast part's leading RST-high stretch
-    assert begin == pytest.approx(shift + 0.5e-6, abs=5e-9)
+    assert begin == pytest.approx(slow["time"][-1] + synth.STEP + 0.5e-6, abs=5e-9)
     assert seen == 6
 
 
 def test_startup_needs_supply_in_range():
-    wave = ideal_run(1.3e-12, 1.3e-12, IC, UTP, VDD, conversions=5, start_low=False)
+    wave = offset_run(0.0, conversions=5)
     wave["v(vdd)"] = np.where(wave["time"] < 4e-6, 1.6, VDD)
-    begin, _ = post.first_conversion(wave, VDD)
+    begin, _ = post.first_conversion(wave, VDD, REFERENCE, SENSITIVITY)
     assert begin > 4e-6
 
 
-def test_startup_needs_conversions_after_the_first_valid_one():
-    wave = ideal_run(1.3e-12, 1.3e-12, IC, UTP, VDD, conversions=2, start_low=False)
-    wave["v(vdd)"] = np.full_like(wave["time"], VDD)
-    with pytest.raises(WaveformError, match="follow the first valid one"):
-        post.first_conversion(wave, VDD)
+# ----------------------------------------------------------------------------
+# Settled references and the tumble
+# ----------------------------------------------------------------------------
+
+TUMBLE_C = 20e-15
+
+
+def tumbled(step_ff=20.0):
+    """Three settled conversions, then two with step_ff more on S1, and the
+    time between them."""
+    before = synth.ideal_run(C_NODE, C_NODE, IC, UTP, VDD, 3)
+    after = synth.ideal_run(C_NODE + step_ff * 1e-15, C_NODE, IC, UTP, VDD, 2)
+    return joined(before, after), before["time"][-1] + synth.STEP / 2
+
+
+def test_tumble_gives_the_sensitivity():
+    wave, at = tumbled()
+    reference, previous, sensitivity = post.settled_reference(wave, VDD, at, TUMBLE_C)
+    assert sensitivity == pytest.approx(SENSITIVITY, rel=0.01)
+    assert reference.pulse == pytest.approx(0.0, abs=1e-12)
+    assert reference.end < at
+
+
+def test_tumble_of_the_wrong_sign_fails():
+    wave, at = tumbled(step_ff=-20.0)
+    with pytest.raises(WaveformError, match="tumble"):
+        post.settled_reference(wave, VDD, at, TUMBLE_C)
+
+
+def test_reference_that_still_moves_fails():
+    # 1.25 fF is 2 ns, a whole number of steps of the synthetic grid
+    wave = offset_run(0.0, 1.25, conversions=1)
+    reference, previous, _ = post.settled_reference(wave, VDD)
+    with pytest.raises(WaveformError, match="moved 1.25 fF"):
+        post.check_reference(0, reference, previous, SENSITIVITY)
 
 
 # ----------------------------------------------------------------------------
-# Start-up from three states
+# Start-up from three states and at both DAC ends
 # ----------------------------------------------------------------------------
 
 RELEASE = 10e-6
 
 
-def write_starts(folder, clean=11.0e-6, latch=10.3e-6, s1=10.4e-6, latch_set=True, s1_level=1.0):
+def write_starts(folder, clean=11.0e-6, latch=10.3e-6, s1=10.4e-6, latch_set=True, s1_level=1.0,
+                 otrim0=11.2e-6, otrim31=11.1e-6):
     write_wrdata(folder / "startup_clean.data", power_up(clean, VDD, IC, UTP, RELEASE))
     write_wrdata(folder / "startup_latch.data",
                  power_up(latch, VDD, IC, UTP, RELEASE, latch_set=latch_set))
     write_wrdata(folder / "startup_s1.data", power_up(s1, VDD, IC, UTP, RELEASE, s1=s1_level))
-    (folder / "run.log").write_text("".join(f"startup_start {start} {RELEASE:G}\n"
-                                            for start in ("clean", "latch", "s1")))
+    write_wrdata(folder / "startup_otrim0.data", power_up(otrim0, VDD, IC, UTP, RELEASE))
+    write_wrdata(folder / "startup_otrim31.data", power_up(otrim31, VDD, IC, UTP, RELEASE))
+    wave, at = tumbled()
+    write_wrdata(folder / "startup_settled16.data", wave)
+    for code in (0, 31):
+        write_wrdata(folder / f"startup_settled{code}.data",
+                     synth.ideal_run(C_NODE, C_NODE, IC, UTP, VDD, 3))
+    (folder / "run.log").write_text(
+        "".join(f"startup_start {start} {RELEASE:G}\n"
+                for start in ("clean", "latch", "s1", "otrim0", "otrim31"))
+        + f"startup_settled 0 1 {TUMBLE_C:G}\nstartup_settled 31 1 {TUMBLE_C:G}\n"
+        + f"startup_settled 16 {at:G} {TUMBLE_C:G}\n")
 
 
 @pytest.mark.parametrize("latch, s1", [(10.3e-6, 12.4e-6), (12.4e-6, 10.3e-6)])
@@ -147,9 +223,18 @@ def test_startup_takes_the_latest_start(tmp_path, capsys, latch, s1):
     assert figures["first_conversion_clean_us"] == pytest.approx(11.0, abs=0.005)
     assert figures["first_conversion_latch_us"] == pytest.approx(latch * 1e6, abs=0.005)
     assert figures["first_conversion_s1_us"] == pytest.approx(s1 * 1e6, abs=0.005)
+    assert figures["first_conversion_otrim0_us"] == pytest.approx(11.2, abs=0.005)
+    assert figures["first_conversion_otrim31_us"] == pytest.approx(11.1, abs=0.005)
     printed = capsys.readouterr().out
     assert "latch 1.800 V, latch_n 0.000 V" in printed
     assert "S1 1.000 V" in printed
+    assert "sensitivity 1.6000 ns/fF" in printed
+
+
+@pytest.mark.parametrize("otrim0, otrim31", [(13.5e-6, 11.1e-6), (11.2e-6, 13.5e-6)])
+def test_startup_takes_the_latest_dac_end(tmp_path, otrim0, otrim31):
+    write_starts(tmp_path, otrim0=otrim0, otrim31=otrim31)
+    assert post.startup_figures(tmp_path, VDD)["first_conversion_us"] == pytest.approx(13.5, abs=0.005)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -164,18 +249,29 @@ def test_startup_fails_when_a_forced_state_is_lost(tmp_path, change, message):
 
 def test_startup_needs_every_start_listed(tmp_path):
     write_starts(tmp_path)
-    (tmp_path / "run.log").write_text("startup_start clean 1E-05\nstartup_start s1 1E-05\n")
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("startup_start otrim31 1E-05\n", ""))
     with pytest.raises(WaveformError, match="lists starts"):
         post.startup_figures(tmp_path, VDD)
 
 
+def test_startup_needs_every_settled_run_listed(tmp_path):
+    write_starts(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("startup_settled 31", "startup_other 31"))
+    with pytest.raises(WaveformError, match="lists settled runs"):
+        post.startup_figures(tmp_path, VDD)
+
+
+@pytest.mark.parametrize("name", ["startup_latch.data", "startup_otrim0.data",
+                                  "startup_settled16.data", "startup_settled31.data"])
 @pytest.mark.parametrize("damage, message", [
     (lambda path: path.unlink(), "no such waveform file"),
     (lambda path: path.write_text(path.read_text().replace("e-0", "e-x", 1)), "unreadable number"),
 ])
-def test_startup_with_bad_waveform_fails(tmp_path, damage, message):
+def test_startup_with_bad_waveform_fails(tmp_path, name, damage, message):
     write_starts(tmp_path)
-    damage(tmp_path / "startup_latch.data")
+    damage(tmp_path / name)
     with pytest.raises(WaveformError, match=message):
         post.startup_figures(tmp_path, VDD)
 
