@@ -50,6 +50,7 @@ and the synthesised counter.
                                   |   sources, steering, offset DAC   |--> S1, S2 (sensor)
                                   | 2 x pwcdc_schmitt --> VO1, VO2 ---+--> VO1, VO2
                                   | 2 x reset switch  <-- RST         |
+                        ST -->    | 2 x self-test CST on S1, S2       |
                                   +-----------------------------------+
                                        VO1, VO2 --> pwcdc_reset --> RST
 
@@ -91,6 +92,10 @@ The pins of the analog top level pwcdc_core are listed in the following table.
    * - DTH0..DTH2
      - input
      - Hold dither code from the readout's dth; 0 gives the shortest hold
+   * - ST
+     - input
+     - Self-test, high joins CST (about 100 fF) to S1; drive low in
+       operation
    * - VO1, VO2
      - output
      - Trigger outputs, high once the node has crossed UTP
@@ -98,8 +103,8 @@ The pins of the analog top level pwcdc_core are listed in the following table.
      - output
      - High while both nodes are discharged
 
-Every trim pin enters through an inverter on VDD, so it may be driven from a
-host rail within 0.18 V of VDD. The DTH pins drive the gates of NMOS switches
+Every trim pin and ST enter through an inverter on VDD, so they may be
+driven from a host rail within 0.18 V of VDD. The DTH pins drive the gates of NMOS switches
 whose sources sit at VSS, so they may be driven from the same host rail. The
 ports of the readout pwcdc_readout are listed in the following table.
 
@@ -223,7 +228,7 @@ and by the row of the whole macro extracted, and the sign-off labels each
 transistor row "on the schematic". Rows from the model take their block
 figures from transistor runs of the same corner. The worst value over the
 corners, or over the mismatch samples, is given in the following table, from
-the CI run of commit 2218f52 (``.ci/run`` in a fresh clone). The transistor
+the CI run of commit 8d0fe4f (``.ci/run`` in a fresh clone). The transistor
 rows run with DTH at 0, the shortest hold, except the period row, which runs
 at DTH 7, the longest. The reading row runs the closed loop in dither mode,
 with pwcdc_readout in ngspice's d_cosim driving DTH into the transistor
@@ -231,17 +236,25 @@ macro. The row dither_span is the project's own and follows the locked rows.
 
 .. include:: results.rst
 
-The reading noise row is met at every corner with the dither on (0.412 to
-0.468 fF). With the dither off, both edges counted, the same model bench
-reads 0.54 to 1.10 fF, and the first release's rising-edge counter read 1.45
+The reading noise row is met at every corner with the dither on (0.378 to
+0.480 fF). With the dither off, both edges counted, the same model bench
+reads 0.71 to 1.57 fF, and the first release's rising-edge counter read 1.45
 to 4.12 fF. In the closed loop of the reading row, x of pwcdc_ratio equals
 exact rounding of the counter's own n1 and n2 at every corner, and lies
 within 2.0 LSB (0.2 fF) of X from the summed edge times. The noise row is an
 estimate from ``.noise`` of the sources and the triggers
 at the trip point, referred through the ramp slope, plus the reset kT/C,
 because ngspice has no periodic noise analysis. The start-up row is the
-latest of three starts at each corner: a clean power-up, the reset latch held
-set and S1 held at 1.0 V until the 10 us supply ramp ends.
+latest of five power-ups at each corner: at OTRIM 16 a clean one, one with
+the reset latch held set and one with S1 held at 1.0 V until the 10 us
+supply ramp ends, and clean ones at OTRIM 0 and 31. A conversion is valid
+from the first one on which every later conversion lies within 1 fF of a
+settled reference at the same code, taken from the operating point at full
+supply with the reset latch held until 0.5 us. At OTRIM 16 the first valid
+conversion starts at 13.2 to 18.4 us over the corners and the three starts.
+At OTRIM 0 and 31 it starts at 53.0 to 70.6 us, the latest at ss_hot, over
+the 20 us of the row, because the DAC's gate line PD settles slowly (section
+8); the row stands in ``signoff/pending``.
 
 Each drawn block and the whole macro has a configuration of its own that
 judges DRC in KLayout and Magic, LVS and extraction, and one row on the
@@ -264,7 +277,7 @@ whole macro.
      - frontend_function
      - Pulse-width gain of the frontend alone against dC UTP / IC, within
        +-10%
-     - 0.523
+     - 0.641
      - %
      - ss_hot
    * - pwcdc_bias
@@ -285,15 +298,15 @@ whole macro.
      - core_function
      - Pulse-width gain of the whole macro extracted over +-0.4 pF against
        dC UTP / IC, within +-10%
-     - 0.547
+     - 0.661
      - %
      - ss_hot
    * - pwcdc_core
      - core_nonlinearity
      - Nonlinearity of the whole macro extracted, at most 0.5% (a goal)
-     - 0.0289
+     - 0.0399
      - %
-     - ss_hot
+     - ss_cold
 
 6. Typical performance curves
 =============================
@@ -308,14 +321,17 @@ self-reset and the restart.
 
 .. image:: sweep_waveform.png
 
-The offset DAC transfer at RTRIM 8 is built from the five measured bit
-weights of each mismatch sample, with the code that the search chose marked
-at its measured offset.
+The offset DAC transfer at RTRIM 8 is built from the measured weights of
+the two binary bits and seven segments of each mismatch sample through the
+decoder's table, with the code that the search chose marked at its measured
+offset.
 
 .. image:: trim_transfer.png
 
-The clean start-up at ss_cold is shown with the first valid conversion
-marked.
+The start-up at ss_cold is shown below: the clean power-up at OTRIM 16 with
+its first valid conversion marked, and the offset of every conversion from
+its settled reference at OTRIM 0, 16 and 31 against the 1 fF band of the
+row.
 
 .. image:: startup_waveform.png
 
@@ -326,6 +342,15 @@ steps. The curves come from ``doc/plot_reading_noise.py`` on commit
 e8ddaff (typical model, 8 readings a point on a 0.5 fF sweep).
 
 .. image:: reading_noise.png
+
+The worst reading against the counter clock from 49.9 to 50.1 MHz is shown
+below for the typical model, worst of the 11 sensor points of the sweep with
+64 readings each (``make clock``, ``doc/plot_clock.py``). With the dither on
+the reading stays within 0.35 to 0.43 fF over the whole range. With it off
+it passes 1 fF where the period crosses a whole number of counting steps,
+so dither mode should be used at every clock in this range.
+
+.. image:: clock_reading.png
 
 The first four plots are drawn by ``doc/plot_sweep.py``, ``doc/plot_trim.py``
 and ``doc/plot_startup.py`` (``make plots``) from the run named in section 5.
@@ -348,10 +373,15 @@ The first whole conversion after the release of rst_n, and the first after a
 stall, is discarded, because a conversion made while the bias settles after
 power-up can read X 5% low. A stall (1024 clocks, 20.5 us, with no finished
 conversion) also drops the conversions gathered so far, so a reading always
-holds 64 consecutive conversions. rst_n may therefore be released at any time
-after power-up. An RST pulse shorter than a clock that no rising edge sees
-joins its two conversions into one. The macro's RST is high for at least
-210 ns, so this happens only on a disturbed input.
+holds 64 consecutive conversions. The bias settles within the discarded
+conversion, but the DAC's gate line PD does not: at OTRIM codes far from the
+middle a conversion lies within 1 fF of its settled value only from 53 to 71
+us after the supply ramp starts (section 8). The host therefore releases
+rst_n at least 100 us after the supply is in range, or discards the first
+reading after power-up, which takes about 176 us. An RST pulse shorter than
+a clock that no rising edge sees joins its two conversions into one. The
+macro's RST is high for at least 210 ns, so this happens only on a disturbed
+input.
 
 The readout has two modes, set by dither_en. With dither_en low, dth stays
 at 0 and every hold is the shortest one. With dither_en high, a 16-bit LFSR
@@ -397,7 +427,7 @@ The readout is placed and routed by the kit's stock OpenROAD flow
 (``flow/run.py``, sky130_fd_sc_hd, slow corner ss 100 C 1.60 V and fast
 corner ff -40 C 1.95 V, 5% derate). The inputs vo1, vo2, conv_rst, rst_n and
 dither_en are asynchronous and are not timed. The outputs are timed to the
-same clock with 4 ns of output delay. In the CI run of commit 2218f52 the
+same clock with 4 ns of output delay. In the CI run of commit 8d0fe4f the
 readout took 2,729 instances (317 flip-flops), with no routing or antenna
 violation, a worst setup slack of 3.645 ns (slow) and a worst hold slack of
 0.090 ns (fast). Its cells took 22,646 um2 at 45% utilisation in the CI run
@@ -405,6 +435,60 @@ of commit 046cb9c, and neither the RTL nor the flow has changed since.
 
 8. Trim and production procedure
 ================================
+
+The offset DAC adds up to 31 unit currents of IC/864 to channel 1 and the
+rest to channel 2, about 3 fF a code. OTRIM bits 0 and 1 steer one and two
+unit stacks, and bits 2 to 4 turn on seven segments of four stacks through a
+thermometer decoder, so a carry moves seven units at most. Every unit is a
+stack of two 1.26/18 PMOS gated from PD, the diode of 54 such stacks in
+pwcdc_bias, which a copy of two source fingers feeds through a 16:4 NMOS
+mirror, so the step follows IC at every RTRIM code. The steps of the block
+bench (schematic, tt, 30 samples) and its 300-sample record run are given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - 30 samples
+     - 300 samples
+     - Target
+   * - Local step, least (fF)
+     - 2.65
+     - 2.65
+     - 2.7
+   * - Local step, greatest (fF)
+     - 3.31
+     - 3.52
+     - 3.3, and 3.6 at most
+   * - Mean step (fF)
+     - 3.03
+     - 3.03
+     -
+   * - Spread of the mean step between samples (%)
+     - 1.21
+     - 0.92
+     - 1.5
+   * - Reach either side of the middle, worst sample (fF)
+     - 46.0
+     - 45.7
+     - 44
+
+The trim bench builds the same steps from its own single conversions on the
+extracted macro, where they run from 2.82 to 3.57 fF over the 30 samples
+with a mean step of 3.09 fF and a worst reach of 46.45 fF (CI run of commit
+8d0fe4f). The window of 2.7 to 3.3 fF is missed and stands in
+``signoff/pending``. Every step stays under 3.6 fF, which keeps the
+residue of the search under 2 fF with the noise.
+
+PD is held at VSS until the start-up detector trips, and then only the 47 nA
+of its diode settles it, so its last millivolts follow a time constant of 9
+to 14 us. At OTRIM 16 the DAC is balanced and this does not show, but at
+OTRIM 0 and 31 every unit sits on one node, and 1 fF is 1.1% of the DAC
+current. The start-up bench finds the first conversion within 1 fF of its
+settled value at these codes at 53.0 to 70.6 us, the latest at ss_hot
+(doc/notes.rst, section 1.55).
 
 Each part is trimmed at 27 C and 1.8 V in the following order
 (``pwcdc/production.py``):
@@ -432,7 +516,7 @@ width of single conversions (trim and drift benches).
 
 The trim bench trims each sample at RTRIM 8 and then measures its offset at
 RTRIM 0 and 15 with the same OTRIM code. The figures of the CI run of commit
-2218f52 (tt, 30 mismatch samples, single conversions on transistors) are
+8d0fe4f (tt, 30 mismatch samples, single conversions on transistors) are
 given in the following table.
 
 .. list-table::
@@ -444,26 +528,76 @@ given in the following table.
      - RTRIM 0
      - RTRIM 15
    * - Offset, least (fF)
-     - -1.596
-     - -1.526
-     - -1.581
+     - -1.486
+     - -1.639
+     - -1.610
    * - Offset, greatest (fF)
-     - 1.395
-     - 1.360
-     - 1.375
+     - 1.393
+     - 1.260
+     - 1.246
    * - Shift from RTRIM 8, least and greatest (fF)
      -
-     - -0.078, 0.085
-     - -0.083, 0.058
+     - -0.231, -0.073
+     - -0.241, -0.041
 
-A change of RTRIM moves the trimmed offset by less than 0.1 fF in this run.
+A change of RTRIM moves the trimmed offset by 0.25 fF at most in this run.
 The procedure still searches OTRIM again after any change, because that
 costs seven readings and the shift is not bounded by a row.
 
-9. Layout
-=========
+9. Self-test
+============
 
-The macro pwcdc_core is 170.4 by 372.7 um, an area of 63,510 um2. Its three blocks
+A metal-insulator-metal capacitor CST of 7 by 7 um (sky130_fd_pr__cap_mim_m3_1)
+has its top plate on S1 and its bottom plate switched to VSS by a long NMOS
+from the buffered ST pin. An equal capacitor on S2 has an equal switch held
+off, so with ST low both nodes carry the same floating plate and every row of
+section 5 is measured with the self-test parts in place. With ST high the
+capacitance difference CS1 - CS2 steps by CST^2 / (CST + Cbp), where Cbp is
+the bottom plate's own capacitance with the switch junction (about 1.6 fF in
+the extraction). The step at rest is given in the following table, read
+through the sensitivity of a +-1 g tumble in the same run (selftest bench,
+extracted frontend, single conversions, CI run of commit 8d0fe4f).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step
+     - Window
+   * - tt
+     - 100.6 fF
+     - 80.6 to 120.7 fF
+   * - ss_cold
+     - 115.4 fF
+     - 80.6 to 120.7 fF
+   * - ss_hot
+     - 86.9 fF
+     - 80.6 to 120.7 fF
+   * - ff_hot
+     - 115.3 fF
+     - 80.6 to 120.7 fF
+
+The design value is 100.6 fF at tt. The window of the row selftest_step is
+80.6 to 120.7 fF, within +-20% of it. The kit's capacitor corners move the MIM
+density by -11% to +12%, and with the capacitor's rim term the step moves by
+about -13% to +15%, so the step is a go/no-go check of the chain from the pin
+to the counter and not a gain reference.
+
+The host runs the self-test as follows:
+
+1. Drive ST high.
+2. Discard the first reading after the change. A change during a ramp
+   perturbs that one conversion, and the next conversion reads as a static
+   ST-high conversion within 1 fF (rows selftest_change_perturbed and
+   selftest_after_change).
+3. Take a reading and compare its change from the last ST-low reading,
+   through the part's stored sensitivity, with the window above.
+4. Drive ST low and discard the first reading again.
+
+10. Layout
+==========
+
+The macro pwcdc_core is 252.0 by 482.4 um, an area of 121,570 um2. Its three blocks
 are drawn from the PDK's device generators by one script each and stacked
 on one vertical axis: pwcdc_bias at the top, pwcdc_frontend in the middle
 and pwcdc_reset at the bottom. The blocks use metal1 to metal3 only. The
@@ -482,29 +616,34 @@ The blocks are listed in the following table.
      - Drawn MOS
      - Layout
    * - pwcdc_bias
-     - 155.6 x 143.4
-     - 255
+     - 150.2 x 223.2
+     - 331
      - NMOS mirror units in common centroid with a dummy at each row end,
        the RTRIM bits about the centroid of the input diode, the PB diode,
-       feed and start-up detector made of the source finger, and the PD
-       diode of 27 DAC stacks. PB, PC and PD leave at the bottom edge.
+       feed and start-up detector made of the source finger, the 16:4 feed
+       mirror of 4/16 units spread over three rows, and the PD diode of 54
+       DAC stacks. PB, PC and PD leave at the bottom edge.
    * - pwcdc_frontend
-     - 155.6 x 153.2
-     - 170
+     - 231.0 x 183.9
+     - 224 and 2 MIM
      - Sources of eight fingers each in rows ABBABAAB and BAABABBA, the
-       interleaved DAC between them with every bit at the sources'
-       centroid, and the triggers, steering and reset switches mirrored
-       about the axis. S1, S2 and PC run between grounded tracks.
+       interleaved DAC between them with each binary bit and each segment
+       point-symmetric about the sources' centroid, the triggers, steering,
+       reset switches and self-test switches mirrored about the axis, the
+       decoder on the axis, and the two self-test capacitors below the
+       rows, mirrored about the axis. S1, S2 and PC run between grounded
+       tracks.
    * - pwcdc_reset
-     - 69.2 x 41.1
-     - 31
+     - 63.0 x 41.3
+     - 32
      - C-element and RST driver at the west end, the hold capacitor with
        the three dither capacitors, the Schmitt trigger and the hold
        resistor of nine res_high_po segments (360 um in all).
 
-PB and PD run straight down from the bias to the frontend's trunks, and PC
-lands on the frontend's shielded PC track, so the three lines are 7.6, 27.2
-and 127.9 um of metal4 that cross no wire of the macro. The pins are placed as
+PB and PD come down from the bias with one jog of 0.8 um in the gap to the
+frontend's trunks, and PC lands on the frontend's shielded PC track, so the
+three lines cross no wire of the macro. Metal4 and metal5 stay off both
+self-test capacitors. The pins are placed as
 given in the following table, with x from the west edge of the outline.
 Every signal pin is a metal4 wire 0.3 um wide that reaches the edge.
 
@@ -518,22 +657,28 @@ Every signal pin is a metal4 wire 0.3 um wide that reaches the edge.
    * - VDD, VSS
      - west
      - metal4 rails 2 um wide at 2.0 and 5.2, the whole height; the east
-       rails at 165.2 and 168.4 are the same nets
+       rails at 246.8 and 250.0 are the same nets
    * - RTRIM0..RTRIM3, IBIAS
      - north
-     - 51.6, 57.2, 62.8, 70.0; 88.4
+     - 90.8, 97.2, 103.6, 110.0; 124.4
    * - VO1, S1
      - south
-     - 31.6, 36.4
-   * - OTRIM0..OTRIM4, RST
+     - 34.8, 40.4
+   * - OTRIM0..OTRIM4
      - south
-     - 72.4, 78.0, 85.2, 90.8, 95.6; 86.8
+     - 82.8, 86.0, 89.2, 94.0, 96.4
+   * - RST
+     - south
+     - 126.0
    * - DTH0..DTH2
      - south
-     - 106.8, 110.0, 112.4
+     - 147.6, 150.8, 153.2
+   * - ST
+     - south
+     - 166.0
    * - S2, VO2
      - south
-     - 134.0, 138.8
+     - 211.6, 217.2
 
 S1 and S2 run on equal mirrored wires between grounded metal4 shields down
 to their pins. The extracted top-level wiring holds no coupling from PB, PC
@@ -552,7 +697,7 @@ The blocks are shown below, top to bottom.
 
 .. image:: pwcdc_reset_layout.png
 
-10. Limitations and open items
+11. Limitations and open items
 ==============================
 
 The items that are not met are listed in the following table. Each also
@@ -564,20 +709,25 @@ stands in ``signoff/pending``, which every CI run prints.
 
    * - Item
      - Reason
+   * - Start-up at the DAC's ends
+     - At OTRIM 0 and 31 the first conversion within 1 fF of its settled
+       value comes at 53.0 to 70.6 us, the latest at ss_hot, against 20 us,
+       because the DAC's gate line settles with the time constant of its own
+       diode. At OTRIM 16 the row is met.
    * - Local DAC steps
-     - The local steps of the offset DAC run from 1.92 to 4.02 fF over 30
-       samples (block bench, schematic) against 2.7 to 3.3 fF in the
-       design plan. The trimmed offset and the trim range are met, so the
-       binary DAC is kept.
+     - The local steps of the offset DAC run from 2.65 to 3.31 fF over 30
+       samples and from 2.65 to 3.52 fF over 300 (block bench, schematic)
+       against 2.7 to 3.3 fF in the design plan. Every step is under
+       3.6 fF and the trim range is met.
    * - Small hold capacitor fault
      - The planted fault that types the hold and dither capacitors W/L 1/1
        no longer fails the residue row, because the drawn reset's resistor
        keeps a hold of about 60 ns on its own. The same fault fails the row
        dither_span.
    * - Simulation budget
-     - The whole test took 203.4 CPU minutes in the last CI run against a
-       budget of 180, on a host that ran the untouched flow bench 26%
-       slower than in an earlier run of the same netlists at 151.7 minutes.
+     - The whole CI run took 280.4 CPU minutes against a budget of 180,
+       mostly in the convert, trim, drift and start-up benches; on 2 cores
+       it would pass the 120-minute limit of CI.
 
 The following limits of the characterisation are also noted. The macro
 rows simulate pwcdc_bias as its schematic netlist with merged units, because

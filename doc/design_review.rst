@@ -529,3 +529,93 @@ table gives the findings of the review of the plan and their coverage.
        and PC 0.33 fF to VO1,
        VO2, RST and the steering gates, and PD none; the top-level wiring
        alone couples none of the three to them.
+
+10. Review of the plan for the self-test and the offset DAC
+===========================================================
+
+The plan for the self-test step, the segmented DAC and the redrawn frontend
+was read against the release before any of it was built. The table gives
+the findings that this work covers, with the row, test or run of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - The same netlists already took 140 to 203 CPU minutes against 180,
+       and a larger frontend makes every transistor run slower.
+     - serious
+     - The frontend's MOS count is budgeted per group in the header of
+       ``layout/pwcdc_frontend.tcl`` (224 of 250) and the script stops
+       over it. A period run at tt was timed with the self-test parts
+       drawn beside the binary DAC (20.5 s of CPU) and again on the drawn
+       segmented frontend (36.5 s; the release's run took 27.9 s). The
+       self-test is one bench of a few conversions a corner.
+     - The whole run's CPU with ``/usr/bin/time`` in a fresh clone and each
+       bench's time in doc/notes.rst section 4 (280.4 CPU minutes in the CI
+       run of commit 8d0fe4f); the row cpu_budget stays in
+       ``signoff/pending`` while it is over.
+   * - J2
+     - The start-up bench accepted a conversion within 5% of the last one
+       at OTRIM 16, where the DAC is balanced, so the PD line's settling
+       after power-up was never seen.
+     - serious
+     - The start-up bench also powers up at OTRIM 0 and 31, and a
+       conversion is valid only once t1 - t2 lies within 1 fF of a settled
+       reference at the same code, from the operating point at full supply
+       with the reset latch held (notes 1.54). PD is held low until the
+       start-up detector trips.
+     - Row startup at three codes and every corner: met at OTRIM 16
+       (13.2 to 18.4 us over the corners and the three starts), missed at
+       OTRIM 0 and 31 (53.0 to 70.6 us, the latest at ss_hot), which stand
+       in ``signoff/pending`` with three recorded attempts (notes 1.55).
+       The datasheet's power-up rule follows the bench.
+   * - J3
+     - At a 3% spread of the mean step between samples, 44 fF of range and
+       the step window cannot both hold.
+     - serious
+     - The feed and the PD diode grew together: two source fingers into a
+       16:4 NMOS mirror of 4/16 units and a 54-stack PD diode. The binding
+       need is every local step at most 3.6 fF.
+     - Block bench dac_step, 30 samples: mean step spread 1.21%, worst
+       sample's range 46.0 fF, steps 2.65 to 3.31 fF; record run of 300
+       samples: 2.65 to 3.52 fF; row trim_range (46.45 fF in the worst of 30
+       samples). The window stays in ``signoff/pending`` (row
+       dac_local_step).
+   * - J5
+     - Bit weights cannot measure a segmented DAC, since codes 8 and 16 are
+       different sets of segments.
+     - serious
+     - The block bench and the trim bench solve code 0, each binary bit
+       alone and each thermometer code, and build every code's level from
+       the decoder's table (``pwcdc/search.py``). The recorded attempts
+       were measured again (notes 1.14).
+     - ``tests/test_search.py`` (unequal segments, known answer); block
+       bench dac_step; the trim bench's step figures.
+   * - Lesser
+     - An ST-low offset row against a netlist without the self-test parts
+       would see floating plate wiring and a singular operating point.
+     - moderate
+     - No such row. Every locked row runs with ST low and both plates in
+       place, the S2 plate on a switch held off.
+     - Every row of signoff/pwcdc.toml on the extracted frontend.
+   * - Lesser
+     - A metal4 or metal5 trunk over one self-test plate couples straight
+       onto S1.
+     - moderate
+     - The macro script keeps its metal4 and metal5 off both capacitors
+       (keep-outs in the frontend's port file) and stops if a wire
+       crosses one.
+     - ``make layout``; DRC and LVS of pwcdc_core.
+   * - Lesser
+     - A short self-test switch leaks at ff_hot into the floating plate
+       over a ramp.
+     - moderate
+     - The switches are 0.42/1 NMOS.
+     - Row selftest_step at ff_hot (115.3 fF at ff_hot); the planted fault
+       with the switch's source off VSS.

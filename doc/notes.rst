@@ -184,57 +184,69 @@ net is 0.47 fF (xsrc_d1), and the sweep at tt reads 0.021%.
 1.14 Local DAC steps outside the window of the plan
 ---------------------------------------------------
 
-The block bench ``benches/blocks/dac_step.sp`` (schematic, tt, RTRIM 8, both
-nodes at 0.6 V, 30 fixed seeds) solves codes 0, 1, 2, 4, 8 and 16 of each
-sample and builds every step from the five bit weights, as the trim bench
-does. The local steps run from 1.96 to 3.97 fF against the 2.7 to 3.3 fF that
-the plan sets. A 0.42/18 unit stack has a current sigma of 2.49%, and the
-15 to 16 carry switches 31 units, which alone spreads that step by 0.41 fF.
-The five-unit NMOS pair that feeds IC/8 into the PD diode moves every step
-together by 3.1% between samples. Three attempts were made on copies of the
-netlists, with the bench unchanged (step in fF from a node of 1.29 pF, the
-trim bench's figure at tt). With the drawn bias's PD diode of 27 stacks
-behind its 4:1 feed mirror (1.32) the committed DAC gives 1.92 to 4.02 fF,
-with a mean step of 2.99 fF (the same bench rerun on this release).
+The binary DAC of the first release gave local steps of 1.96 to 3.97 fF
+against the 2.7 to 3.3 fF that the plan sets. A 0.42/18 unit stack has a
+current sigma of 2.49%, and the 15 to 16 carry switches 31 units, which
+alone spreads that step by 0.41 fF. The DAC is now segmented: bits 0 and 1
+are binary (one and two unit stacks) and bits 2 to 4 turn on seven
+segments of four stacks through a thermometer decoder, so a carry moves
+seven units at most. The block bench ``benches/blocks/dac_step.sp``
+(schematic, tt, RTRIM 8, both nodes at 0.6 V, 30 fixed seeds) solves code 0,
+each binary bit alone and each thermometer code, and builds every code's
+level from the decoder's own table; ``tests/test_search.py`` holds the
+known-answer test of unequal segments for the trim bench's figures. The
+attempts recorded with the first bench, which built every code from five
+bit weights, were measured again with this one on the bias of this release
+(54-stack PD diode behind the 16:4 feed of 4/16 units), except the binary
+ones, whose decoder table is their bit weights.
 
 .. list-table::
    :header-rows: 1
 
-   * - Attempt
+   * - DAC
      - Unit sigma
-     - Local steps
-     - Frontend devices
-     - DAC current settled after power-up
-   * - Committed, binary, 2 x 0.42/18 units
+     - Local steps, 30 samples
+     - Mean step spread
+     - Frontend MOS
+   * - First release, binary, 2 x 0.42/18
      - 2.49%
      - 1.96 to 3.97 fF
+     - 3.1%
      - 170
-     - 28 us
-   * - 1: binary, 2 x 1.68/18 units
+   * - 1: binary, 2 x 1.68/18
      - 1.28%
      - 2.42 to 3.55 fF
+     - not measured again
      - 170
-     - 72 us
-   * - 2: bits 3 and 4 as three segments of 8, 2 x 6.72/18 units,
-       feed NMOS 4/16
+   * - 2: three segments of 8, bits 0 to 2 binary, 2 x 6.72/18
      - 0.70%
-     - 2.69 to 3.23 fF
-     - 182
-     - 560 us
-   * - 3: bits 2 to 4 as seven segments of 4, 2 x 3.36/18 units,
-       feed NMOS 4/16
+     - 2.700 to 3.147 fF
+     - 1.11%
+     - 188
+   * - 3: seven segments of 4, bits 0 and 1 binary, 2 x 3.36/18
      - 0.95%
-     - 2.73 to 3.24 fF
-     - 218
-     - 210 us
+     - 2.78 to 3.24 fF
+     - 1.15%
+     - 224
+   * - 4: as 3 with 2 x 0.84/18
+     - 1.78%
+     - 2.58 to 3.35 fF
+     - 1.24%
+     - 224
+   * - This release: as 3 with 2 x 1.26/18
+     - 1.48%
+     - 2.65 to 3.31 fF
+     - 1.21%
+     - 224
 
-Only the third meets the window, at tt alone and with 0.03 fF to spare, and
-it costs 48 more drawn devices, 3,300 um2 of DAC gate and a PD line that takes
-210 us to settle after the supply ramp, because only the IC/8 feed pulls back
-the gate charge that the ramp couples in. The binary DAC is kept in this
-release, where offset_trimmed and trim_range hold. The step window stays open
-in ``signoff/pending`` until the PD start-up and the thermometer decoder are
-worked out together.
+Attempt 2 misses the window by 0.0002 fF. Attempt 3 meets it with 0.08 fF to
+spare, and attempt 4 reached 3.602 fF in the 300-sample record run (section
+1.56). Units of 3.36 um put 2.7 times this release's gate area on PD, which
+already misses the start-up row at the DAC's ends (section 1.55), and
+widen the frontend's DAC rows 2.7 times. This release keeps 1.26 um
+units: every step stays under 3.6 fF (2.65 to 3.52 fF in the 300-sample
+record run, ``make dac-record``), the worst sample's mean step gives a range
+of 45.7 fF, and the step window stays open in ``signoff/pending``.
 
 1.15 Operating point that fell back to a transient
 --------------------------------------------------
@@ -439,8 +451,8 @@ gains about 40 fF of wiring and resistor parasitics, the nine drawn resistor
 segments add 1.3% of resistance, the trigger trips 15 mV lower and the
 wiring of trip_n and RST delays the RST fall by about 8 ns. The longer hold
 only adds margin to the residue and lengthens the dither span, and the
-period stays under its limit, so the sizes are kept. The macro rows run the
-drawn reset; ``make holds`` still runs the schematic.
+period stays under its limit, so the sizes are kept. The macro rows and
+``make holds`` run the drawn reset.
 
 1.34 Macro cells read back from the last run
 --------------------------------------------
@@ -527,6 +539,182 @@ between samples: the block bench ``dac_step`` gives a sample-to-sample sigma
 of the mean step of 4.9% against 3.1% before. The row is met, with less
 margin than before.
 
+1.42 Sweep of a fresh clone
+---------------------------
+
+``make sweep`` and ``make bench`` stopped on a fresh clone, because the macro
+decks include ``build/layout/pwcdc_core_wired.spice``, which only ``make
+layout`` wrote. Both targets now draw the layouts first. The sweep loop that
+``benches/sweep.sp`` and ``benches/core.sp`` each carried is one include,
+``benches/sweep_points.spice``. signoff copies the included text into the
+deck of both configurations, and the figures at tt are the same to every
+printed digit (gain 0.46226% and 0.46677%).
+
+1.43 Extracted reset in the hold bench
+--------------------------------------
+
+The hold bench first failed on the extracted pwcdc_reset in three ways. The
+extracted resistor calls the kit's ``sky130_fd_pr__res_high_po_0p35``
+wrapper, which the continuous models of ``benches/blocks/corners.lib`` leave
+out, so the bench includes the kit's resistor model file. ext2spice marks
+floating nodes with a trailing ``**FLOATING``, which ngspice read as a
+parameter, so the marks are dropped. The hold node has no label in the
+layout, so the Makefile names the gate net of the one 10/10 hold capacitor
+``hold`` and fails unless exactly one is found.
+
+1.44 Code change inside the drawn hold
+--------------------------------------
+
+With the drawn reset the hold at ss_cold and DTH 7 is 435.6 ns, and the hold
+fixture's code change at 2.55 us then came 18 ns after the RST fall, with the
+hold node still at 19.3 mV. The changes were moved to 2.70 and 5.75 us,
+168 ns or more after the RST fall at every corner. The model bench reads its
+code-to-code steps through the same fixture.
+
+1.45 Self-test capacitors against the MIM spacing
+-------------------------------------------------
+
+The first placement of the two 7 x 7 um capacitors put the metal4 tab of the
+top plate 1.2 um from the capacitor's own edge. KLayout flagged capm.2b_a
+(1.2 um between a capm and an unrelated metal) and Magic capm.11 (1.34 um).
+The tab now reaches 6.0 um from the capacitor centre, and both capacitors
+and their tabs are mirrored about the axis, so the two nodes keep equal
+surroundings.
+
+1.46 Trim and self-test lines crossed in the gap
+------------------------------------------------
+
+The OTRIM, ST and RST lines leave the frontend and move sideways in the gap
+above the reset. In the first macro with ST the lines were taken in the
+order of the port list, and the ST jog crossed two OTRIM jogs. The band is
+now sorted by the x of its trunks, so no two jogs cross.
+
+1.47 First conversion after the operating point
+-----------------------------------------------
+
+The first conversion of a self-test run read about 8 fF off the conversions
+that follow, because the run starts from the initial state of the bench and
+not from a settled conversion cycle (the converter has no stable operating
+point, section 1.54). The self-test bench therefore compares later
+conversions only.
+
+1.48 Mid-ramp self-test check as a crash
+----------------------------------------
+
+The first self-test bench stopped with an error when the conversion after a
+rise of ST during a ramp was not normal. signoff counted that as a crashed
+run and not as a missed figure, so the planted fault had nothing to catch.
+The bench now prints the count of perturbed conversions and the next
+conversion's error, and the rows selftest_change_perturbed and
+selftest_after_change judge them.
+
+1.49 Self-test step larger than planned
+---------------------------------------
+
+The plan took the bottom plate of CST at about 15 fF, which would make the
+step CST^2/(CST + Cbp) about 87 fF. In the extraction the bottom plate and
+the switch junction carry only about 1.6 fF, so the step is 100.6 fF at tt
+(selftest bench, extracted frontend) and the window of selftest_step is set
+around that design value.
+
+1.50 PB and PD crossed between the bias and the frontend
+--------------------------------------------------------
+
+With the 54-stack PD diode the router placed the bias's PD trunk at
+x = -0.8 um and PB at 0.8 um, while the frontend keeps PB at 0 and PD at
+0.8 um. The two L-shaped metal4 links then crossed at every jog level and
+the macro script stopped. The bias script now names the trunk slots of PB
+and PD (``trunk_want`` of the router), so both lines keep the frontend's
+order.
+
+1.51 PC landing under the PD line
+---------------------------------
+
+The landing on the frontend's PC track was chosen as the free trunk slot
+nearest to the bias's PC trunk. With the wider frontend that slot was
+x = 0.8 um, where the PD line runs down, and the two metal4 wires would
+have overlapped. The landing search now skips the x of the other links.
+
+1.52 Frontend supplied through the substrate
+--------------------------------------------
+
+LVS of pwcdc_core matched, but signoff reported a trigger device whose VSS
+reached the macro's VSS only through the substrate. The supply stubs were
+placed in one pass over the supply tracks sorted by height, and each of the
+frontend's VSS crossings lay within 3.2 um of a VDD stub placed first, so the
+frontend's VSS got no stub at all. The stubs of VSS are now placed first and
+the script stops if a block's side gets no stub of a net.
+
+1.53 Trim lines beside the reset's stub pads
+--------------------------------------------
+
+With the frontend 231 um wide, the OTRIM3 line came down 0.05 um from the
+metal4 pad of a supply stub on the reset's edge trunk (met4.2). The trim
+band now keeps 1.2 um from the reset's supply trunks.
+
+1.54 Settled reference of the start-up bench
+--------------------------------------------
+
+The start-up bench first took its settled reference from the operating point
+at full supply. The converter is a relaxation oscillator with no stable
+operating point, so the DC solution failed and ngspice fell back to a
+transient state. Conversions from there moved by 50 ns over three
+conversions at OTRIM 0, about 28 fF. The reference runs now hold the reset
+latch for the operating point, where bias, PD and DAC settle at full supply,
+and release it at 0.5 us. Their conversions then agree within 0.01 ns.
+
+1.55 PD line at power-up
+------------------------
+
+With the 1 fF validity at OTRIM 0 and 31, the first valid conversion comes
+at 61.5 us at tt (startup bench, 1.26/18 units), against 14.5 to 15.7 us at
+OTRIM 16, where the DAC is balanced. At the DAC's ends every unit sits on
+one node, so 1 fF is about 1.1% of the DAC current, or 0.4 mV on PD. PD is
+the gate of 54 diode stacks and 31 DAC stacks, about 12 pF with 0.84 um
+units and 18 pF with 1.26 um units (from the settling), and only the
+diode's 47 nA settles it, so its last millivolts follow a time constant of
+C nUt / I, 9 to 14 us, whatever the start. The unit current is set by the
+3 fF step and the gate area by the unit sigma, so this time constant cannot
+fall without a larger step or a larger mismatch. Three attempts were made
+on copies of the bias in the block bench ``bias_pd.sp`` (no switching,
+settled reference from the operating point, 1 fF at OTRIM 0 and 31, units
+of 0.84/18):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Settled within 1 fF, us (tt, ss_cold, ss_hot, ff_hot)
+   * - PD held low until the detector trips, feed pulled up meanwhile
+       (this release)
+     - 32.3, 27.5, 44.6, 43.2
+   * - The same without the feed pull-up
+     - 20.0, 35.0, 41.0, 39.7
+   * - Feed held at the IBIAS level until the detector trips
+     - the feed settles by 15 us, PD then rises from below and is still
+       3.6 fF off at 39 us (tt)
+   * - Diode drain buffered onto PD by an NMOS follower (1 uA) with 0.7
+       to 1.3 pF on the drain
+     - a limit cycle of about 12 us at every corner, because the drain
+       slews down at 47 nA and the diode's exponential current pushes it
+       up at once
+   * - PMOS follower (low-threshold) in place of the NMOS one
+     - at ss_cold the level shift leaves the feed mirror's drain at 14 mV
+
+With the 1.26/18 units of this release the same bench settles in 58.6,
+50.8, 67.8 and 64.1 us. The row stays in ``signoff/pending`` with its
+figure, and the datasheet tells the host to wait for it.
+
+1.56 DAC units of 0.84 um over 3.6 fF
+-------------------------------------
+
+The segmented DAC was first drawn with units of 2 x 0.84/18. Its block bench
+gave steps of 2.58 to 3.35 fF in 30 samples, but the 300-sample record run
+(``make dac-record``) reached 3.602 fF in one sample, over the 3.6 fF that
+keeps the residue of the search under 2 fF. The units are now 2 x 1.26/18,
+with a unit sigma of 1.48% and steps of 2.65 to 3.52 fF in 300 samples, at
+the cost of half again as much gate on PD (section 1.55).
+
 2. Waveforms of the sweep at tt
 ===============================
 
@@ -595,21 +783,20 @@ R and C), inside the 20 to 100 ns of the plan.
 4. Run time
 ===========
 
-The whole ``.ci/run`` of this release, on commit 2218f52 in a fresh clone
-with an empty HOME, took 40.7 minutes on 8 cores and 203.4 CPU minutes
-(user and system, ``/usr/bin/time``), over the 180 CPU-minute budget. The
-same netlists took 151.7 CPU minutes on commit 04fa428 and 176.3 on commit
-8a76cf8 earlier the same day (those two commits differ from 2218f52 only
-in documents, comments and the order of the wiring's couplings). The host
-was slower in the last run: the readout's flow bench, which this release
-does not touch, took 395, 445 and 496 s in the three runs, and every
-transistor bench grew by about the same factor. The budget is therefore
-held on the earlier runs and missed on the last one, and it stands in
-``signoff/pending`` until a run passes it with margin. The time of each
-bench in the last run is given below, as ``doc/run_time.py`` prints it from
-the run folders: the time from the birth of each run's folder to its last
-file, summed over the runs. Each run is one ngspice thread (or one flow or
-Icarus job), so the sum is its CPU time plus any wait for a core.
+The whole ``.ci/run`` of this release, on commit 8d0fe4f in a fresh clone
+with an empty HOME, took 50.4 minutes on 8 cores and 280.4 CPU minutes
+(user and system, ``/usr/bin/time``), far over the 180 CPU-minute budget.
+The readout's flow bench, which this release does not touch, took 434 s,
+against 395 and 496 s in the runs of the release's netlists at 151.7 and
+203.4 CPU minutes, so the host was of middling speed. On 2 cores the same
+run would take over 140 minutes and pass the 120-minute limit of CI. The
+budget stands in ``signoff/pending`` with this figure. The time of each
+bench is given below, as ``doc/run_time.py`` prints it from the run
+folders: the time from the birth of each run's folder to its last file,
+summed over the runs. Each run is one ngspice thread (or one flow or Icarus
+job), so the sum is its CPU time plus any wait for a core; a
+``make sweep`` of another clone shared the host for part of the run. The
+last column gives the same figure in the release's run at 203.4 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -619,93 +806,97 @@ Icarus job), so the sum is its CPU time plus any wait for a core.
      - Runs
      - Seconds
      - Longest run, s
+     - Release, s
    * - pwcdc
      - convert
      - 4
+     - 3,237
+     - 820
      - 3,043
-     - 817
    * - pwcdc
      - current
      - 1
-     - 33
+     - 36
+     - 36
      - 33
    * - pwcdc
      - drift
      - 30
+     - 2,862
+     - 109
      - 2,096
-     - 82
    * - pwcdc
      - flow
      - 1
-     - 496
+     - 434
+     - 434
      - 496
    * - pwcdc
      - logic
      - 1
-     - 31
+     - 25
+     - 25
      - 31
    * - pwcdc
      - model
      - 4
+     - 551
+     - 145
      - 537
-     - 139
    * - pwcdc
      - noise
      - 4
+     - 316
+     - 84
      - 248
-     - 68
    * - pwcdc
      - period
      - 4
+     - 145
+     - 39
      - 122
-     - 33
+   * - pwcdc
+     - selftest
+     - 4
+     - 201
+     - 62
+     - -
    * - pwcdc
      - startup
      - 4
+     - 1,919
+     - 487
      - 432
-     - 112
    * - pwcdc
      - sweep
      - 4
+     - 636
+     - 168
      - 491
-     - 126
    * - pwcdc
      - trim
      - 30
+     - 3,201
+     - 137
      - 2,500
-     - 104
-   * - pwcdc_frontend
-     - frontend
-     - 4
-     - 320
-     - -
-   * - pwcdc_bias
-     - bias
-     - 4
-     - 67
-     - -
-   * - pwcdc_reset
-     - reset
-     - 4
-     - 9
-     - -
-   * - pwcdc_core
-     - core
-     - 4
-     - 785
-     - -
-   * - all
+   * - all of pwcdc
      -
      -
-     - 11,209
+     - 13,563
      -
+     - 10,029
 
-The planted faults of signoff/pwcdc.toml took 420 s, with the model bench of
-the dither-span entry. The four configurations of the drawn blocks and the
-macro took about 7 minutes with their DRC, LVS, extraction and faults (the
-sum of their checks' times in the reports); the core bench on the whole
-macro extracted is the largest part. The timed period runs of section 8
-show the cost that drawing the bias would add to every transistor bench.
+Four changes account for the growth. The DAC-end power-ups of the start-up
+bench run to 90 us, because the first valid conversion comes at up to
+70.6 us there (section 1.55), and take 1,500 s more. The frontend's 224
+drawn MOS against 170 make every transistor run about a third slower: a
+period run at tt took 36.5 s of CPU against 27.9 s. The trim bench solves
+ten codes of the decoder's table against six bit codes, 19 single
+conversions a sample. The self-test bench adds 201 s and its planted fault
+about as much again. The planted faults of signoff/pwcdc.toml took 589 s
+of wall time, and the configurations of the drawn blocks and the macro
+took 149 s (frontend), 23 s (bias), 3 s (reset) and 314 s (core) of wall
+time for their rows at four corners in parallel.
 
 5. Merged units
 ===============
@@ -815,16 +1006,73 @@ lock, so the lattice dither reads only about 20% worse than the built
 weights here. On the noiseless model of the known-answer test it reads 3.4
 times worse.
 
+The reading error against the counter clock was recorded with ``make clock``
+(``pwcdc/clock.py``, typical model with the holds of the model bench at tt,
+41 clocks from 49.9 to 50.1 MHz, the 11 CS1 - CS2 points of the sweep bench
+with 64 readings each and one fixed seed, standard error about 9% of each
+figure, 29 CPU s). The worst reading over the 11 points at every fourth clock
+is given in the following table. The curve of all 41 clocks is in the
+datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Dither on
+     - Dither off
+   * - 49.900 MHz
+     - 0.431 fF
+     - 0.281 fF
+   * - 49.920 MHz
+     - 0.411 fF
+     - 0.371 fF
+   * - 49.940 MHz
+     - 0.375 fF
+     - 0.273 fF
+   * - 49.960 MHz
+     - 0.415 fF
+     - 0.539 fF
+   * - 49.980 MHz
+     - 0.397 fF
+     - 0.811 fF
+   * - 50.000 MHz
+     - 0.401 fF
+     - 0.287 fF
+   * - 50.020 MHz
+     - 0.418 fF
+     - 0.359 fF
+   * - 50.040 MHz
+     - 0.392 fF
+     - 0.305 fF
+   * - 50.060 MHz
+     - 0.377 fF
+     - 0.850 fF
+   * - 50.080 MHz
+     - 0.358 fF
+     - 0.266 fF
+   * - 50.100 MHz
+     - 0.360 fF
+     - 0.466 fF
+
+With the dither on the worst reading stays within 0.352 to 0.431 fF over the
+whole range. With it off it moves from 0.224 to 1.301 fF (at 49.975 MHz),
+past the 1 fF stretch limit, because the period crosses whole numbers of
+counting steps as the clock moves. The 11 points miss the worst sensor value
+at a given clock (0.287 fF at 50.000 MHz with the dither off, against
+1.09 fF from the 0.5 fF sweep of ``make dither``), so the sweep of the clock
+is what finds the lock here.
+
 7. Hold dither
 ==============
 
 Each DTH bit grounds the plate of a gate capacitor on the hold node through a
 minimum NMOS switch. ``make holds`` (``benches/blocks/hold.sp`` with
-``benches/hold_fixture.spice``, pwcdc_reset alone on its schematic, corners
-from ``benches/blocks/corners.lib``, commit e1db8a0, 44 CPU s for the four
-corners) gives the eight holds below, in ns. The hold is the RST fall less
-the later VO fall of the second of three conversions with codes 7, DTH and
-7 - DTH.
+``benches/hold_fixture.spice``, corners from ``benches/blocks/corners.lib``)
+runs pwcdc_reset as Magic extracts it from its layout with capacitance. The
+eight holds of the drawn reset are given below in ns, from the run of this
+release (34 CPU s for the four corners with the extraction). The hold is the
+RST fall less the later VO fall of the second of three conversions with codes
+7, DTH and 7 - DTH.
 
 .. list-table::
    :header-rows: 1
@@ -840,59 +1088,67 @@ the later VO fall of the second of three conversions with codes 7, DTH and
      - 7
      - Span
    * - tt
-     - 266.01
-     - 271.55
-     - 278.26
-     - 283.80
-     - 286.16
-     - 291.69
-     - 298.39
-     - 303.91
-     - 37.90
+     - 299.18
+     - 304.64
+     - 311.45
+     - 316.61
+     - 318.96
+     - 324.39
+     - 330.87
+     - 336.02
+     - 36.85
    * - ss_cold
-     - 339.13
-     - 346.04
-     - 354.45
-     - 361.36
-     - 364.35
-     - 371.25
-     - 379.65
-     - 386.55
-     - 47.42
+     - 389.43
+     - 396.27
+     - 404.77
+     - 411.26
+     - 414.19
+     - 421.01
+     - 429.11
+     - 435.59
+     - 46.17
    * - ss_hot
-     - 212.48
-     - 216.77
-     - 221.97
-     - 226.25
-     - 228.09
-     - 232.37
-     - 237.56
-     - 241.83
-     - 29.35
+     - 242.45
+     - 246.69
+     - 251.98
+     - 255.99
+     - 257.81
+     - 262.03
+     - 267.06
+     - 271.06
+     - 28.61
    * - ff_hot
-     - 268.88
-     - 274.68
-     - 281.70
-     - 287.51
-     - 289.95
-     - 295.75
-     - 302.76
-     - 308.56
-     - 39.68
+     - 298.89
+     - 304.58
+     - 311.69
+     - 317.06
+     - 319.51
+     - 325.18
+     - 331.94
+     - 337.30
+     - 38.41
 
-The span is 29.35 ns at ss_hot, against at least 20 ns (two counting steps),
-and 47.42 ns at ss_cold, against at most 100 ns. The bit weights are
-1 : 2.21 : 3.64 at every corner, so the eight sums are distinct and
-unevenly spaced, and the closest two holds lie 1.84 ns apart (ss_hot). The
+The schematic's holds, from the earlier run of commit e1db8a0, are 9.3 to
+14.8% shorter (266.01 ns at tt and DTH 0) and their spans about 3% longer
+(29.35 ns at ss_hot). With the drawn holds the fixture first changed the code
+only 18 ns after the RST fall at ss_cold, before the hold node had
+discharged (19.3 mV), so the changes were moved from 2.55 and 5.60 us to
+2.70 and 5.75 us. They now come 168 ns or more after the RST fall.
+
+The drawn span is 28.61 ns at ss_hot, against at least 20 ns (two counting
+steps), and 46.17 ns at ss_cold, against at most 100 ns. The bit weights are
+1 : 2.24 : 3.62 at every corner, so the eight sums are distinct and
+unevenly spaced, and the closest two holds lie 1.82 ns apart (ss_hot). The
 open plates still load the hold node by about a quarter of their
 capacitance, which lengthens the hold at DTH 0 by about 10 ns against the
-first release. At every code change the hold node is below 1 uV, moves by at
-most 0.58 mV and settles within about 10 ns, and RST does not move. A code
-repeated after a change gives its hold again within 3 ps.
+first release. At every code change the hold node of the drawn reset is
+below 6 uV, moves by at most 1.47 mV (0.58 mV on the schematic) and settles
+within about 10 ns, and RST does not move. A code repeated after a change
+gives its hold again within 6 ps.
 
 In a copy of the period deck at ss_cold with the code changed from 7 to 2
 and from 2 to 5 during the ramps, the step between the two new holds was
-16.80 ns, the step of the table (371.25 - 354.45 ns). The macro's holds lie
+16.80 ns, the step of the schematic's table (371.25 - 354.45 ns). The macro's holds lie
 about 0.9 ns above the block's, because its VO edges differ from the
 fixture's, so the model takes only the code-to-code steps from the block.
 
@@ -930,15 +1186,17 @@ long, which would take the whole test far past 180 CPU minutes, so the
 macro rows keep the bias as its merged schematic. The drawn bias is judged
 by its own row and by the row of the whole macro extracted.
 
-The top level's own extraction in the CI run of commit 2218f52 holds 70
-capacitances. PB, PC and PD couple
-to no wire of VO1, VO2 or RST there, and S1 and S2 couple 0.23 fF each to
-their own channel's trigger output and none to the other's. S1 and S2 each
-see 8.2 fF to their grounded shields and 9.8 fF of top-level wiring in all. VO2 carries 17.8 fF of top-level
-wiring against 13.0 fF on VO1, because its branch to the reset crosses the
-axis. In the whole macro extracted as one cell, PB couples 0.07 fF and PC
-0.33 fF to VO1, VO2, RST and the steering gates of the frontend, against the
-about 10 fF at which the nonlinearity would reach its limit.
+The top level's own extraction in the CI run of commit 8d0fe4f holds 76
+capacitances. PB, PC and PD couple to no wire of VO1, VO2 or RST there, and
+S1 and S2 couple 0.22 fF each to their own channel's trigger output and none
+to the other's. S1 and S2 each see 8.9 fF to their grounded shields and
+9.3 fF of top-level wiring in all. VO2 carries 21.2 fF of top-level wiring
+against 18.0 fF on VO1, because its branch to the reset crosses the axis. In
+the whole macro extracted as one cell of the release (CI run of commit
+2218f52), PB coupled 0.07 fF and PC 0.33 fF to VO1, VO2, RST and the
+steering gates of the frontend, against the about 10 fF at which the
+nonlinearity would reach its limit; that sum was not taken again on this
+layout, whose core_nonlinearity reads 0.040% (CI run of commit 8d0fe4f).
 
 The hold resistor was checked to make thermal noise in ngspice, because the
 kit's card marks it with isnoisy=0. In ``benches/blocks/hold_noise.sp`` the

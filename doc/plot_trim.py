@@ -12,9 +12,10 @@ import matplotlib.pyplot as plt
 
 from run_folder import ROOT, netlists, shown   # noqa: E402
 
+sys.path.insert(0, str(ROOT))
+from pwcdc.search import CODES, elements_on    # noqa: E402
+
 HERE = ROOT / "doc"
-CODES = 32
-BITS = 5
 TOLERANCE_FF = 0.01
 
 
@@ -44,27 +45,30 @@ def sample(folder):
         if name not in values:
             raise SystemExit(f"{path}: the bench printed no {name}")
 
-    weights = [float(weight) for weight in
-               line(log, r"^trim bit weights ((?:\s*\S+){%d}) fF$" % BITS, path).group(1).split()]
+    words = line(log, r"^trim DAC weights (.+) fF$", path).group(1).split()
+    weights = {name: float(weight) for name, weight in zip(words[0::2], words[1::2])}
+    needed = set(elements_on(CODES - 1))
+    if set(weights) != needed:
+        raise SystemExit(f"{path}: DAC weights of {sorted(weights)}, expected {sorted(needed)}")
     code, rtrim = (int(value) for value in line(log, r"^trim code (\d+) at RTRIM (\d+)", path).groups())
     if code != int(values["code"]):
         raise SystemExit(f"{path}: trim code {code} against code = {values['code']:g}")
 
     # The log carries no offset at code 0. It follows from the middle code,
-    # which the bench puts half a mean step above code 16 (code 0 plus the top
-    # weight), and the range figure then checks it against the measured code 31.
+    # which the bench puts half a mean step above code 16 (code 0 plus the
+    # elements that code 16 turns on), and the range figure then checks it
+    # against the measured code 31.
     step = values["step_ff"]
     middle = values["offset_untrimmed_ff"]
-    base = middle - step / 2 - weights[-1]
+    base = middle - step / 2 - sum(weights[name] for name in elements_on(CODES // 2))
     top = base - (CODES - 1) * step
     reach = min(base - middle, middle - top)
     if abs(reach - values["range_ff"]) > TOLERANCE_FF:
         raise SystemExit(f"{path}: code 0 taken as {base:.3f} fF gives a range of {reach:.3f} fF, "
                          f"the bench printed {values['range_ff']:g} fF")
 
-    # every code composed from the bit weights, as the step figures are
-    transfer = [base + sum(weight for bit, weight in enumerate(weights) if level >> bit & 1)
-                for level in range(CODES)]
+    # every code composed from the decoder's table, as the step figures are
+    transfer = [base + sum(weights[name] for name in elements_on(level)) for level in range(CODES)]
     header = (folder / "header.spice").read_text().splitlines()[0].lstrip("* ").strip()
     return {"transfer": transfer, "code": code, "offset": values["offset_ff"], "rtrim": rtrim,
             "corner": header.split()[0], "run": header, "netlist": netlists(folder)}
@@ -105,7 +109,7 @@ def main(argv):
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for index, entry in enumerate(samples):
         axes.plot(codes, entry["transfer"], "-", color=colour, linewidth=width, alpha=0.7 if many else 1,
-                  label=None if index else "from the bit weights")
+                  label=None if index else "from the decoder's table")
         axes.plot(entry["code"], entry["offset"], "o", color="tab:red", markersize=4)
     axes.plot([], [], "o", color="tab:red", markersize=4, label="chosen code, measured")
     axes.axhline(0, color="grey", linewidth=0.6)

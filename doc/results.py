@@ -23,6 +23,7 @@ SOURCES = {
     "model":   "model on transistor figures",
     "logic":   "RTL",
     "flow":    "counter layout",
+    "selftest": "transistors",
 }
 
 # "0.533159 % (at least -10, at most 10) at ss_hot; 4 values from 0.33668 to 0.53316"
@@ -65,12 +66,12 @@ def rows(report, limits):
             except ReportError:
                 if item["status"] == "pass" or "pending" not in item:
                     raise
-                yield name, row, "", "", "", source, "open: " + item["pending"]
+                yield name, row, "", "", "", source, "open, listed in signoff/pending"
                 continue
             if item["status"] == "pass":
                 status = "met"
             elif "pending" in item:
-                status = "unmet, listed: " + item["pending"]
+                status = "unmet, listed in signoff/pending"
             else:
                 status = "unmet"
             yield name, row, match["value"], match["limit"], match["where"], source, status

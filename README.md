@@ -31,6 +31,7 @@ drawn top level `pwcdc_core`, and read by the synthesised readout
                                   |   sources, steering, offset DAC   |--> S1, S2 (sensor)
                                   | 2 x pwcdc_schmitt --> VO1, VO2 ---+--> VO1, VO2
                                   | 2 x reset switch  <-- RST         |
+                        ST -->    | 2 x self-test CST on S1, S2       |
                                   +-----------------------------------+
                                        VO1, VO2 --> pwcdc_reset --> RST
                                         DTH0..2 --> (hold dither)
@@ -43,10 +44,10 @@ drawn top level `pwcdc_core`, and read by the synthesised readout
 
 | Cell | File | Contents |
 |---|---|---|
-| pwcdc_bias | cells/pwcdc_bias.spice | IBIAS mirror with the 4-bit ramp trim, cascode bias PB and PC, DAC gate bias PD, start-up assist |
-| pwcdc_sources | cells/pwcdc_sources.spice | two cascoded PMOS sources of eight W/L 14/9 fingers each, PMOS steering pairs, 5-bit differential offset DAC of narrow stacks on PD |
+| pwcdc_bias | cells/pwcdc_bias.spice | IBIAS mirror with the 4-bit ramp trim, cascode bias PB and PC, DAC gate bias PD, start-up assists for PB, PC and PD |
+| pwcdc_sources | cells/pwcdc_sources.spice | two cascoded PMOS sources of eight W/L 14/9 fingers each, PMOS steering pairs, 5-bit segmented differential offset DAC on PD (two binary bits, seven thermometer segments of four units) |
 | pwcdc_schmitt | cells/pwcdc_schmitt.spice | six-transistor Schmitt trigger with a keeper and an output inverter |
-| pwcdc_frontend | cells/pwcdc_frontend.spice | sources, both triggers, both reset switches, OTRIM input inverters |
+| pwcdc_frontend | cells/pwcdc_frontend.spice | sources, both triggers, both reset switches, OTRIM input inverters, self-test capacitors with their switches and the ST buffer |
 | pwcdc_reset | cells/pwcdc_reset.spice | C-element latch, res_high_po RC hold with three dither capacitors, RST driver |
 | pwcdc_core | cells/pwcdc_core.spice, layout/pwcdc_core.tcl | top level of the three blocks; the drawn macro and its LEF |
 | pwcdc_counter | rtl/pwcdc_counter.sv | counter pair on both clock edges, 64 conversions a reading, dither LFSR |
@@ -63,6 +64,7 @@ The pins of `pwcdc_core` are listed in the following table.
 | RTRIM0..RTRIM3 | input | ramp current, IC = IBIAS (32 + RTRIM) / 40; 8 after power-up |
 | OTRIM0..OTRIM4 | input | offset, about 3 fF a code; 16 after power-up |
 | DTH0..DTH2 | input | hold dither code from the readout; 0 is the shortest hold |
+| ST | input | self-test, high joins a 100 fF capacitor to S1; low in operation |
 | VO1, VO2 | output | trigger outputs, high once the node has crossed UTP |
 | RST | output | high while the nodes are discharged |
 
@@ -85,10 +87,10 @@ The ports of `pwcdc_readout` are listed in the following table.
 ## 2. Results
 
 The figures below come from one whole `.ci/run` of this release, the CI run
-of 2026-12-25 in a fresh clone on commit 2218f52 (40.7 minutes on 8 shared
-cores, 203.4 minutes of CPU for the whole `make test`, over the budget of
-180 on a host that ran the untouched flow bench 26% slower than in an earlier
-run of the same netlists at 151.7 minutes; see doc/notes.rst section 4). Every transistor row
+of 2026-12-25 in a fresh clone on commit 8d0fe4f (50.4 minutes on 8 shared
+cores, 280.4 minutes of CPU for the whole `.ci/run`, far over the budget of
+180, with the untouched flow bench at 434 s; see doc/notes.rst section 4).
+Every transistor row
 of `signoff/pwcdc.toml` simulates pwcdc_frontend and pwcdc_reset as Magic
 extracts them from their layouts, joined by the extraction of the macro's own
 top-level wiring, with pwcdc_bias as its schematic netlist with merged units
@@ -97,58 +99,68 @@ top-level wiring, with pwcdc_bias as its schematic netlist with merged units
 own configuration and by the row of the whole macro extracted as one cell.
 The model rows take their block figures from transistor runs at the same
 corner. The worst value over the corners, or over the mismatch samples where
-the row has them, is given. pwcdc ended in SIGNOFF OPEN, because one planted
-fault is no longer caught by its row (section 4), and the four configurations
-of the drawn blocks and the macro ended in SIGNOFF PASS.
+the row has them, is given. pwcdc ended in SIGNOFF OPEN, because the start-up
+row is missed at the DAC's ends and one planted fault is no longer caught by
+its row (section 4), and the four configurations of the drawn blocks and the
+macro ended in SIGNOFF PASS.
 
 The rows are listed in the following table.
 
 | Row | Requirement | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least -3, at most 3 | 0.46226 | % | tt | transistors, frontend and reset extracted | met |
-| function | at least -10, at most 10 | 0.54245 | % | ss_hot | transistors, frontend and reset extracted | met |
-| reading | at most 64 | 3.4087 | counts | tt | transistors, frontend and reset extracted, readout RTL in dither mode | met |
-| nonlinearity | at most 0.5 | 0.02942 | % | ss_hot | transistors, frontend and reset extracted | met |
-| offset_trimmed | at least -2, at most 2 | -1.596 | fF | tt sample 7 | transistors, frontend and reset extracted | met |
-| offset_untrimmed_sigma | no limit | 6.7438 | fF | tt, sigma of 30 samples | transistors, frontend and reset extracted | measured (stretch) |
-| trim_range | at least 40 | 41.28 | fF | tt sample 24 | transistors, frontend and reset extracted | met |
-| offset_drift | at least -12, at most 12 | -6.1001 | fF | ss_cold sample 10 | transistors, frontend and reset extracted | met |
-| noise | at most 1.5 | 0.56422 | fF | ss_hot | transistors, frontend and reset extracted | met |
-| conversion_period | at most 5 | 4.2822 | us | ss_cold, DTH 7 | transistors, frontend and reset extracted | met |
-| reset_residue | at most 1 | 0.086223 | mV | tt, DTH 0 | transistors, frontend and reset extracted | met |
-| startup | at most 20 | 13.023 | us | ss_cold | transistors, frontend and reset extracted | met |
-| supply_current | at most 20 | 10.918 | uA | tt | transistors, frontend and reset extracted | met |
-| model_agreement | at least -2, at most 2 | -0.47628 | % | ss_hot | model | met |
-| noise_reading | at most 1 (stretch, held by a goal) | 0.46751 | fF | ff_hot | model, dither on | met |
-| dither_span | at least 20 (the project's own row) | 29.066 | ns | ss_hot | model | met |
-| logic_failures | at most 0 | 0 | | | RTL | met |
-| logic_checks | at least 100 | 124 | | | RTL | met |
-| logic_reset | at most 0 | 0 | | | RTL | met |
-| flow_violations | at most 0 | 0 | | | readout layout | met |
+| function_tt | at least -3, at most 3 | 0.57292 | % | tt | transistors, frontend and reset extracted | met |
+| function | at least -10, at most 10 | 0.65262 | % | ss_hot | transistors, frontend and reset extracted | met |
+| reading | at most 64 | 4.7264 | counts | ss_cold | transistors, frontend and reset extracted, readout RTL in dither mode | met |
+| nonlinearity | at most 0.5 | 0.043799 | % | ss_cold | transistors, frontend and reset extracted | met |
+| offset_trimmed | at least -2, at most 2 | -1.4863 | fF | tt sample 15 | transistors, frontend and reset extracted | met |
+| offset_untrimmed_sigma | no limit | 6.2617 | fF | tt, sigma of 30 samples | transistors, frontend and reset extracted | measured (stretch) |
+| trim_range | at least 40 | 46.454 | fF | tt sample 1 | transistors, frontend and reset extracted | met |
+| offset_drift | at least -12, at most 12 | 3.6843 | fF | ss_cold sample 8 | transistors, frontend and reset extracted | met |
+| noise | at most 1.5 | 0.5618 | fF | ss_hot | transistors, frontend and reset extracted | met |
+| conversion_period | at most 5 | 4.3718 | us | ss_cold, DTH 7 | transistors, frontend and reset extracted | met |
+| reset_residue | at most 1 | 0.10977 | mV | tt, DTH 0 | transistors, frontend and reset extracted | met |
+| startup | at most 20 | 70.63 | us | ss_hot, OTRIM 31 | transistors, frontend and reset extracted | missed, listed in `signoff/pending` |
+| supply_current | at most 20 | 11.043 | uA | tt | transistors, frontend and reset extracted | met |
+| model_agreement | at least -2, at most 2 | -0.56945 | % | ss_hot | model | met |
+| noise_reading | at most 1 (stretch, held by a goal) | 0.4799 | fF | ss_hot | model | met |
+| logic_failures | at most 0 | 0 |  |  | RTL | met |
+| logic_checks | at least 100 | 124 |  |  | RTL | met |
+| logic_reset | at most 0 | 0 |  |  | RTL | met |
+| flow_violations | at most 0 | 0 |  |  | readout layout | met |
 | flow_slack | at least 0 | 0.0905 | ns | fast hold | readout layout | met |
+| dither_span | at least 20 (the project's own row) | 29.066 | ns | ss_hot | model | met |
+| selftest_step | at least 80.6, at most 120.7 (the project's own row) | 115.42 | fF | ss_cold | transistors, frontend and reset extracted | met |
+| selftest_change_perturbed | at least 1, at most 1 (the project's own row) | 1 |  | tt | transistors, frontend and reset extracted | met |
+| selftest_after_change | at least -1, at most 1 (the project's own row) | 0.0069034 | fF | ff_hot | transistors, frontend and reset extracted | met |
 
-The start-up row is the latest of three starts at each corner: a clean
-power-up, the reset latch held set and S1 held at 1.0 V until the supply ramp
-ends. The period row runs at DTH 7 (the longest hold) and the residue row at
-DTH 0 (the shortest). The reading noise of a 64-conversion reading is given
+The start-up row is the latest of five power-ups at each corner: at OTRIM 16
+a clean one, one with the reset latch held set and one with S1 held at 1.0 V
+until the supply ramp ends, and clean ones at OTRIM 0 and 31. A conversion
+counts once it and every later one lie within 1 fF of a settled reference at
+the same code. At OTRIM 16 the first valid conversion comes at 13.2 to
+18.4 us, and at the DAC's ends at 53.0 to 70.6 us, so the row is missed
+(section 4). The period row runs at DTH 7 (the longest hold) and the residue
+row at DTH 0 (the shortest). The self-test step reads 100.6 fF at tt, 115.4
+at ss_cold, 86.9 at ss_hot and 115.3 at ff_hot. The reading noise of a 64-conversion reading is given
 below for each corner of the same run (model bench, worst point of a 0.5 fF
 sweep over full scale, 64 readings at each confirmed point, standard error
 about 9%).
 
 | Corner | Dither on (the row) | Dither off, both edges |
 |---|---|---|
-| tt | 0.426 fF | 0.815 fF |
-| ss_cold | 0.412 fF | 0.542 fF |
-| ss_hot | 0.439 fF | 1.104 fF |
-| ff_hot | 0.468 fF | 0.958 fF |
+| tt | 0.378 fF | 0.705 fF |
+| ss_cold | 0.409 fF | 1.033 fF |
+| ss_hot | 0.480 fF | 1.565 fF |
+| ff_hot | 0.411 fF | 1.459 fF |
 
 The first release, which counted rising edges with no dither, read 1.45 to
 4.12 fF. The planted faults of the same run are caught as follows: reset
 switches typed 15 um long by model_agreement, an unsynchronised vo1 in the
 counter and a dither code loaded during the hold by the logic bench, a
-small hold capacitor group by the project's own row dither_span, a swapped
-DAC unit in the frontend's layout by its LVS, and a PD line left open in the
-macro's layout by the macro's LVS. The small hold capacitor group no longer
+small hold capacitor group by the project's own row dither_span, the
+self-test switch's source left off VSS by selftest_step (5.1 to 5.5 fF), a
+swapped DAC unit in the frontend's layout by its LVS, and a PD line left
+open in the macro's layout by the macro's LVS. The small hold capacitor group no longer
 fails reset_residue, because the drawn reset's resistor keeps a hold of
 about 60 ns on its own; that miss is listed in `signoff/pending`.
 
@@ -158,11 +170,11 @@ following table.
 
 | Configuration | Row | Requirement | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| pwcdc_frontend | frontend_function | at least -10, at most 10 | 0.52254 | % | ss_hot | met |
+| pwcdc_frontend | frontend_function | at least -10, at most 10 | 0.64102 | % | ss_hot | met |
 | pwcdc_bias | bias_function | at least -10, at most 10 | 1.1505 | % | ff_hot | met |
 | pwcdc_reset | reset_function | at most 1 | 0.15961 | mV | ss_hot | met |
-| pwcdc_core | core_function | at least -10, at most 10 | 0.54705 | % | ss_hot | met |
-| pwcdc_core | core_nonlinearity | at most 0.5 (held by a goal) | 0.028941 | % | ss_hot | met |
+| pwcdc_core | core_function | at least -10, at most 10 | 0.66145 | % | ss_hot | met |
+| pwcdc_core | core_nonlinearity | at most 0.5 (held by a goal) | 0.039854 | % | ss_cold | met |
 
 Every block there is extracted: core_function and core_nonlinearity run the
 sweep of the sweep bench on the whole macro extracted as one cell, bias and
@@ -181,9 +193,10 @@ scripts in doc/ (`make plots` after a whole run).
 
 The whole macro is drawn. `make layout` writes the GDS of each block and
 of pwcdc_core, the LEF of pwcdc_core and the extraction of the macro's own
-wiring under build/layout. pwcdc_core is 170.4 by 372.7 um, with pwcdc_bias
-(255 MOS), pwcdc_frontend (170 MOS) and pwcdc_reset (31 MOS and a 360 um
-res_high_po hold resistor) stacked on one axis. The blocks use metal1 to
+wiring under build/layout. pwcdc_core is 252.0 by 482.4 um, with pwcdc_bias
+(331 MOS), pwcdc_frontend (224 MOS and the two self-test capacitors) and
+pwcdc_reset (32 MOS and a 360 um res_high_po hold resistor) stacked on one
+axis. The blocks use metal1 to
 metal3, and the macro wires them on metal4 and metal5 with VDD and VSS
 rails on both sides. IBIAS and RTRIM0..3 leave at the north edge and every
 other signal pin at the south edge, with S1 and S2 on equal wires between
@@ -200,7 +213,7 @@ The sign-off command `signoff` must be on PATH: it is the project's sign-off
 tool, and only a run whose last line reads SIGNOFF PASS is signed off. ngspice
 (with d_cosim), Icarus Verilog, Verilator, Yosys, OpenROAD with the stock
 OpenROAD-flow-scripts (in `$FLOW_HOME`), Magic,
-Netgen, KLayout, Python 3 with NumPy and pytest (matplotlib for `make plots`), and GNU make are needed as
+Netgen, KLayout, Python 3 with NumPy and pytest (matplotlib for `make plots` and `make clock`), and GNU make are needed as
 well, and the SKY130 kit must lie under `$PDK_ROOT`.
 
 The main job, the sweep at the typical corner, prints the pulse width against
@@ -218,12 +231,17 @@ wired top level that the macro benches include, and `make layout-png` draws
 the layout pictures in doc/.
 
 `make bench BENCH=period CORNER=ss_hot` runs any other bench at one corner,
-`make blocks` runs the block benches of benches/blocks at tt, `make crossings`
-runs the crossings beyond the locked corners, and `make jitter` and
-`make dither` repeat the record runs of doc/notes.rst, and `make holds` prints
-the eight holds of pwcdc_reset alone at every corner. A whole `make test`
-took 40.7 minutes on 8 shared cores in the last CI run, most of it in the 30
-mismatch samples of the trim and drift benches and the four convert runs.
+`make blocks` runs the block benches of benches/blocks at tt, `make
+dac-record` runs the DAC step bench over 300 samples, `make crossings`
+runs the crossings beyond the locked corners, `make jitter`, `make dither`
+and `make clock` repeat the record runs of doc/notes.rst (`make clock` also
+draws the reading against the counter clock), and `make holds` prints the
+eight holds of the drawn pwcdc_reset, extracted from its layout, at every
+corner. `make sweep` and `make bench` draw the layouts first, so both run
+from a fresh clone. A whole `make test`
+took 50.4 minutes on 8 shared cores in the last CI run, most of it in the 30
+mismatch samples of the trim and drift benches, the four convert runs and
+the start-up runs.
 Continuous integration runs `.ci/run`, which installs what it needs and then
 calls `make test`.
 
@@ -232,8 +250,11 @@ calls `make test`.
 Every row of the specification that is not met yet, every planted fault
 that its row no longer catches, and every part not built yet, is listed in
 `signoff/pending` with its reason and best figure. `make test` prints the
-list after each run. Three items are open: the local steps of the offset
-DAC (1.92 to 4.02 fF against the plan's 2.7 to 3.3 fF, with the trimmed
-offset and the trim range met), the small hold capacitor fault, which
-reset_residue no longer sees on the drawn reset, and the CPU budget, which
-the last CI run passed by 23 minutes.
+list after each run. Four items are open. The start-up row is missed at
+OTRIM 0 and 31 (53.0 to 70.6 us against 20 us), because the DAC's gate
+line PD settles with the time constant of its own diode; at OTRIM 16 it is
+met. The local steps of the offset DAC run from 2.65 to 3.52 fF in 300
+samples against the plan's 2.7 to 3.3 fF, with every step under 3.6 fF and
+the trim range met. The small hold capacitor fault is no longer seen by
+reset_residue on the drawn reset. The CPU budget (280.4 CPU minutes in the last CI run) is over its
+180 minutes.
