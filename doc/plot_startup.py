@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np                            # noqa: E402
 
 from pwcdc.conversion import conversions      # noqa: E402
-from pwcdc.post import settled_reference      # noqa: E402
+from pwcdc.post import settled_runs, startup_references  # noqa: E402
 from pwcdc.waveform import read_wrdata        # noqa: E402
 from run_folder import netlists, shown        # noqa: E402
 
@@ -43,22 +43,14 @@ def errors(folder, vdd):
     """Start time and t1 - t2 less the settled reference, in fF, of every
     whole conversion of each start in CODES, as the post reads them."""
     log = (folder / "run.log").read_text()
-    settled = {int(code): (float(at), float(extra)) for code, at, extra in re.findall(
-        r"^startup_settled\s+(\d+)\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)}
-    at, extra = settled[16]
-    _, _, sensitivity = settled_reference(read_wrdata(folder / "startup_settled16.data"), vdd,
-                                          at, extra)
+    references, sensitivity = startup_references(folder, vdd, settled_runs(folder, log))
     found = {}
     for start, code in CODES.items():
-        # the reference at OTRIM 16 is the last conversion before its tumble
-        tumble = settled[16] if code == 16 else (None, None)
-        reference = settled_reference(read_wrdata(folder / f"startup_settled{code}.data"), vdd,
-                                      *tumble)[0]
         whole = [conversion for conversion in conversions(read_wrdata(folder / f"startup_{start}.data"),
                                                           vdd, strict=False)
                  if conversion.end is not None]
         found[start] = ([conversion.start * 1e6 for conversion in whole],
-                        [(conversion.pulse - reference.pulse) / sensitivity * 1e15
+                        [(conversion.pulse - references[code].pulse) / sensitivity * 1e15
                          for conversion in whole])
     return found
 

@@ -87,7 +87,8 @@ array set edge_ports {
     IBIAS  top     RTRIM0 top     RTRIM1 top     RTRIM2 top     RTRIM3 top
     PB     bottom  PC     bottom  PD     bottom
 }
-# PB and PD land straight above the frontend's own trunks, in its order
+# PB and PD keep the frontend's trunk order (slot 0 is taken, so both sit
+# one slot east of the frontend's and jog 0.8 um in the gap)
 array set trunk_want {PB 0 PD 1}
 
 # Trim inputs, ncas level and start-up logic, all on the axis

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import sweep
+from . import selftest, sweep
 from .convert import figures as convert_figures
 from .conversion import conversions
 from .waveform import WaveformError, column, crossings, read_wrdata, value_at
@@ -122,6 +122,30 @@ def check_reference(code, reference, previous, sensitivity):
                             f"between its last conversions")
 
 
+def settled_runs(folder, log):
+    """Tumble time and capacitance of each settled run that run.log lists,
+    by OTRIM code."""
+    settled = {int(code): (float(at), float(extra)) for code, at, extra in re.findall(
+        r"^startup_settled\s+(\d+)\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)}
+    if sorted(settled) != sorted(SETTLED_CODES):
+        raise WaveformError(f"{folder}/run.log lists settled runs at OTRIM {sorted(settled)}, "
+                            f"expected {', '.join(map(str, SETTLED_CODES))}")
+    return settled
+
+
+def startup_references(folder, vdd, settled):
+    """The settled reference conversion of each code and the sensitivity in
+    s/F, which the tumble at OTRIM 16 gives for every code."""
+    at, extra = settled[16]
+    runs = {16: settled_reference(read_wrdata(folder / "startup_settled16.data"), vdd, at, extra)}
+    sensitivity = runs[16][2]
+    for code in (0, 31):
+        runs[code] = settled_reference(read_wrdata(folder / f"startup_settled{code}.data"), vdd)
+    for code, (reference, previous, _) in runs.items():
+        check_reference(code, reference, previous, sensitivity)
+    return {code: run[0] for code, run in runs.items()}, sensitivity
+
+
 def first_conversion(wave, vdd, reference, sensitivity):
     """Start of the first conversion from which on every whole conversion
     comes with VDD in range, has widths within 5% of the settled reference's
@@ -175,22 +199,10 @@ def startup_figures(folder, vdd):
     if sorted(start for start, _ in listed) != sorted(STARTS):
         raise WaveformError(f"{folder}/run.log lists starts {[start for start, _ in listed]}, "
                             f"expected {', '.join(STARTS)}")
-    settled = {int(code): (float(at), float(extra)) for code, at, extra in re.findall(
-        r"^startup_settled\s+(\d+)\s+(\S+)\s+(\S+)\s*$", log, re.MULTILINE)}
-    if sorted(settled) != sorted(SETTLED_CODES):
-        raise WaveformError(f"{folder}/run.log lists settled runs at OTRIM {sorted(settled)}, "
-                            f"expected {', '.join(map(str, SETTLED_CODES))}")
+    settled = settled_runs(folder, log)
 
-    # the tumble at OTRIM 16 gives the sensitivity that every code uses
-    at, extra = settled[16]
-    references = {16: settled_reference(read_wrdata(folder / "startup_settled16.data"), vdd,
-                                        at, extra)}
-    sensitivity = references[16][2]
-    for code in (0, 31):
-        references[code] = settled_reference(read_wrdata(folder / f"startup_settled{code}.data"),
-                                             vdd)
-    for code, (reference, previous, _) in references.items():
-        check_reference(code, reference, previous, sensitivity)
+    references, sensitivity = startup_references(folder, vdd, settled)
+    for code, reference in references.items():
         print(f"startup settled at OTRIM {code:2d}: t1 - t2 {reference.pulse * 1e9:+.3f} ns, "
               f"{reference.pulse / sensitivity * 1e15:+.2f} fF")
     print(f"startup sensitivity {sensitivity * 1e-6:.4f} ns/fF from the tumble")
@@ -204,7 +216,7 @@ def startup_figures(folder, vdd):
               f"latch {state['xdut.xrst.latch']:.3f} V, latch_n {state['xdut.xrst.latch_n']:.3f} V, "
               f"S1 {state['s1']:.3f} V, RST {state['rst']:.3f} V")
         check_forced(start, state, vdd)
-        begin, seen = first_conversion(wave, vdd, references[STARTS[start]][0], sensitivity)
+        begin, seen = first_conversion(wave, vdd, references[STARTS[start]], sensitivity)
         print(f"startup {start:7s} first valid conversion at {begin * 1e6:.3f} us, "
               f"{seen} whole conversions")
         figures[f"first_conversion_{start}_us"] = begin * 1e6
@@ -235,6 +247,7 @@ BENCHES = {
     "period": period_figures,
     "startup": startup_figures,
     "current": current_figures,
+    "selftest": selftest.figures,
     "convert": convert_figures,
 }
 

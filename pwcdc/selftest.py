@@ -2,8 +2,6 @@
 # selftest.py          self-test step and mid-ramp change figures
 # ============================================================================
 
-import os
-import sys
 from pathlib import Path
 
 from .conversion import conversions
@@ -102,23 +100,3 @@ def figures(folder, vdd):
         **changed,
     }
 
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        print("usage: python3 -m pwcdc.selftest", file=sys.stderr)
-        return 2
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        values = figures(folder, vdd)
-    except (KeyError, ValueError) as error:
-        print(f"pwcdc.selftest: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pwcdc import selftest
+from pwcdc import post, selftest
 from pwcdc.waveform import WaveformError
 from synth import STEP, ideal_run, write_wrdata
 
@@ -141,7 +141,7 @@ def test_missing_run_fails(tmp_path, monkeypatch, capsys):
     write_static(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert selftest.main([]) == 1
+    assert post.main(["selftest"]) == 1
     assert "no such waveform file" in capsys.readouterr().err
 
 
@@ -150,7 +150,7 @@ def test_whole_bench_prints_its_figures(tmp_path, monkeypatch, capsys):
     write_wrdata(tmp_path / selftest.CHANGE_RUN, change_run())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    assert selftest.main([]) == 0
+    assert post.main(["selftest"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["step_ff"]) == pytest.approx(80.0, abs=1.0)
     assert float(printed["perturbed"]) == 1
