@@ -443,7 +443,8 @@ thermometer decoder, so a carry moves seven units at most. Every unit is a
 stack of two 1.26/18 PMOS gated from PD, the diode of 54 such stacks in
 pwcdc_bias, which a copy of two source fingers feeds through a 16:4 NMOS
 mirror, so the step follows IC at every RTRIM code. The steps of the block
-bench (schematic, tt, 30 samples) and its 300-sample record run are given
+bench ``dac_step`` (schematic, tt, 30 samples) and of its 300-sample record
+run (``make dac-record``), both on the netlists of commit cec16a5, are given
 in the following table.
 
 .. list-table::
