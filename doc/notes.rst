@@ -789,8 +789,12 @@ with an empty HOME, took 50.4 minutes on 8 cores and 280.4 CPU minutes
 The readout's flow bench, which this release does not touch, took 434 s,
 against 395 and 496 s in the runs of the release's netlists at 151.7 and
 203.4 CPU minutes, so the host was of middling speed. On 2 cores the same
-run would take over 140 minutes and pass the 120-minute limit of CI. The
-budget stands in ``signoff/pending`` with this figure. The time of each
+run would take over 140 minutes and pass the 120-minute limit of CI. A
+second ``.ci/run`` in a fresh clone, on commit 6607cf1 (documents, the
+self-test post moved into ``pwcdc.post`` and the shared start-up reference),
+gave every figure of every configuration unchanged and took 44.5 minutes
+and 264.7 CPU minutes, with the flow bench at 376 s on a faster host. The
+budget stands in ``signoff/pending`` with these figures. The time of each
 bench is given below, as ``doc/run_time.py`` prints it from the run
 folders: the time from the birth of each run's folder to its last file,
 summed over the runs. Each run is one ngspice thread (or one flow or Icarus
