@@ -94,13 +94,18 @@ def noise(converter):
 
 BENCHES = {"trim": trim, "drift": drift, "noise": noise, "model": model_bench}
 
+# The offsets are read as in continuous operation, on the first conversion
+# after an RST fall. The first conversion from 0 V misses the charge that
+# the RST edge couples into the sources.
+AFTER_RESET = ("trim", "drift")
+
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 -m pwcdc.command {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    converter = Converter()
+    converter = Converter(after_reset=argv[0] in AFTER_RESET)
     try:
         BENCHES[argv[0]](converter)
     except (SimulationError, WaveformError, ValueError) as error:

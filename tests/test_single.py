@@ -4,7 +4,9 @@
 
 import pytest
 
-from pwcdc.single import TUMBLE, Converter
+from pwcdc.single import TUMBLE, Converter, first_conversion
+from pwcdc.waveform import WaveformError
+from synth import ideal_run
 
 GAIN = 1.6e-9 / 1e-15      # 1.6 ns/fF in s/F
 
@@ -40,3 +42,38 @@ def test_reading_is_the_pulse_at_the_given_codes():
     read = converter.reading()
     assert read(8, 16, 0.0) == pytest.approx(-4.0 * GAIN * 1e-15)
     assert read(8, 16, +1.0) - read(8, 16, -1.0) == pytest.approx(4 * TUMBLE * GAIN)
+
+
+# ----------------------------------------------------------------------------
+# Measured conversion of a run
+# ----------------------------------------------------------------------------
+
+C1, C2 = 1.02e-12, 0.98e-12
+IC, UTP, VDD = 0.75e-6, 1.2, 1.8
+RELEASE = 0.3e-6
+
+
+def test_after_reset_takes_the_first_conversion_from_the_rst_fall():
+    wave = ideal_run(C1, C2, IC, UTP, VDD, start_low=False, dc_start=RELEASE)
+    first = first_conversion(wave, VDD, after_reset=True)
+    assert first.start == pytest.approx(RELEASE, abs=2e-9)
+    assert first.pulse == pytest.approx((C1 - C2) * UTP / IC, abs=2e-9)
+
+
+def test_after_reset_needs_rst_high_at_the_start():
+    wave = ideal_run(C1, C2, IC, UTP, VDD)
+    with pytest.raises(WaveformError):
+        first_conversion(wave, VDD, after_reset=True)
+
+
+def test_from_start_takes_the_conversion_at_time_zero():
+    wave = ideal_run(C1, C2, IC, UTP, VDD)
+    first = first_conversion(wave, VDD, after_reset=False)
+    assert first.start == 0
+    assert first.pulse == pytest.approx((C1 - C2) * UTP / IC, abs=2e-9)
+
+
+def test_run_too_short_for_a_conversion_reads_none():
+    wave = ideal_run(C1, C2, IC, UTP, VDD, start_low=False, dc_start=RELEASE)
+    short = {name: values[wave["time"] < RELEASE + 1e-6] for name, values in wave.items()}
+    assert first_conversion(short, VDD, after_reset=True) is None
