@@ -191,13 +191,17 @@ set dac_slots {
     {-    seg2 seg1}
 }
 
-# Trigger, steering and DAC switches per channel, bit inverters and the
-# decoder on the axis
+# DAC switches per channel, in a row of their own below the sources
+set switches {
+    {seg_sw 1 7} {seg_sw 1 6} {seg_sw 1 5} {seg_sw 1 4} {seg_sw 1 3}
+    {seg_sw 1 2} {seg_sw 1 1} {bit_sw 1 1} {bit_sw 1 0}
+}
+
+# Trigger and steering per channel, bit inverters and the decoder on the
+# axis
 set logic_p {
     {m9 1} {m8 1} {m6 1} {m5 1} {m4 1} {node 1} {dump 1} {cas 1}
     {on_pa 1} {on_pb 1} {off_p 1} {gn_pa 1} {gn_pb 1} {gd_pa 1} {gd_pb 1}
-    {seg_sw 1 7} {seg_sw 1 6} {seg_sw 1 5} {seg_sw 1 4} {seg_sw 1 3}
-    {seg_sw 1 2} {seg_sw 1 1} {bit_sw 1 1} {bit_sw 1 0}
 }
 set logic_n {
     {m7 1} {m3 1} {m2 1} {m1 1} {reset 1}
@@ -223,6 +227,15 @@ lappend axis_n {*}$decoder_n {st_n 0} {sb_n 0}
 set shielded {{S1 S2} {PC}}
 set guarded  [concat {*}$shielded]
 
+# The DAC switches sit in their own row, so the DAC outputs run only through
+# channels where no line swings and cross no RST or steering line. An edge
+# coupled onto one output moves the charge of the channel that the output
+# feeds, unevenly from code to code. a1 and a2 reach the cascodes between
+# grounded tracks.
+lappend shielded {a1 a2}
+set quiet_channels {}
+for {set c 0} {$c <= [llength $dac_slots] + 2} {incr c} {lappend quiet_channels $c}
+
 set top pwcdc_frontend
 source [file join [file dirname [info script]] rows.tcl]
 
@@ -247,6 +260,7 @@ foreach units $dac_slots {
     incr row_index
 }
 lappend rows [list p [build_row $source_bot {}]]
+lappend rows [list p [build_row $switches {}]]
 lappend rows [list p [build_row $logic_p $axis_p]]
 lappend rows [list n [build_row $logic_n $axis_n]]
 set channels [llength $rows]

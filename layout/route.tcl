@@ -2,9 +2,9 @@
 # route.tcl            pins, tracks, trunks, drawing and output of a block
 # ============================================================================
 # Sourced by a block script once its rows are built (see rows.tcl). It reads
-# the globals rows, ports, shielded, guarded, partner, even_channels,
-# edge_ports, trunk_want and top, and writes $out/$top.gds with the .mag
-# files of the block and its generator cells.
+# the globals rows, ports, shielded, guarded, quiet_channels, partner,
+# channel_one, even_channels, edge_ports, trunk_want and top, and writes
+# $out/$top.gds with the .mag files of the block and its generator cells.
 
 if {![info exists even_channels]} {set even_channels {}}
 # ----------------------------------------------------------------------------
@@ -85,9 +85,11 @@ foreach net $order {
 # Tracks
 # ----------------------------------------------------------------------------
 # Each shielded group gets a track of its own between grounded tracks, and
-# neighbouring groups share a grounded track. The other nets are packed from
-# the left, nets that do not overlap sharing a track, and a net
-# of channel 1 shares its track with its channel 2 twin.
+# neighbouring groups share a grounded track. In the channels that a block
+# lists in quiet_channels no line swings, and the groups run there as any
+# other net. The other nets are packed from the left, nets that do not
+# overlap sharing a track, and a net of channel 1 shares its track with its
+# channel 2 twin.
 proc lane_fits {lane group} {
     global track_gap
     foreach item $group {
@@ -99,7 +101,7 @@ proc lane_fits {lane group} {
     return 1
 }
 
-set fixed [list VSS {*}$guarded]
+if {![info exists quiet_channels]} {set quiet_channels {}}
 for {set c 0} {$c < $channels} {incr c} {
     set lanes {}
     set nets {}
@@ -107,12 +109,14 @@ for {set c 0} {$c < $channels} {incr c} {
         if {[lindex $pin 2] ni $nets} {lappend nets [lindex $pin 2]}
     }
     set ground [list [list VSS {*}[extent VSS $c]]]
-    foreach group $shielded {
+    set fixed VSS
+    foreach group [expr {$c in $quiet_channels ? {} : $shielded}] {
         set lane {}
         foreach net $group {
             if {$net in $nets} {lappend lane [list $net {*}[extent $net $c]]}
         }
         if {$lane eq ""} continue
+        lappend fixed {*}$group
         if {$lanes eq ""} {lappend lanes $ground}
         lappend lanes $lane $ground
     }
@@ -122,7 +126,7 @@ for {set c 0} {$c < $channels} {incr c} {
     set groups {}
     foreach net $nets {
         if {[info exists partner($net)] && $partner($net) in $nets} {
-            if {[string match *1* $net]} {
+            if {[info exists channel_one($net)]} {
                 set group [list [list $net {*}[extent $net $c]] [list $partner($net) {*}[extent $partner($net) $c]]]
                 if {[lane_fits [lrange $group 0 0] [lrange $group 1 1]]} {
                     lappend groups $group

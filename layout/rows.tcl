@@ -72,7 +72,7 @@ proc net_name {template channel index} {
 
 # A device as a dict; flip puts the drain on the east side
 proc make_device {entry flip} {
-    global kind size partner
+    global kind size partner channel_one
     lassign $entry name channel index
     lassign $kind($name) type key drain gate source
     lassign $size($key) w l
@@ -82,6 +82,7 @@ proc make_device {entry flip} {
         if {[string match *#* $template] && $channel > 0} {
             set twin [net_name $template [expr {3 - $channel}] $index]
             if {$twin ne $net} {set partner($net) $twin}
+            if {$channel == 1} {set channel_one($net) 1}
         }
         lappend nets $net
     }
