@@ -228,7 +228,7 @@ and by the row of the whole macro extracted, and the sign-off labels each
 transistor row "on the schematic". Rows from the model take their block
 figures from transistor runs of the same corner. The worst value over the
 corners, or over the mismatch samples, is given in the following table, from
-the CI run of commit 8d0fe4f (``.ci/run`` in a fresh clone). The transistor
+the CI run of commit 5ca03ed (``.ci/run`` in a fresh clone). The transistor
 rows run with DTH at 0, the shortest hold, except the period row, which runs
 at DTH 7, the longest. The reading row runs the closed loop in dither mode,
 with pwcdc_readout in ngspice's d_cosim driving DTH into the transistor
@@ -236,12 +236,12 @@ macro. The row dither_span is the project's own and follows the locked rows.
 
 .. include:: results.rst
 
-The reading noise row is met at every corner with the dither on (0.378 to
-0.480 fF). With the dither off, both edges counted, the same model bench
-reads 0.71 to 1.57 fF, and the first release's rising-edge counter read 1.45
+The reading noise row is met at every corner with the dither on (0.403 to
+0.466 fF). With the dither off, both edges counted, the same model bench
+reads 0.42 to 1.12 fF, and the first release's rising-edge counter read 1.45
 to 4.12 fF. In the closed loop of the reading row, x of pwcdc_ratio equals
 exact rounding of the counter's own n1 and n2 at every corner, and lies
-within 2.0 LSB (0.2 fF) of X from the summed edge times. The noise row is an
+within 2.6 LSB (0.2 fF) of X from the summed edge times. The noise row is an
 estimate from ``.noise`` of the sources and the triggers
 at the trip point, referred through the ramp slope, plus the reset kT/C,
 because ngspice has no periodic noise analysis. The start-up row is the
@@ -250,11 +250,15 @@ the reset latch held set and one with S1 held at 1.0 V until the 10 us
 supply ramp ends, and clean ones at OTRIM 0 and 31. A conversion is valid
 from the first one on which every later conversion lies within 1 fF of a
 settled reference at the same code, taken from the operating point at full
-supply with the reset latch held until 0.5 us. At OTRIM 16 the first valid
-conversion starts at 13.2 to 18.4 us over the corners and the three starts.
-At OTRIM 0 and 31 it starts at 53.0 to 70.6 us, the latest at ss_hot, over
-the 20 us of the row, because the DAC's gate line PD settles slowly (section
-8); the row stands in ``signoff/pending``.
+supply with the reset latch held until 0.5 us. With the schematic bias of
+the macro rows, the first valid conversion at OTRIM 16 starts at 15.5 to
+20.9 us over the corners and the three starts. It is within the row at tt
+and ss_cold, and 0.2 and 0.9 us late at ss_hot and ff_hot after the start
+with S1 held. At OTRIM 0 and 31 it starts at 52.4 to 69.7 us, the latest at
+ss_hot, over the 20 us of the row, because the DAC's gate line PD settles
+slowly (section 8). On the whole macro extracted as one cell, with the drawn
+bias, the row is missed at OTRIM 16 too. The row stands in
+``signoff/pending``.
 
 Each drawn block and the whole macro has a configuration of its own that
 judges DRC in KLayout and Magic, LVS and extraction, and one row on the
@@ -277,7 +281,7 @@ whole macro.
      - frontend_function
      - Pulse-width gain of the frontend alone against dC UTP / IC, within
        +-10%
-     - 0.641
+     - 0.545
      - %
      - ss_hot
    * - pwcdc_bias
@@ -298,15 +302,15 @@ whole macro.
      - core_function
      - Pulse-width gain of the whole macro extracted over +-0.4 pF against
        dC UTP / IC, within +-10%
-     - 0.661
+     - 0.567
      - %
      - ss_hot
    * - pwcdc_core
      - core_nonlinearity
      - Nonlinearity of the whole macro extracted, at most 0.5% (a goal)
-     - 0.0399
+     - 0.0315
      - %
-     - ss_cold
+     - ss_hot
 
 6. Typical performance curves
 =============================
@@ -373,15 +377,15 @@ The first whole conversion after the release of rst_n, and the first after a
 stall, is discarded, because a conversion made while the bias settles after
 power-up can read X 5% low. A stall (1024 clocks, 20.5 us, with no finished
 conversion) also drops the conversions gathered so far, so a reading always
-holds 64 consecutive conversions. The bias settles within the discarded
-conversion, but the DAC's gate line PD does not: at OTRIM codes far from the
-middle a conversion lies within 1 fF of its settled value only from 53 to 71
-us after the supply ramp starts (section 8). The host therefore releases
-rst_n at least 100 us after the supply is in range, or discards the first
-reading after power-up, which takes about 176 us. An RST pulse shorter than
-a clock that no rising edge sees joins its two conversions into one. The
-macro's RST is high for at least 210 ns, so this happens only on a disturbed
-input.
+holds 64 consecutive conversions. As drawn, the bias is still settling after
+the discarded conversion, and the DAC's gate line PD settles later still: at
+OTRIM codes far from the middle a conversion lies within 1 fF of its settled
+value only from 52 to 70 us after the supply ramp starts (section 8). The
+host therefore releases rst_n at least 100 us after the supply is in range,
+or discards the first reading after power-up, which takes about 176 us. An
+RST pulse shorter than a clock that no rising edge sees joins its two
+conversions into one. The macro's RST is high for at least 210 ns, so this
+happens only on a disturbed input.
 
 The readout has two modes, set by dither_en. With dither_en low, dth stays
 at 0 and every hold is the shortest one. With dither_en high, a 16-bit LFSR
@@ -427,7 +431,7 @@ The readout is placed and routed by the kit's stock OpenROAD flow
 (``flow/run.py``, sky130_fd_sc_hd, slow corner ss 100 C 1.60 V and fast
 corner ff -40 C 1.95 V, 5% derate). The inputs vo1, vo2, conv_rst, rst_n and
 dither_en are asynchronous and are not timed. The outputs are timed to the
-same clock with 4 ns of output delay. In the CI run of commit 8d0fe4f the
+same clock with 4 ns of output delay. In the CI run of commit 5ca03ed the
 readout took 2,729 instances (317 flip-flops), with no routing or antenna
 violation, a worst setup slack of 3.645 ns (slow) and a worst hold slack of
 0.090 ns (fast). Its cells took 22,646 um2 at 45% utilisation in the CI run
@@ -477,19 +481,21 @@ in the following table.
      - 44
 
 The trim bench builds the same steps from its own single conversions on the
-extracted macro, where they run from 2.82 to 3.57 fF over the 30 samples
-with a mean step of 3.09 fF and a worst reach of 46.45 fF (CI run of commit
-8d0fe4f). The window of 2.7 to 3.3 fF is missed and stands in
-``signoff/pending``. Every step stays under 3.6 fF, which keeps the
-residue of the search under 2 fF with the noise.
+extracted macro, each the first conversion after an RST fall, as every
+conversion is in operation. There they run from 2.77 to 3.67 fF over the 30
+samples, with a mean step of 3.08 fF and a worst reach of 46.80 fF (CI run
+of commit 5ca03ed). The window of 2.7 to 3.3 fF is missed and stands in
+``signoff/pending``. A step of 3.67 fF still leaves a residue of at most
+1.84 fF after the search, and the row trim_step_min holds every step
+above zero.
 
 PD is held at VSS until the start-up detector trips, and then only the 47 nA
 of its diode settles it, so its last millivolts follow a time constant of 9
-to 14 us. At OTRIM 16 the DAC is balanced and this does not show, but at
-OTRIM 0 and 31 every unit sits on one node, and 1 fF is 1.1% of the DAC
-current. The start-up bench finds the first conversion within 1 fF of its
-settled value at these codes at 53.0 to 70.6 us, the latest at ss_hot
-(doc/notes.rst, section 1.55).
+to 14 us. At OTRIM 16 the DAC is nearly balanced and the first valid
+conversion comes by 20.9 us (section 5), but at OTRIM 0 and 31 every unit
+sits on one node, and 1 fF is 1.1% of the DAC current. The start-up bench
+finds the first conversion within 1 fF of its settled value at these codes
+at 52.4 to 69.7 us, the latest at ss_hot (doc/notes.rst, section 1.55).
 
 Each part is trimmed at 27 C and 1.8 V in the following order
 (``pwcdc/production.py``):
@@ -512,12 +518,13 @@ on a noiseless model a search at one clock frequency then keeps a code
 readings at each of four clock frequencies, 50 MHz times 1 + k/8320 for k
 from 1 to 4, so the phase walks over k whole clocks in a reading of about
 130 clocks a conversion. The test of this search on the model at a locked
-period requires a true offset within 2 fF (``tests/test_production.py``). On transistors the same code reads the pulse
-width of single conversions (trim and drift benches).
+period requires a true offset within 2 fF (``tests/test_production.py``).
+On transistors the same code reads the pulse width of single conversions,
+each the first after an RST fall (trim and drift benches).
 
 The trim bench trims each sample at RTRIM 8 and then measures its offset at
 RTRIM 0 and 15 with the same OTRIM code. The figures of the CI run of commit
-8d0fe4f (tt, 30 mismatch samples, single conversions on transistors) are
+5ca03ed (tt, 30 mismatch samples, single conversions on transistors) are
 given in the following table.
 
 .. list-table::
@@ -529,19 +536,19 @@ given in the following table.
      - RTRIM 0
      - RTRIM 15
    * - Offset, least (fF)
-     - -1.486
-     - -1.639
-     - -1.610
+     - -1.525
+     - -1.445
+     - -1.562
    * - Offset, greatest (fF)
-     - 1.393
-     - 1.260
-     - 1.246
+     - 1.458
+     - 1.476
+     - 1.428
    * - Shift from RTRIM 8, least and greatest (fF)
      -
-     - -0.231, -0.073
-     - -0.241, -0.041
+     - -0.128, 0.146
+     - -0.171, 0.095
 
-A change of RTRIM moves the trimmed offset by 0.25 fF at most in this run.
+A change of RTRIM moves the trimmed offset by 0.17 fF at most in this run.
 The procedure still searches OTRIM again after any change, because that
 costs seven readings and the shift is not bounded by a row.
 
@@ -557,7 +564,7 @@ capacitance difference CS1 - CS2 steps by CST^2 / (CST + Cbp), where Cbp is
 the bottom plate's own capacitance with the switch junction (about 1.6 fF in
 the extraction). The step at rest is given in the following table, read
 through the sensitivity of a +-1 g tumble in the same run (selftest bench,
-extracted frontend, single conversions, CI run of commit 8d0fe4f).
+extracted frontend, single conversions, CI run of commit 5ca03ed).
 
 .. list-table::
    :header-rows: 1
@@ -566,16 +573,16 @@ extracted frontend, single conversions, CI run of commit 8d0fe4f).
      - Step
      - Window
    * - tt
-     - 100.6 fF
+     - 101.0 fF
      - 80.6 to 120.7 fF
    * - ss_cold
-     - 115.4 fF
+     - 115.7 fF
      - 80.6 to 120.7 fF
    * - ss_hot
-     - 86.9 fF
+     - 87.3 fF
      - 80.6 to 120.7 fF
    * - ff_hot
-     - 115.3 fF
+     - 115.7 fF
      - 80.6 to 120.7 fF
 
 The design value is 100.6 fF at tt. The window of the row selftest_step is
@@ -598,7 +605,7 @@ The host runs the self-test as follows:
 10. Layout
 ==========
 
-The macro pwcdc_core is 252.0 by 482.4 um, an area of 121,570 um2. Its three blocks
+The macro pwcdc_core is 204.0 by 492.0 um, an area of 100,376 um2. Its three blocks
 are drawn from the PDK's device generators by one script each and stacked
 on one vertical axis: pwcdc_bias at the top, pwcdc_frontend in the middle
 and pwcdc_reset at the bottom. The blocks use metal1 to metal3 only. The
@@ -625,15 +632,16 @@ The blocks are listed in the following table.
        mirror of 4/16 units spread over three rows, and the PD diode of 54
        DAC stacks. PB, PC and PD leave at the bottom edge.
    * - pwcdc_frontend
-     - 231.0 x 183.9
+     - 182.8 x 193.5
      - 224 and 2 MIM
      - Sources of eight fingers each in rows ABBABAAB and BAABABBA, the
        interleaved DAC between them with each binary bit and each segment
-       point-symmetric about the sources' centroid, the triggers, steering,
-       reset switches and self-test switches mirrored about the axis, the
+       point-symmetric about the sources' centroid, the DAC switches in a
+       row of their own below the sources, the triggers, steering, reset
+       switches and self-test switches mirrored about the axis, the
        decoder on the axis, and the two self-test capacitors below the
-       rows, mirrored about the axis. S1, S2 and PC run between grounded
-       tracks.
+       rows, mirrored about the axis. S1, S2, PC, a1 and a2 run between
+       grounded tracks, and the DAC outputs meet no switching line.
    * - pwcdc_reset
      - 63.0 x 41.3
      - 32
@@ -658,28 +666,28 @@ Every signal pin is a metal4 wire 0.3 um wide that reaches the edge.
    * - VDD, VSS
      - west
      - metal4 rails 2 um wide at 2.0 and 5.2, the whole height; the east
-       rails at 246.8 and 250.0 are the same nets
+       rails at 198.8 and 202.0 are the same nets
    * - RTRIM0..RTRIM3, IBIAS
      - north
-     - 90.8, 97.2, 103.6, 110.0; 124.4
+     - 66.8, 73.2, 79.6, 86.0; 100.4
    * - VO1, S1
      - south
-     - 34.8, 40.4
+     - 25.2, 28.4
    * - OTRIM0..OTRIM4
      - south
-     - 82.8, 86.0, 89.2, 94.0, 96.4
+     - 58.8, 62.0, 65.2, 70.0, 72.4
    * - RST
      - south
-     - 126.0
+     - 102.0
    * - DTH0..DTH2
      - south
-     - 147.6, 150.8, 153.2
+     - 123.6, 126.8, 129.2
    * - ST
      - south
-     - 166.0
+     - 142.0
    * - S2, VO2
      - south
-     - 211.6, 217.2
+     - 175.6, 178.8
 
 S1 and S2 run on equal mirrored wires between grounded metal4 shields down
 to their pins. The extracted top-level wiring holds no coupling from PB, PC
@@ -710,23 +718,27 @@ stands in ``signoff/pending``, which every CI run prints.
 
    * - Item
      - Reason
-   * - Start-up at the DAC's ends
+   * - Start-up
      - At OTRIM 0 and 31 the first conversion within 1 fF of its settled
-       value comes at 53.0 to 70.6 us, the latest at ss_hot, against 20 us,
+       value comes at 52.4 to 69.7 us, the latest at ss_hot, against 20 us,
        because the DAC's gate line settles with the time constant of its own
-       diode. At OTRIM 16 the row is met.
+       diode. At OTRIM 16 the row is met at tt and ss_cold with the
+       schematic bias of the macro rows, missed by up to 0.9 us at ss_hot
+       and ff_hot, and missed on the whole macro extracted with the drawn
+       bias.
    * - Local DAC steps
      - The local steps of the offset DAC run from 2.65 to 3.31 fF over 30
-       samples and from 2.65 to 3.52 fF over 300 (block bench, schematic)
-       against 2.7 to 3.3 fF in the design plan. Every step is under
-       3.6 fF and the trim range is met.
+       samples and from 2.65 to 3.52 fF over 300 (block bench, schematic),
+       and from 2.77 to 3.67 fF over the trim bench's 30 samples on the
+       extracted macro, against 2.7 to 3.3 fF in the design plan. The trim
+       range is met.
    * - Small hold capacitor fault
      - The planted fault that types the hold and dither capacitors W/L 1/1
        no longer fails the residue row, because the drawn reset's resistor
        keeps a hold of about 60 ns on its own. The same fault fails the row
        dither_span.
    * - Simulation budget
-     - The whole CI run took 280.4 CPU minutes against a budget of 180,
+     - The whole CI run took 282.2 CPU minutes against a budget of 180,
        mostly in the convert, trim, drift and start-up benches; on 2 cores
        it would pass the 120-minute limit of CI.
 

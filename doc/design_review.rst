@@ -557,8 +557,8 @@ the findings that this work covers, with the row, test or run of each.
        segmented frontend (36.5 s; the release's run took 27.9 s). The
        self-test is one bench of a few conversions a corner.
      - The whole run's CPU with ``/usr/bin/time`` in a fresh clone and each
-       bench's time in doc/notes.rst section 4 (280.4 CPU minutes in the CI
-       run of commit 8d0fe4f); the row cpu_budget stays in
+       bench's time in doc/notes.rst section 4 (282.2 CPU minutes in the CI
+       run of commit 5ca03ed); the row cpu_budget stays in
        ``signoff/pending`` while it is over.
    * - J2
      - The start-up bench accepted a conversion within 5% of the last one
@@ -570,10 +570,11 @@ the findings that this work covers, with the row, test or run of each.
        reference at the same code, from the operating point at full supply
        with the reset latch held (notes 1.54). PD is held low until the
        start-up detector trips.
-     - Row startup at three codes and every corner: met at OTRIM 16
-       (13.2 to 18.4 us over the corners and the three starts), missed at
-       OTRIM 0 and 31 (53.0 to 70.6 us, the latest at ss_hot), which stand
-       in ``signoff/pending`` with three recorded attempts (notes 1.55).
+     - Row startup at three codes and every corner: 15.5 to 20.9 us at
+       OTRIM 16 over the corners and the three starts, missed at ss_hot and
+       ff_hot, and 52.4 to 69.7 us at OTRIM 0 and 31, the latest at ss_hot
+       (CI run of commit 5ca03ed), which stand in ``signoff/pending`` with
+       three recorded attempts (notes 1.55).
        The datasheet's power-up rule follows the bench.
    * - J3
      - At a 3% spread of the mean step between samples, 44 fF of range and
@@ -584,8 +585,8 @@ the findings that this work covers, with the row, test or run of each.
        need is every local step at most 3.6 fF.
      - Block bench dac_step, 30 samples: mean step spread 1.21%, worst
        sample's range 46.0 fF, steps 2.65 to 3.31 fF; record run of 300
-       samples: 2.65 to 3.52 fF; row trim_range (46.45 fF in the worst of 30
-       samples). The window stays in ``signoff/pending`` (row
+       samples: 2.65 to 3.52 fF; row trim_range (46.80 fF in the worst of 30
+       samples, CI run of commit 5ca03ed). The window stays in ``signoff/pending`` (row
        dac_local_step).
    * - J5
      - Bit weights cannot measure a segmented DAC, since codes 8 and 16 are
@@ -617,5 +618,30 @@ the findings that this work covers, with the row, test or run of each.
        over a ramp.
      - moderate
      - The switches are 0.42/1 NMOS.
-     - Row selftest_step at ff_hot (115.3 fF at ff_hot); the planted fault
+     - Row selftest_step at ff_hot (115.7 fF at ff_hot); the planted fault
        with the switch's source off VSS.
+
+11. Changes found in simulation, segmented DAC
+==============================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D7
+     - Segment 6's output had 12.5 fF to RST, and the DAC stepped back
+       30 fF at code 24. Benches read from 0 V.
+     - serious
+     - DAC switches in their own row. Benches read after an RST fall.
+     - Rows trim_range and trim_step_min.
+   * - D8
+     - The start-up figures at OTRIM 16 came from the schematic bias, and the
+       drawn bias misses the row.
+     - moderate
+     - The documents say so.
+     - Row startup, in ``signoff/pending``.

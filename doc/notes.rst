@@ -715,6 +715,60 @@ keeps the residue of the search under 2 fF. The units are now 2 x 1.26/18,
 with a unit sigma of 1.48% and steps of 2.65 to 3.52 fF in 300 samples, at
 the cost of half again as much gate on PD (section 1.55).
 
+1.57 RST coupled onto a DAC segment's output
+--------------------------------------------
+
+In the drawn frontend the output of DAC segment 6 ran on the track beside RST
+for 129 um in the channel over the DAC switches, and the extraction gave it
+12.5 fF to RST against 0.08 to 0.6 fF for the other outputs. Each RST fall
+pulled about 23 fC from the channel that the segment fed just as its ramp
+started, so that channel tripped about 19 fF late. Segment 6 feeds channel 2
+below code 24 and channel 1 from code 24 on, so the DAC stepped backward
+there. The trim and drift benches did not see it, because each conversion
+they read ran from both nodes at 0 V with no RST fall before it, which never
+happens in operation. Those benches now take the operating point with the
+reset latch held set and read the first conversion after its release at
+20 ns, which starts at the RST fall. On one sample at tt these conversions
+agree within 0.13 fF with the second and third conversions of a free run at
+codes 0, 16, 20, 24 and 31 (layout of commit 2632138). With the old layout
+the trim bench then gave a reach toward code 31 of 10.9 to 13.3 fF against
+at least 40 fF, and a step of -29.4 to -30.0 fF from code 23 to 24 (tt, 30
+samples, commit e975a77). The row trim_step_min, the project's own, now
+holds every local step above zero.
+
+The two layouts tried are listed in the following table, with the trim
+bench at tt over 30 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Coupling of the DAC outputs to switching lines
+     - Local steps
+   * - DAC outputs, a1 and a2 on tracks of their own between grounded
+       tracks in the channel over the switches (working tree, not
+       committed)
+     - 0.08 to 0.09 fF to RST each, where the switch columns cross the RST
+       track, and 0.25 fF from segment 6 to the trunks of the dump gates
+     - 2.75 to 4.29 fF, with mean weights of 2.85 and 5.96 fF for bits 0
+       and 1 and 12.80 and 11.92 fF for segments 6 and 7, against 3.05 fF
+       a unit
+   * - The switches in a row of their own between the lower source row and
+       the trigger row (commit 5ca03ed)
+     - none in the extraction of the frontend or of the whole macro
+     - 2.77 to 3.67 fF, weights within the mismatch of the units
+
+The steering gates swing with RST as each ramp starts, so a coupling of
+0.1 fF from one of them to one output already moves that element's weight
+by a few percent. In the first layout every output's pin column crossed the
+switching tracks between its switch and its track. With the switches in
+their own row, the DAC outputs run only through channels that carry no
+switching line, and a1 and a2 reach the cascodes between grounded tracks.
+The mean weights over the 30 samples are now 3.10 and 6.13 fF for the
+binary bits and 12.29 to 12.42 fF for the segments, against 3.08 fF a unit,
+and the greatest step of 3.67 fF comes from the unit mismatch of one
+sample.
+
 2. Waveforms of the sweep at tt
 ===============================
 
@@ -783,24 +837,22 @@ R and C), inside the 20 to 100 ns of the plan.
 4. Run time
 ===========
 
-The whole ``.ci/run`` of this release, on commit 8d0fe4f in a fresh clone
-with an empty HOME, took 50.4 minutes on 8 cores and 280.4 CPU minutes
+The whole ``.ci/run`` of this release, on commit 5ca03ed in a fresh clone
+with an empty HOME, took 48.8 minutes on 8 cores and 282.2 CPU minutes
 (user and system, ``/usr/bin/time``), far over the 180 CPU-minute budget.
-The readout's flow bench, which this release does not touch, took 434 s,
-against 395 and 496 s in the runs of the release's netlists at 151.7 and
-203.4 CPU minutes, so the host was of middling speed. On 2 cores the same
-run would take over 140 minutes and pass the 120-minute limit of CI. A
-second ``.ci/run`` in a fresh clone, on commit 6607cf1 (documents, the
-self-test post moved into ``pwcdc.post`` and the shared start-up reference),
-gave every figure of every configuration unchanged and took 44.5 minutes
-and 264.7 CPU minutes, with the flow bench at 376 s on a faster host. The
-budget stands in ``signoff/pending`` with these figures. The time of each
-bench is given below, as ``doc/run_time.py`` prints it from the run
+The readout's flow bench, which this release does not touch, took 432 s,
+against 395 and 496 s in the runs of the first release's netlists at 151.7
+and 203.4 CPU minutes, so the host was of middling speed. On 2 cores the
+same run would take over 140 minutes and pass the 120-minute limit of CI.
+The budget stands in ``signoff/pending`` with these figures. The time of
+each bench is given below, as ``doc/run_time.py`` prints it from the run
 folders: the time from the birth of each run's folder to its last file,
 summed over the runs. Each run is one ngspice thread (or one flow or Icarus
-job), so the sum is its CPU time plus any wait for a core; a
-``make sweep`` of another clone shared the host for part of the run. The
-last column gives the same figure in the release's run at 203.4 minutes.
+job), so the sum is its CPU time plus any wait for a core. The column
+before the last gives the run of commit 8d0fe4f, before the DAC switches
+moved to their own row and before the trim and drift benches read their
+conversions after an RST fall, and the last column the first release's run
+at 203.4 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -810,97 +862,115 @@ last column gives the same figure in the release's run at 203.4 minutes.
      - Runs
      - Seconds
      - Longest run, s
-     - Release, s
+     - Commit 8d0fe4f, s
+     - First release, s
    * - pwcdc
      - convert
      - 4
+     - 2,756
+     - 711
      - 3,237
-     - 820
      - 3,043
    * - pwcdc
      - current
      - 1
-     - 36
+     - 43
+     - 43
      - 36
      - 33
    * - pwcdc
      - drift
      - 30
+     - 3,715
+     - 151
      - 2,862
-     - 109
      - 2,096
    * - pwcdc
      - flow
      - 1
-     - 434
+     - 432
+     - 432
      - 434
      - 496
    * - pwcdc
      - logic
      - 1
-     - 25
+     - 27
+     - 27
      - 25
      - 31
    * - pwcdc
      - model
      - 4
+     - 570
+     - 144
      - 551
-     - 145
      - 537
    * - pwcdc
      - noise
      - 4
+     - 346
+     - 95
      - 316
-     - 84
      - 248
    * - pwcdc
      - period
      - 4
+     - 156
+     - 41
      - 145
-     - 39
      - 122
    * - pwcdc
      - selftest
      - 4
-     - 201
+     - 222
      - 62
+     - 201
      - -
    * - pwcdc
      - startup
      - 4
+     - 1,891
+     - 488
      - 1,919
-     - 487
      - 432
    * - pwcdc
      - sweep
      - 4
+     - 553
+     - 148
      - 636
-     - 168
      - 491
    * - pwcdc
      - trim
      - 30
+     - 3,639
+     - 143
      - 3,201
-     - 137
      - 2,500
    * - all of pwcdc
      -
      -
-     - 13,563
+     - 14,349
      -
+     - 13,563
      - 10,029
 
-Four changes account for the growth. The DAC-end power-ups of the start-up
-bench run to 90 us, because the first valid conversion comes at up to
-70.6 us there (section 1.55), and take 1,500 s more. The frontend's 224
-drawn MOS against 170 make every transistor run about a third slower: a
-period run at tt took 36.5 s of CPU against 27.9 s. The trim bench solves
-ten codes of the decoder's table against six bit codes, 19 single
-conversions a sample. The self-test bench adds 201 s and its planted fault
-about as much again. The planted faults of signoff/pwcdc.toml took 589 s
-of wall time, and the configurations of the drawn blocks and the macro
-took 149 s (frontend), 23 s (bias), 3 s (reset) and 314 s (core) of wall
-time for their rows at four corners in parallel.
+Against the first release, four changes account for the growth. The
+DAC-end power-ups of the start-up bench run to 90 us, because the first
+valid conversion comes at up to 69.7 us there (section 1.55), and take
+1,500 s more. The frontend's 224 drawn MOS against 170 make every
+transistor run about a third slower: a period run at tt took 36.5 s of CPU
+against 27.9 s. The trim bench solves ten codes of the decoder's table
+against six bit codes, 19 single conversions a sample. The self-test bench
+adds 222 s and its planted fault about as much again. Against commit
+8d0fe4f, the trim and drift benches take 438 s and 853 s more, because
+each conversion they read now starts after the reset latch's release and
+one hold (section 1.57), and the convert and sweep benches take 481 s and
+83 s less on the smaller frontend. The planted faults of
+signoff/pwcdc.toml took 493 s of wall time, and the configurations of the
+drawn blocks and the macro took 117 s (frontend), 18 s (bias), 3 s (reset)
+and 242 s (core) of wall time for their rows at four corners in parallel.
 
 5. Merged units
 ===============
@@ -1190,17 +1260,17 @@ long, which would take the whole test far past 180 CPU minutes, so the
 macro rows keep the bias as its merged schematic. The drawn bias is judged
 by its own row and by the row of the whole macro extracted.
 
-The top level's own extraction in the CI run of commit 8d0fe4f holds 76
+The top level's own extraction in the CI run of commit 5ca03ed holds 76
 capacitances. PB, PC and PD couple to no wire of VO1, VO2 or RST there, and
-S1 and S2 couple 0.22 fF each to their own channel's trigger output and none
+S1 and S2 couple 0.25 fF each to their own channel's trigger output and none
 to the other's. S1 and S2 each see 8.9 fF to their grounded shields and
-9.3 fF of top-level wiring in all. VO2 carries 21.2 fF of top-level wiring
-against 18.0 fF on VO1, because its branch to the reset crosses the axis. In
+9.4 fF of top-level wiring in all. VO2 carries 21.3 fF of top-level wiring
+against 18.1 fF on VO1, because its branch to the reset crosses the axis. In
 the whole macro extracted as one cell of the release (CI run of commit
 2218f52), PB coupled 0.07 fF and PC 0.33 fF to VO1, VO2, RST and the
 steering gates of the frontend, against the about 10 fF at which the
 nonlinearity would reach its limit; that sum was not taken again on this
-layout, whose core_nonlinearity reads 0.040% (CI run of commit 8d0fe4f).
+layout, whose core_nonlinearity reads 0.032% (CI run of commit 5ca03ed).
 
 The hold resistor was checked to make thermal noise in ngspice, because the
 kit's card marks it with isnoisy=0. In ``benches/blocks/hold_noise.sp`` the

@@ -87,9 +87,9 @@ The ports of `pwcdc_readout` are listed in the following table.
 ## 2. Results
 
 The figures below come from one whole `.ci/run` of this release, the CI run
-of 2026-12-25 in a fresh clone on commit 8d0fe4f (50.4 minutes on 8 shared
-cores, 280.4 minutes of CPU for the whole `.ci/run`, far over the budget of
-180, with the untouched flow bench at 434 s; see doc/notes.rst section 4).
+of 2026-12-25 in a fresh clone on commit 5ca03ed (48.8 minutes on 8 shared
+cores, 282.2 minutes of CPU for the whole `.ci/run`, far over the budget of
+180, with the untouched flow bench at 432 s; see doc/notes.rst section 4).
 Every transistor row
 of `signoff/pwcdc.toml` simulates pwcdc_frontend and pwcdc_reset as Magic
 extracts them from their layouts, joined by the extraction of the macro's own
@@ -100,7 +100,7 @@ own configuration and by the row of the whole macro extracted as one cell.
 The model rows take their block figures from transistor runs at the same
 corner. The worst value over the corners, or over the mismatch samples where
 the row has them, is given. pwcdc ended in SIGNOFF OPEN, because the start-up
-row is missed at the DAC's ends and one planted fault is no longer caught by
+row is missed and one planted fault is no longer caught by
 its row (section 4), and the four configurations of the drawn blocks and the
 macro ended in SIGNOFF PASS.
 
@@ -108,57 +108,62 @@ The rows are listed in the following table.
 
 | Row | Requirement | Worst | Unit | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| function_tt | at least -3, at most 3 | 0.57292 | % | tt | transistors, frontend and reset extracted | met |
-| function | at least -10, at most 10 | 0.65262 | % | ss_hot | transistors, frontend and reset extracted | met |
-| reading | at most 64 | 4.7264 | counts | ss_cold | transistors, frontend and reset extracted, readout RTL in dither mode | met |
-| nonlinearity | at most 0.5 | 0.043799 | % | ss_cold | transistors, frontend and reset extracted | met |
-| offset_trimmed | at least -2, at most 2 | -1.4863 | fF | tt sample 15 | transistors, frontend and reset extracted | met |
-| offset_untrimmed_sigma | no limit | 6.2617 | fF | tt, sigma of 30 samples | transistors, frontend and reset extracted | measured (stretch) |
-| trim_range | at least 40 | 46.454 | fF | tt sample 1 | transistors, frontend and reset extracted | met |
-| offset_drift | at least -12, at most 12 | 3.6843 | fF | ss_cold sample 8 | transistors, frontend and reset extracted | met |
-| noise | at most 1.5 | 0.5618 | fF | ss_hot | transistors, frontend and reset extracted | met |
-| conversion_period | at most 5 | 4.3718 | us | ss_cold, DTH 7 | transistors, frontend and reset extracted | met |
-| reset_residue | at most 1 | 0.10977 | mV | tt, DTH 0 | transistors, frontend and reset extracted | met |
-| startup | at most 20 | 70.63 | us | ss_hot, OTRIM 31 | transistors, frontend and reset extracted | missed, listed in `signoff/pending` |
-| supply_current | at most 20 | 11.043 | uA | tt | transistors, frontend and reset extracted | met |
-| model_agreement | at least -2, at most 2 | -0.56945 | % | ss_hot | model | met |
-| noise_reading | at most 1 (stretch, held by a goal) | 0.4799 | fF | ss_hot | model | met |
+| function_tt | at least -3, at most 3 | 0.49687 | % | tt | transistors, frontend and reset extracted | met |
+| function | at least -10, at most 10 | 0.56962 | % | ss_hot | transistors, frontend and reset extracted | met |
+| reading | at most 64 | 4.7342 | counts | ff_hot | transistors, frontend and reset extracted, readout RTL in dither mode | met |
+| nonlinearity | at most 0.5 | 0.031096 | % | ss_hot | transistors, frontend and reset extracted | met |
+| offset_trimmed | at least -2, at most 2 | -1.5253 | fF | tt sample 11 | transistors, frontend and reset extracted | met |
+| offset_untrimmed_sigma | no limit | 6.2091 | fF | tt, sigma of 30 samples | transistors, frontend and reset extracted | measured (stretch) |
+| trim_range | at least 40 | 46.802 | fF | tt sample 10 | transistors, frontend and reset extracted | met |
+| offset_drift | at least -12, at most 12 | 4.4492 | fF | ss_cold sample 3 | transistors, frontend and reset extracted | met |
+| noise | at most 1.5 | 0.56847 | fF | ss_hot | transistors, frontend and reset extracted | met |
+| conversion_period | at most 5 | 4.2952 | us | ss_cold, DTH 7 | transistors, frontend and reset extracted | met |
+| reset_residue | at most 1 | 0.11563 | mV | ss_hot, DTH 0 | transistors, frontend and reset extracted | met |
+| startup | at most 20 | 69.725 | us | ss_hot, OTRIM 31 | transistors, frontend and reset extracted | missed, listed in `signoff/pending` |
+| supply_current | at most 20 | 11.059 | uA | tt | transistors, frontend and reset extracted | met |
+| model_agreement | at least -2, at most 2 | -0.48251 | % | ss_hot | model | met |
+| noise_reading | at most 1 (stretch, held by a goal) | 0.46599 | fF | ff_hot | model | met |
 | logic_failures | at most 0 | 0 |  |  | RTL | met |
 | logic_checks | at least 100 | 124 |  |  | RTL | met |
 | logic_reset | at most 0 | 0 |  |  | RTL | met |
 | flow_violations | at most 0 | 0 |  |  | readout layout | met |
 | flow_slack | at least 0 | 0.0905 | ns | fast hold | readout layout | met |
+| trim_step_min | at least 0 (the project's own row) | 2.7667 | fF | tt sample 2 | transistors, frontend and reset extracted | met |
 | dither_span | at least 20 (the project's own row) | 29.066 | ns | ss_hot | model | met |
-| selftest_step | at least 80.6, at most 120.7 (the project's own row) | 115.42 | fF | ss_cold | transistors, frontend and reset extracted | met |
+| selftest_step | at least 80.6, at most 120.7 (the project's own row) | 115.73 | fF | ss_cold | transistors, frontend and reset extracted | met |
 | selftest_change_perturbed | at least 1, at most 1 (the project's own row) | 1 |  | tt | transistors, frontend and reset extracted | met |
-| selftest_after_change | at least -1, at most 1 (the project's own row) | 0.0069034 | fF | ff_hot | transistors, frontend and reset extracted | met |
+| selftest_after_change | at least -1, at most 1 (the project's own row) | 0.0034275 | fF | ss_hot | transistors, frontend and reset extracted | met |
 
 The start-up row is the latest of five power-ups at each corner: at OTRIM 16
 a clean one, one with the reset latch held set and one with S1 held at 1.0 V
 until the supply ramp ends, and clean ones at OTRIM 0 and 31. A conversion
 counts once it and every later one lie within 1 fF of a settled reference at
-the same code. At OTRIM 16 the first valid conversion comes at 13.2 to
-18.4 us, and at the DAC's ends at 53.0 to 70.6 us, so the row is missed
-(section 4). The period row runs at DTH 7 (the longest hold) and the residue
-row at DTH 0 (the shortest). The self-test step reads 100.6 fF at tt, 115.4
-at ss_cold, 86.9 at ss_hot and 115.3 at ff_hot. The reading noise of a 64-conversion reading is given
-below for each corner of the same run (model bench, worst point of a 0.5 fF
+the same code. With the schematic bias of the macro rows, the first valid
+conversion comes at 15.5 to 20.9 us at OTRIM 16, within the row at tt and
+ss_cold and up to 0.9 us late at ss_hot and ff_hot after the S1 start, and
+at 52.4 to 69.7 us at the DAC's ends, so the row is missed (section 4). On
+the whole macro extracted as one cell, with the drawn bias, the row is
+missed at OTRIM 16 too, because the drawn bias settles more slowly. The
+period row runs at DTH 7 (the longest hold) and the residue row at DTH 0
+(the shortest). The self-test step reads 101.0 fF at tt, 115.7 at ss_cold,
+87.3 at ss_hot and 115.7 at ff_hot. The reading noise of a 64-conversion
+reading is given below for each corner of the same run (model bench, worst point of a 0.5 fF
 sweep over full scale, 64 readings at each confirmed point, standard error
 about 9%).
 
 | Corner | Dither on (the row) | Dither off, both edges |
 |---|---|---|
-| tt | 0.378 fF | 0.705 fF |
-| ss_cold | 0.409 fF | 1.033 fF |
-| ss_hot | 0.480 fF | 1.565 fF |
-| ff_hot | 0.411 fF | 1.459 fF |
+| tt | 0.403 fF | 0.417 fF |
+| ss_cold | 0.434 fF | 0.640 fF |
+| ss_hot | 0.434 fF | 1.122 fF |
+| ff_hot | 0.466 fF | 0.537 fF |
 
 The first release, which counted rising edges with no dither, read 1.45 to
 4.12 fF. The planted faults of the same run are caught as follows: reset
 switches typed 15 um long by model_agreement, an unsynchronised vo1 in the
 counter and a dither code loaded during the hold by the logic bench, a
 small hold capacitor group by the project's own row dither_span, the
-self-test switch's source left off VSS by selftest_step (5.1 to 5.5 fF), a
+self-test switch's source left off VSS by selftest_step (5.4 to 5.8 fF), a
 swapped DAC unit in the frontend's layout by its LVS, and a PD line left
 open in the macro's layout by the macro's LVS. The small hold capacitor group no longer
 fails reset_residue, because the drawn reset's resistor keeps a hold of
@@ -170,11 +175,11 @@ following table.
 
 | Configuration | Row | Requirement | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|---|
-| pwcdc_frontend | frontend_function | at least -10, at most 10 | 0.64102 | % | ss_hot | met |
-| pwcdc_bias | bias_function | at least -10, at most 10 | 1.1505 | % | ff_hot | met |
+| pwcdc_frontend | frontend_function | at least -10, at most 10 | 0.5454 | % | ss_hot | met |
+| pwcdc_bias | bias_function | at least -10, at most 10 | 1.1504 | % | ff_hot | met |
 | pwcdc_reset | reset_function | at most 1 | 0.15961 | mV | ss_hot | met |
-| pwcdc_core | core_function | at least -10, at most 10 | 0.66145 | % | ss_hot | met |
-| pwcdc_core | core_nonlinearity | at most 0.5 (held by a goal) | 0.039854 | % | ss_cold | met |
+| pwcdc_core | core_function | at least -10, at most 10 | 0.56722 | % | ss_hot | met |
+| pwcdc_core | core_nonlinearity | at most 0.5 (held by a goal) | 0.031525 | % | ss_hot | met |
 
 Every block there is extracted: core_function and core_nonlinearity run the
 sweep of the sweep bench on the whole macro extracted as one cell, bias and
@@ -193,7 +198,7 @@ scripts in doc/ (`make plots` after a whole run).
 
 The whole macro is drawn. `make layout` writes the GDS of each block and
 of pwcdc_core, the LEF of pwcdc_core and the extraction of the macro's own
-wiring under build/layout. pwcdc_core is 252.0 by 482.4 um, with pwcdc_bias
+wiring under build/layout. pwcdc_core is 204.0 by 492.0 um, with pwcdc_bias
 (331 MOS), pwcdc_frontend (224 MOS and the two self-test capacitors) and
 pwcdc_reset (32 MOS and a 360 um res_high_po hold resistor) stacked on one
 axis. The blocks use metal1 to
@@ -239,7 +244,7 @@ draws the reading against the counter clock), and `make holds` prints the
 eight holds of the drawn pwcdc_reset, extracted from its layout, at every
 corner. `make sweep` and `make bench` draw the layouts first, so both run
 from a fresh clone. A whole `make test`
-took 50.4 minutes on 8 shared cores in the last CI run, most of it in the 30
+took 48.8 minutes on 8 shared cores in the last CI run, most of it in the 30
 mismatch samples of the trim and drift benches, the four convert runs and
 the start-up runs.
 Continuous integration runs `.ci/run`, which installs what it needs and then
@@ -251,10 +256,13 @@ Every row of the specification that is not met yet, every planted fault
 that its row no longer catches, and every part not built yet, is listed in
 `signoff/pending` with its reason and best figure. `make test` prints the
 list after each run. Four items are open. The start-up row is missed at
-OTRIM 0 and 31 (53.0 to 70.6 us against 20 us), because the DAC's gate
-line PD settles with the time constant of its own diode; at OTRIM 16 it is
-met. The local steps of the offset DAC run from 2.65 to 3.52 fF in 300
-samples against the plan's 2.7 to 3.3 fF, with every step under 3.6 fF and
-the trim range met. The small hold capacitor fault is no longer seen by
-reset_residue on the drawn reset. The CPU budget (280.4 CPU minutes in the last CI run) is over its
-180 minutes.
+OTRIM 0 and 31 (52.4 to 69.7 us against 20 us), because the DAC's gate
+line PD settles with the time constant of its own diode. At OTRIM 16 it is
+met at tt and ss_cold with the schematic bias of the macro rows, missed by
+up to 0.9 us at ss_hot and ff_hot, and missed on the whole macro extracted
+with the drawn bias. The local steps of the offset DAC run from 2.65 to
+3.52 fF in 300 samples of the block bench and from 2.77 to 3.67 fF in the
+trim bench's 30 samples, against the plan's 2.7 to 3.3 fF, with the trim
+range met. The small hold capacitor fault is no longer seen by
+reset_residue on the drawn reset. The CPU budget (282.2 CPU minutes in the
+last CI run) is over its 180 minutes.
