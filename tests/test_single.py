@@ -4,7 +4,7 @@
 
 import pytest
 
-from pwcdc.single import TUMBLE, Converter, first_conversion
+from pwcdc.single import TUMBLE, Converter, measured_conversion
 from pwcdc.waveform import WaveformError
 from synth import ideal_run
 
@@ -53,9 +53,9 @@ IC, UTP, VDD = 0.75e-6, 1.2, 1.8
 RELEASE = 0.3e-6
 
 
-def test_after_reset_takes_the_first_conversion_from_the_rst_fall():
+def test_after_reset_takes_the_measured_conversion_from_the_rst_fall():
     wave = ideal_run(C1, C2, IC, UTP, VDD, start_low=False, dc_start=RELEASE)
-    first = first_conversion(wave, VDD, after_reset=True)
+    first = measured_conversion(wave, VDD, after_reset=True)
     assert first.start == pytest.approx(RELEASE, abs=2e-9)
     assert first.pulse == pytest.approx((C1 - C2) * UTP / IC, abs=2e-9)
 
@@ -63,12 +63,12 @@ def test_after_reset_takes_the_first_conversion_from_the_rst_fall():
 def test_after_reset_needs_rst_high_at_the_start():
     wave = ideal_run(C1, C2, IC, UTP, VDD)
     with pytest.raises(WaveformError):
-        first_conversion(wave, VDD, after_reset=True)
+        measured_conversion(wave, VDD, after_reset=True)
 
 
 def test_from_start_takes_the_conversion_at_time_zero():
     wave = ideal_run(C1, C2, IC, UTP, VDD)
-    first = first_conversion(wave, VDD, after_reset=False)
+    first = measured_conversion(wave, VDD, after_reset=False)
     assert first.start == 0
     assert first.pulse == pytest.approx((C1 - C2) * UTP / IC, abs=2e-9)
 
@@ -76,4 +76,4 @@ def test_from_start_takes_the_conversion_at_time_zero():
 def test_run_too_short_for_a_conversion_reads_none():
     wave = ideal_run(C1, C2, IC, UTP, VDD, start_low=False, dc_start=RELEASE)
     short = {name: values[wave["time"] < RELEASE + 1e-6] for name, values in wave.items()}
-    assert first_conversion(short, VDD, after_reset=True) is None
+    assert measured_conversion(short, VDD, after_reset=True) is None
