@@ -769,6 +769,25 @@ binary bits and 12.29 to 12.42 fF for the segments, against 3.08 fF a unit,
 and the greatest step of 3.67 fF comes from the unit mismatch of one
 sample.
 
+On this layout the start-up bench at OTRIM 16 settles more slowly than on
+the old one. At 18 us the conversions lie 0.2 to 0.3 fF further from their
+settled reference at ss_hot and ff_hot (startup bench, commit 5ca03ed
+against a run of the old layout at the same corners). The start with S1
+held then comes one conversion later, at 20.2 and 20.9 us. The cause was
+not found, and the row stays in ``signoff/pending``.
+
+1.58 Twin tracks lost in the router
+-----------------------------------
+
+With the DAC switches in their own row the router stopped with a missing
+track for OTB0. It paired a net of channel 1 with its channel 2 twin on one
+track only when the net's name held a 1, and skipped the other net of the
+pair, expecting the first to place both. OTB0 and ot0 (and tsb7 and ts7)
+hold no 1, so where their tracks fitted side by side both were skipped. The
+row builder now marks the nets of channel 1 as it names them, and the router
+pairs on that mark. The bias, the reset and the old frontend rebuild to the
+same .mag files.
+
 2. Waveforms of the sweep at tt
 ===============================
 
