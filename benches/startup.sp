@@ -21,7 +21,10 @@ VDD VDD 0 pwl(0 {settled*vdd} {release} {vdd})
 * A state set at 0 V supply is lost within nanoseconds through the junctions,
 * so each switch holds its state from time zero until the ramp ends.
 
-.include benches/latch_hold.spice
+VHL HL_DRIVE 0 pwl(0 {holdlatch} {release} {holdlatch} {release+10n} 0)
+RHL HL_DRIVE HL_GATE 5k
+CHL HL_GATE  0       50f
+AHL %vd(HL_GATE 0) %gd(xdut.xrst.latch_n 0) swhold
 
 VHS HS_DRIVE 0 pwl(0 {holds1} {release} {holds1} {release+10n} 0)
 RHS HS_DRIVE HS_GATE 5k
@@ -36,6 +39,11 @@ AHS %vd(HS_GATE 0) %gd(S1_FORCE S1) swhold
 VTM TM_DRIVE 0 pwl(0 0 {tumble_at} 0 {tumble_at+10n} 1)
 CTM S1 TM {tumble_c}
 ATM %vd(TM_DRIVE 0) %gd(TM 0) swhold
+
+* The latch pull-down fights the C-element's clear pair and the S1 source a
+* closed reset switch, so r_on is far below either. The aswitch model does not
+* clamp its control and extrapolates past cntl_on, so the drive stops at 1 V.
+.model swhold aswitch(cntl_off=0 cntl_on=1 r_off=1e12 r_on=10 log=TRUE)
 
 .save v(vdd) v(s1) v(s2) v(vo1) v(vo2) v(rst) v(xdut.xrst.latch) v(xdut.xrst.latch_n)
 

@@ -22,10 +22,17 @@ DECK = """* pwcdc single conversions of one mismatch sample
 .include {netlist}
 .include {root}/build/layout/pwcdc_core_wired.spice
 .include {root}/benches/fixture.spice
-.include {root}/benches/latch_hold.spice
-.param cs1=1p cs2=1p rtrim=8 otrim=16 dth=0 holdlatch=0 release=20n
+.param cs1=1p cs2=1p rtrim=8 otrim=16 dth=0 holdlatch=0
 VDD VDD 0 {{vdd}}
 .ic v(s1)=0 v(s2)=0
+
+* Reset latch held set through the operating point and released at 20 ns
+VHL HL_DRIVE 0 pwl(0 {{holdlatch}} 20n {{holdlatch}} 30n 0)
+RHL HL_DRIVE HL_GATE 5k
+CHL HL_GATE  0       50f
+AHL %vd(HL_GATE 0) %gd(xdut.xrst.latch_n 0) swhold
+.model swhold aswitch(cntl_off=0 cntl_on=1 r_off=1e12 r_on=10 log=TRUE)
+
 .save v(s1) v(s2) v(vo1) v(vo2) v(rst)
 .end
 """
