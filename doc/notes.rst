@@ -863,8 +863,13 @@ The readout's flow bench, which this release does not touch, took 432 s,
 against 395 and 496 s in the runs of the first release's netlists at 151.7
 and 203.4 CPU minutes, so the host was of middling speed. On 2 cores the
 same run would take over 140 minutes and pass the 120-minute limit of CI.
-The budget stands in ``signoff/pending`` with these figures. The time of
-each bench is given below, as ``doc/run_time.py`` prints it from the run
+A second whole run, on commit 4b23492 in a fresh clone, took 51.7 minutes
+and 301.2 CPU minutes with the flow bench at 391 s. Its figures equal these
+but for the model bench's reading noise (0.474 fF at ss_hot), because a
+shared include of that commit moved a breakpoint of the single deck's latch
+drive by 6.6e-24 s; commit 5f32c6f puts the deck's own text back. The budget
+stands in ``signoff/pending`` with these figures. The time of each bench is
+given below, as ``doc/run_time.py`` prints it from the run
 folders: the time from the birth of each run's folder to its last file,
 summed over the runs. Each run is one ngspice thread (or one flow or Icarus
 job), so the sum is its CPU time plus any wait for a core. The column
